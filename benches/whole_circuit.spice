@@ -1,0 +1,40 @@
+* whole-circuit harness: set uin (fraction of full scale), mode0, mode1, chopbyp,
+* tramp and cycles in the deck before including this file
+.include $ROOT/spice/integ1_core.spice
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/spice/phasedchop.spice
+
+.param period = {1/3.072e6}
+.param tstart = {tramp + 1u}
+.param tstop = {tstart + cycles*period}
+
+* supplies ramp from zero
+vsup vdd_src 0 pwl(0 0 {max(tramp,1n)} {vdd})
+rsup vdd_src vdd 0.5
+vvref vref_src 0 pwl(0 0 {max(tramp,1n)} {vref})
+rvref vref_src vref 10
+ibs vdd ibias 5u
+
+* clocks through 50 ohm, chopper edges on clk falling edges
+vclk clk_src 0 pulse(0 {vdd} {tstart} 0.5n 0.5n {period/2-0.5n} {period})
+rclk clk_src clk 50
+vclkch clkch_src 0 pulse(0 {vdd} {tstart+period/2} 0.5n 0.5n {8*period-0.5n} {16*period})
+rclkch clkch_src clkch 50
+
+* dc input through a 1 kohm source
+vinp inp_src 0 {vref/2 + uin*vref/2}
+rinp inp_src inp 1k
+vinn inn_src 0 {vref/2 - uin*vref/2}
+rinn inn_src inn 1k
+
+* static controls
+vm0 m0_src 0 {mode0*vdd}
+rm0 m0_src mode0 1k
+vm1 m1_src 0 {mode1*vdd}
+rm1 m1_src mode1 1k
+vbyp byp_src 0 {chopbyp*vdd}
+rbyp byp_src chopbyp 1k
+
+xdut vdd 0 inp inn vref ibias clk clkch mode0 mode1 chopbyp dout phasedchop
+cdout dout 0 50f

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and
+who were given only the requirements and the plan. Each fault below comes
+with the case that shows it. A second reading of the plan added R1 to R4.
+Where the covering test belongs to a part that is not built yet (the error
+model, the layout), the table says so, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The ideal single-bit loop with NTF (1 - z\ :sup:`-1`)\ :sup:`2` gives
+       70.5 to 71 dB SQNR at -3 dBFS, short of the 72 dB SNDR row with no
+       circuit error at all.
+     - serious
+     - A resonator from X2 to the first summing node places the NTF zeros
+       at 11.5 kHz (72.7 dB ideal). The feedforward sum also raises the
+       in-band weight of X2 through Rf2.
+     - Error model, row ``sndr``. Not built yet, listed as pending.
+   * - DR2
+     - With OTA1 at 2 MHz GBW the first integrator adds about 0.2 T of
+       loop delay, the virtual-ground swing compresses the input pair and
+       stage 1 slews on every DAC step.
+     - serious
+     - OTA1 GBW of at least 10 MHz at ss_cold, stage 1 at 15 uA a side,
+       slew rate of at least 10 V/us, C1 doubled, and τc cut to 4 ns.
+     - ``ota1_loop`` (phase margin with the τc pole in the loop) and the
+       own row ``ota1_gbw`` at every corner.
+   * - DR3
+     - With the output chopper at the NMOS cascode sources alone, the
+       stage-1 PMOS loads stay unchopped and their mismatch reaches the
+       input as 60 to 440 uV sigma.
+     - serious
+     - The output chopper is split into CH2n (pair drains to NMOS cascode
+       sources) and CH2p (PMOS cascode sources). Only the cascodes and
+       stage 2 remain unchopped.
+     - ``offset`` with 20 samples at every corner, and the goal
+       ``chopper_suppression``.
+   * - DR4
+     - At 1.62 V, hot and cold, X2 swings ±0.63 V single-ended and leaves
+       the folded cascode's range.
+     - serious
+     - k1 = 0.25 and k2 = 0.35 (C1 = 3.26 pF, C2 = 2.33 pF).
+     - ``stability`` row ``stable_headroom`` at -40 and 125 C.
+   * - DR5
+     - τc includes the cascode 1/gm and the switch resistance, so the
+       demodulator delay was only 0.35 to 0.48 τc, and a delay from
+       passives alone cannot follow a transistor's 1/gm.
+     - serious
+     - Rs dominates τc, and the delay cell's current comes from a resistor
+       in series with a diode-connected cascode replica.
+     - Own row ``delay_ratio`` (0.8 ± 0.08) at every corner.
+   * - DR6
+     - The SR latch driving the DAC moves each DAC edge with the
+       comparator input, costing 5 to 13 dB of SQNR at ss_cold.
+     - serious
+     - A retiming flip-flop clocked 15 ns after CLK drives the DAC and
+       DOUT.
+     - Own row ``dac_edge_spread`` on the ``edge`` bench, inputs from
+       10 uV to 100 mV.
+   * - DR7
+     - At each chopper edge the shaping RC and the delayed demodulator
+       drop about 1.4 τc of stage-1 transconductance, which folds shaped
+       noise into the band.
+     - serious
+     - Loss held small by the 4 ns τc, the 3.2 ns delay and the small
+       virtual-ground error. The error model carries an edge-loss term.
+     - Error model. Not built yet, listed as pending. R4 adds a bound on
+       the transistors now.
+   * - DR8
+     - The sinc²-weighted mean over 256 cycles has a step of 110 uV, above
+       the 100 uV offset limit, and near zero the reading depends on the
+       idle pattern.
+     - serious
+     - None within the specification. The zero-mode row is a confirmation
+       only, and row 1 resolves the offset.
+     - ``zero`` row, and the pytest cases on the reading's step. A
+       first-order idle tone at -0.013 of full scale reads 4.5 steps off
+       and is kept as a listed miss.
+   * - DR9
+     - Mismatch of 2 kΩ DAC switches gives 30 to 45 uV sigma, and R1
+       against RDAC mismatch at minimum width with a ±50 mV input CM gives
+       86 uV sigma.
+     - serious
+     - DAC on-resistance of at most 300 Ω at ss_cold, and wider input
+       resistors.
+     - Own row ``dac_offset`` over 20 samples. A whole-circuit zero-mode
+       Monte Carlo run is a make target outside CI.
+   * - R1
+     - The loop holds the comparator's mean input at its offset, which
+       puts a DC level on X2 that the resonator carries to the summing
+       node. A 15 mV comparator offset gave 160 uV at the input, and the
+       resonator needed 63 MΩ rather than 150 MΩ for an 11.5 kHz zero.
+     - serious
+     - The resonator is 63 MΩ. X2 alone carries DC into the sum (no Rf1),
+       so OTA2's offset no longer reaches the comparator, and the
+       comparator offset is held to 3 mV, which refers to 19 uV.
+     - Own rows ``comparator_offset`` and ``ota2_offset`` over 20 samples
+       at every corner.
+   * - R2
+     - RC spread at ss_cold and ff_hot moves the loop coefficients and the
+       resonator zero, and the SNDR budget had no term for it.
+     - serious
+     - The ideal loop was run at RC scaled by 1/1.2, 1 and 1.2 while the
+       sum was chosen. With X1 weighted 0.3 pF against 0.45 pF for X2 and
+       Rf2 = 4 MΩ, ``make loop`` gives 74.9, 81.9 and 81.8 dB SQNR at
+       -3 dBFS (fast, typical and slow RC). Fast RC is the worst case, not
+       slow RC.
+     - Error model at each corner. Not built yet, listed as pending.
+   * - R3
+     - An offset bench with only the 1 kΩ source at the input refers
+       chopper charge to the input 400 times too weakly.
+     - serious
+     - The offset bench has 1 kΩ plus the real 400 kΩ R1 in each leg,
+       400 kΩ feedback and summing nodes at 0.45 V, and refers the offset
+       to the source.
+     - ``offset`` row.
+   * - R4
+     - A chopper-edge charge loss of 0.15 % alone lowers SNDR to 71.5 dB.
+     - serious
+     - The loss is bounded at 0.05 %, which sets OTA1's least GBW and
+       largest input capacitance.
+     - Own row ``charge_loss`` on ``ota1_loop`` at every corner.

@@ -1,0 +1,27 @@
+"""Readout of the phasedchop bitstream."""
+
+from .readout import (
+    BitstreamError,
+    STEP,
+    WINDOW,
+    density_to_volts,
+    read_bits,
+    read_waveform,
+    sample_bits,
+    sinc2_mean,
+    sinc2_weights,
+    worst,
+)
+
+__all__ = [
+    "BitstreamError",
+    "STEP",
+    "WINDOW",
+    "density_to_volts",
+    "read_bits",
+    "read_waveform",
+    "sample_bits",
+    "sinc2_mean",
+    "sinc2_weights",
+    "worst",
+]

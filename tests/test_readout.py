@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+from phasedchop import (
+    STEP,
+    WINDOW,
+    BitstreamError,
+    density_to_volts,
+    read_bits,
+    read_waveform,
+    sample_bits,
+    sinc2_mean,
+    sinc2_weights,
+    worst,
+)
+from phasedchop import post
+
+PERIOD = post.PERIOD
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def first_order_bits(level, count):
+    """Ideal first-order modulator, +1 as 1, for a DC level in (-1, 1)."""
+    state, bits = 0.0, []
+    for _ in range(count):
+        bit = 1 if state >= 0 else 0
+        state += level - (2 * bit - 1)
+        bits.append(bit)
+    return np.array(bits)
+
+
+def logic_waveform(bits, vdd, first_edge=10e-9, delay=25e-9, edge=1e-9):
+    """Piecewise-linear DOUT that changes 25 ns after each rising clock edge."""
+    time, voltage = [0.0], [vdd * bits[0]]
+    for index, bit in enumerate(bits):
+        change = first_edge + index * PERIOD + delay
+        time += [change, change + edge]
+        voltage += [voltage[-1], vdd * bit]
+    time.append(first_edge + len(bits) * PERIOD + 100e-9)
+    voltage.append(voltage[-1])
+    return np.array(time), np.array(voltage)
+
+
+def write_waveform(path, time, voltage):
+    np.savetxt(path, np.column_stack([time, voltage]))
+
+
+def test_step_is_two_vref_over_128_squared():
+    assert STEP * 2 * 0.9 == pytest.approx(109.86e-6, rel=1e-3)
+
+
+def test_weights_are_two_boxcars():
+    weights = sinc2_weights()
+    assert len(weights) == 255
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[127] == pytest.approx(128 / 128**2)
+    assert weights[0] == pytest.approx(1 / 128**2)
+
+
+IDLE_TONE = pytest.mark.xfail(
+    reason="listed miss: a first-order idle tone near zero reads 4.5 steps off, the scatter of DR8",
+    strict=True,
+)
+
+
+@pytest.mark.parametrize("level", [0.3, -0.5, 0.0, 0.7, pytest.param(-0.013, marks=IDLE_TONE)])
+def test_known_dc_reads_within_one_step(level):
+    bits = first_order_bits(level, 400)
+    volts = density_to_volts(sinc2_mean(bits), 0.9)
+    assert abs(volts - level * 0.9) <= 2 * 0.9 * STEP
+
+
+def test_period_dividing_128_reads_exactly():
+    bits = np.tile([1, 1, 1, 0], 80)
+    assert sinc2_mean(bits) == 0.75
+
+
+def test_swapped_polarity_fails():
+    bits = first_order_bits(0.3, 400)
+    right = density_to_volts(sinc2_mean(bits), 0.9) / 0.9
+    swapped = density_to_volts(sinc2_mean(1 - bits), 0.9) / 0.9
+    assert abs(right - 0.3) < 0.005
+    assert abs(swapped - 0.3) > 0.5
+
+
+@pytest.mark.parametrize("values, expected", [([0.1, -0.3], -0.3), ([-0.3, 0.1], -0.3), ([0.4, 0.2], 0.4), ([0.2, 0.4], 0.4)])
+def test_worst_in_both_orders(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        worst([])
+
+
+def test_sampling_reads_written_waveform(tmp_path):
+    bits = first_order_bits(0.3, 300)
+    time, voltage = logic_waveform(bits, 1.8)
+    path = tmp_path / "dout.txt"
+    write_waveform(path, time, voltage)
+    read = read_bits(path, 10e-9 + 160e-9, PERIOD, len(bits), 1.8)
+    assert np.array_equal(read, bits)
+
+
+def test_too_few_bits_fail():
+    with pytest.raises(BitstreamError, match="at least 256"):
+        sinc2_mean(np.ones(WINDOW - 1, dtype=int))
+
+
+def test_truncated_waveform_fails(tmp_path):
+    bits = first_order_bits(0.3, 300)
+    time, voltage = logic_waveform(bits, 1.8)
+    keep = time < 200 * PERIOD
+    path = tmp_path / "dout.txt"
+    write_waveform(path, time[keep], voltage[keep])
+    with pytest.raises(BitstreamError, match="bits need"):
+        read_bits(path, 170e-9, PERIOD, 300, 1.8)
+
+
+def test_garbled_line_fails():
+    with pytest.raises(BitstreamError, match="not a number"):
+        read_waveform(CASES / "garbled_dout.txt")
+
+
+def test_mid_level_fails():
+    time = np.array([0.0, 1e-6])
+    voltage = np.array([0.9, 0.9])
+    with pytest.raises(BitstreamError, match="neither low nor high"):
+        sample_bits(time, voltage, 0.1e-6, 0.1e-6, 5, 1.8)
+
+
+def test_post_prints_error(tmp_path, monkeypatch, capsys):
+    bits = first_order_bits(0.3, 330)
+    time, voltage = logic_waveform(bits, 1.8)
+    write_waveform(tmp_path / "dout.txt", time, voltage)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    assert post.main(["error", "--input", "0.3", "--cycles", "330", "--first-edge", "10e-9"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["error_pct_fs"]) < 0.05
+    assert float(figures["reading_fs"]) == pytest.approx(0.3, abs=0.0005)
+
+
+def test_post_fails_without_waveform(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    assert post.main(["offset", "--cycles", "330", "--first-edge", "10e-9"]) == 1
