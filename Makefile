@@ -7,7 +7,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 all: run
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
 
 # whole modulator at typical, +0.3 full scale, prints its reading
 run: deps

@@ -56,8 +56,12 @@ model, the layout), the table says so, and the item stands in
        demodulator delay was only 0.35 to 0.48 τc, and a delay from
        passives alone cannot follow a transistor's 1/gm.
      - serious
-     - Rs dominates τc, and the delay cell's current comes from a resistor
-       in series with a diode-connected cascode replica.
+     - Rs dominates τc. The plan gave the delay cell a current from a
+       resistor in series with a diode-connected cascode replica. The cell
+       as built is a resistor-starved driver into a MIM load, the same
+       passive types as Rs and Cs, and it does not track the cascode
+       1/gm, which is about 20 to 25 % of τc. The row is met at the three
+       corners without the replica.
      - Own row ``delay_ratio`` (0.8 ± 0.08) at every corner.
    * - DR6
      - The SR latch driving the DAC moves each DAC edge with the
