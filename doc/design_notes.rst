@@ -17,12 +17,11 @@ resistors and the inner ones carry almost no current. The tap then sinks
 Comparator offset through the resonator
 ---------------------------------------
 
-The loop holds the comparator's mean input at its offset. With X1 and X2
-both carrying DC into the sum, the comparator and OTA2 offsets both set a
-DC level on X2, which the 63 MΩ resonator refers to the input with a
-factor of 400k/63M. The sum now takes its DC from X2 alone (Rf2, no Rf1),
-so OTA2's offset does not reach the comparator, and a 3 mV comparator
-offset refers to 19 uV.
+The loop holds the comparator's mean input at its offset, which sets a DC
+level on X2 that the 63 MΩ resonator refers to the input with a factor of
+400k/63M. OTA2's offset sets X1, which reaches the comparator through the
+sum's DC weight. Both offsets are held to 3 mV (own rows over 20 samples),
+which refers to at most 49 uV with both at their limits.
 
 Limit cycle from a one-sided sum
 --------------------------------
@@ -91,3 +90,54 @@ A 1/0.5 um driver put so much resistance into the delay RC that the delay
 ratio rose 23 % at ss_cold. The driver is now 2/0.15 um so the resistor
 and capacitor set the delay, and the trip pair is lvt so that it switches
 near mid supply at ss_cold.
+
+Low-frequency wander of the reading
+-----------------------------------
+
+On transistors the sinc² reading moves by several millivolts from one
+window end to the next, where the ideal loop (``make loop``, and the
+model cases in tests/test_loop.py) reads within one step after 300
+cycles. The zero bench at tt read 8.8 to 16 mV over windows ending at
+cycles 260 to 330. Temporary copies of that bench, run for 600 cycles
+at tt and not kept, read 3 to 8 mV in zero mode, fell from 13.7 mV to
+0.3 mV in normal mode with a zero input, and read -5 to -7 mV in zero
+mode with the chopper bypassed, while the offset bench reads 0 uV on
+nominal devices. This sets the
+misses of the function row at ss_cold and ff_hot, of the half-scale row
+at those corners and of the zero-mode row.
+
+The averaged currents into the summing nodes balance within one bit of
+the window, and the integrator common modes stay fixed, so the cause is
+not a static leak. Adding a data-dependent kick of ±20 mV to the ideal
+loop did not reproduce it. The sum's DC path (see the limit cycle above)
+was the first attempt and removed the gross error at tt. The comparator's
+input capacitance, which changes from about 90 fF to 450 fF with its
+decision, and OTA windup at start-up are the next suspects.
+
+Core offset at ss_cold
+----------------------
+
+With clockgen driving the choppers, the offset bench reads up to 157 uV
+at ss_cold (6 of 20 samples over 100 uV), where ideal bench phases with a
+fixed 3.2 ns delay gave 74 uV. Two attempts are recorded. A CH1 with the
+least NMOS width (0.42 um, half the channel charge) read 158 uV, so
+switch charge injection is not the cause. A stronger trip NMOS in the
+delay cell cut the m2 rise-to-fall difference at ss_cold from 0.48 ns to
+0.20 ns and read 157 uV, so the edge asymmetry is not the cause either.
+Both changes were taken back. The remaining difference from the ideal
+phases is the demodulator delay itself (4.0 ns, ratio 0.85, against
+3.2 ns). No series input resistor was added, so R·Cin is set by the CH1
+switch alone and lies far below the tenth of τc that the 0.8 ratio
+assumes.
+
+Comparator metastability
+------------------------
+
+The edge bench found that a 10 uV decision at ss_cold has not resolved
+when the retimer clocks, 15 ns after CLK. Both StrongARM outputs then sit
+low, the NAND SR latch holds both of its outputs high, and the retimer
+reads a one, so the DAC does not move. The bench counts such decisions
+(``missed_decisions``: 5 of 30 at ss_cold, 1 of 30 at tt and ff_hot) and
+takes the edge spread over the decisions that moved the DAC. A latch PMOS
+of L = 0.5 um in place of 2 um did not resolve 10 uV in time either and
+was taken back.

@@ -105,20 +105,22 @@ model, the layout), the table says so, and the item stands in
        node. A 15 mV comparator offset gave 160 uV at the input, and the
        resonator needed 63 MΩ rather than 150 MΩ for an 11.5 kHz zero.
      - serious
-     - The resonator is 63 MΩ. X2 alone carries DC into the sum (no Rf1),
-       so OTA2's offset no longer reaches the comparator, and the
-       comparator offset is held to 3 mV, which refers to 19 uV.
+     - The resonator is 63 MΩ. Its T network returns its legs to a
+       0.45 V tap, so no common-mode current from X2 reaches X. The
+       comparator and OTA2 offsets are each held to 3 mV, which with the
+       DC weights of the sum (0.44 for X1, 0.56 for X2) refers to at most
+       49 uV when both sit at their limits.
      - Own rows ``comparator_offset`` and ``ota2_offset`` over 20 samples
        at every corner.
    * - R2
      - RC spread at ss_cold and ff_hot moves the loop coefficients and the
        resonator zero, and the SNDR budget had no term for it.
      - serious
-     - The ideal loop was run at RC scaled by 1/1.2, 1 and 1.2 while the
-       sum was chosen. With X1 weighted 0.3 pF against 0.45 pF for X2 and
-       Rf2 = 4 MΩ, ``make loop`` gives 74.9, 81.9 and 81.8 dB SQNR at
-       -3 dBFS (fast, typical and slow RC). Fast RC is the worst case, not
-       slow RC.
+     - The ideal loop is run at RC scaled by 1/1.2, 1 and 1.2 while the
+       sum is chosen. With X1 weighted 0.36 pF against 0.45 pF for X2 and
+       flat DC paths, ``make loop`` reads 76.3, 77.7 and 78.3 dB SQNR at
+       -3 dBFS (fast, typical and slow RC). Fast RC is the worst case,
+       not slow RC.
      - Error model at each corner. Not built yet, listed as pending.
    * - R3
      - An offset bench with only the 1 kΩ source at the input refers

@@ -24,7 +24,52 @@ resonator (63 MΩ T network) from X2- --+    m1      m2 = m1 + 0.8 τc
 Only the positive half is drawn. X1 enters the sum crossed, because the
 first integrator inverts once more than the second.
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (transistors with junction
+areas and estimated wire loads, no layout yet) and was made by
+`signoff run signoff/phasedchop.toml` on 2026-12-20, the run that
+`make test` makes (table in build/signoff/phasedchop/spec/table.md).
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow RC) and
+ff_hot (1.98 V, 125 C, fast RC). Nothing here comes from the error model,
+which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.056 | 0.884 | 0.518 | met at tt, pending at ss_cold and ff_hot |
+| power, normal mode | ≤ 470 uW | 305.6 | | | met |
+| half-scale ones density error | ≤ 0.5 % | 0.098 | 0.789 | 0.716 | met at tt, pending |
+| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 81.7 | 157.0 | 85.1 | pending at ss_cold |
+| chopped mean square offset, 20 samples | ≤ 10000 uV² | 1860 | | | met |
+| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 94.8 | | | met |
+| zero-mode offset from the bitstream | ≤ 100 uV | 16150 | | | pending |
+| OTA1 phase margin, differential / common mode | ≥ 55° | 70.0 / 65.8 | 65.2 / 68.9 | 64.7 / 62.5 | met |
+| OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | met |
+| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.33 / 1.69 | 2.20 / 0.40 | 0.43 / 1.26 | pending |
+| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.23 / 0.22 | 0.45 / 0.16 | -0.07 / -0.07 | pending |
+| peak SNDR, DR, model against transistors | | | | | pending (error model) |
+| test-mode counter rows | | | | | pending (counter) |
+
+Own rows, also on the schematic from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA1 unity-gain frequency | ≥ 10 MHz | 20.2 | 27.9 | 15.9 |
+| chopper-edge charge loss, 2 Cin / (C1 2π GBW T) | ≤ 0.05 % | 0.090 | 0.051 | 0.134 |
+| demodulator delay over τc | 0.72 to 0.88 | 0.790 | 0.855 | 0.752 |
+| comparator resolve time for 1 mV | ≤ 12 ns | 6.56 | 4.01 | 5.21 |
+| comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | | |
+| OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | | |
+| DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.54 | | |
+
+The ideal loop (`make loop`, phasedchop.loop) reads 77.7 dB SQNR at
+-3 dBFS with typical RC, 76.3 dB with RC 20 % fast and 78.3 dB with RC
+20 % slow. It holds no circuit error.
+
+Rows that are not met stand in signoff/pending with their figures and
+reasons, and doc/design_notes.rst records what was tried. A whole run of
+`make test` took RUN_TIME on 8 cores; one whole-circuit run of 330 cycles
+takes 3 min 35 s of CPU (main at tt, timed with `time signoff sim signoff/phasedchop.toml main --corner tt` on an idle machine, 2026-12-20).
 
 ## Ports
 
