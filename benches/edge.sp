@@ -69,8 +69,9 @@ cbit bit 0 20f
 set num_threads=1
 run
 * each decision is taken at the clk rise one period after its input step
-* A decision that has not resolved when the retimer clocks leaves the dac
-* still, so it gives no edge and is counted instead.
+* A small decision that has not resolved when the retimer clocks, or that
+* went the wrong way, leaves the dac still for that cycle and the next, so
+* such cycles give no edge and are counted instead.
 let half = v(vref_src)[0]/2
 let edges = vector(30)
 let found = 0
@@ -86,8 +87,8 @@ while k < 30
   end
   let k = k + 1
 end
-let missed = 30 - found
-echo "missed_decisions = $&missed"
+let still = 30 - found
+echo "still_cycles = $&still"
 if found < 20
   echo "dac_edge_spread_ns = 1000"
 else

@@ -136,8 +136,9 @@ Comparator metastability
 The edge bench found that a 10 uV decision at ss_cold has not resolved
 when the retimer clocks, 15 ns after CLK. Both StrongARM outputs then sit
 low, the NAND SR latch holds both of its outputs high, and the retimer
-reads a one, so the DAC does not move. The bench counts such decisions
-(``missed_decisions``: 5 of 30 at ss_cold, 1 of 30 at tt and ff_hot) and
-takes the edge spread over the decisions that moved the DAC. A latch PMOS
+reads a one, so the DAC does not move. The bench counts the cycles that
+give no DAC edge (``still_cycles``: 5 of 30 at ss_cold, 1 of 30 at tt and
+ff_hot, from ``signoff sim signoff/phasedchop.toml edge``) and takes the
+edge spread over the cycles that moved the DAC. A latch PMOS
 of L = 0.5 um in place of 2 um did not resolve 10 uV in time either and
 was taken back.

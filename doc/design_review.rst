@@ -70,7 +70,9 @@ model, the layout), the table says so, and the item stands in
      - A retiming flip-flop clocked 15 ns after CLK drives the DAC and
        DOUT.
      - Own row ``dac_edge_spread`` on the ``edge`` bench, inputs from
-       10 uV to 100 mV.
+       10 uV to 100 mV. A 10 uV decision at ss_cold is not resolved when
+       the retimer clocks, and the bench counts the cycles that give no
+       edge.
    * - DR7
      - At each chopper edge the shaping RC and the delayed demodulator
        drop about 1.4 τc of stage-1 transconductance, which folds shaped
