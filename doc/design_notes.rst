@@ -142,3 +142,13 @@ ff_hot, from ``signoff sim signoff/phasedchop.toml edge``) and takes the
 edge spread over the cycles that moved the DAC. A latch PMOS
 of L = 0.5 um in place of 2 um did not resolve 10 uV in time either and
 was taken back.
+
+Direct path left out
+--------------------
+
+The plan compensates the excess loop delay with a capacitor from the
+retimed bit into the sum. With the DAC edge at 0.05 T the ideal loop
+wants a direct-path weight of about 0.05, which comes to about 2 fF
+against the 0.36 pF of Cf1. Scratch runs of the ideal loop made while the
+sum was chosen (not kept) showed no gain from it beyond their scatter of
+about 1 dB. The sum has no such capacitor.

@@ -97,8 +97,10 @@ model, the layout), the table says so, and the item stands in
        against RDAC mismatch at minimum width with a ±50 mV input CM gives
        86 uV sigma.
      - serious
-     - DAC on-resistance of at most 300 Ω at ss_cold, and wider input
-       resistors.
+     - DAC on-resistance of at most 300 Ω at ss_cold. R1 stays 1.41 um
+       wide, which by the kit's matching coefficient gives about 29 uV
+       sigma at a 50 mV input CM offset (computed, not simulated), above
+       the plan's 20 uV.
      - Own row ``dac_offset`` over 20 samples. A whole-circuit zero-mode
        Monte Carlo run is a make target outside CI.
    * - R1

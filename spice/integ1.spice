@@ -1,7 +1,7 @@
 .subckt integ1 inp inn ladp ladn dacp dacn x2p x2n sm st cm45 x1p x1n m1 m1b m2 m2b ib cmo vdd vss
 xcore xp xn x1p x1n m1 m1b m2 m2b ib cmo vdd vss integ1_core
 
-* input resistors, 400 kohm, width set by matching at the input cm limit
+* input resistors, 400 kohm
 xr1p inp ap vss sky130_fd_pr__res_high_po w=1.41 l=1733
 xr1n inn an vss sky130_fd_pr__res_high_po w=1.41 l=1733
 * sm: 150 ohm against 400 kohm, 0.04 % gain

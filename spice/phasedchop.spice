@@ -9,7 +9,7 @@ xint1 inp inn ladp ladn dacp dacn x2p x2n sm st cm45 x1p x1n m1 m1b m2 m2b ib1 c
 xint2 x1p x1n x2p x2n ib2 cm80 vdd vss integ2
 
 * passive feedforward sum, 0.36 : 0.45 pf for X1 : X2
-* X1 enters crossed because integrator 1 inverts once more than integrator 2.
+* X1 enters crossed: it carries one inversion and X2 two.
 xcf1p x1n sp sky130_fd_pr__cap_mim_m3_1 w=13.27 l=13.27
 xcf1n x1p sn sky130_fd_pr__cap_mim_m3_1 w=13.27 l=13.27
 xcf2p x2p sp sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85

@@ -21,15 +21,16 @@ resonator (63 MΩ T network) from X2- --+    m1      m2 = m1 + 0.8 τc
                     X2 --Cf2 || Rf2--+-- StrongARM -- SR latch -- retimer (CLK + 15 ns) -- DAC, DOUT
 ```
 
-Only the positive half is drawn. X1 enters the sum crossed, because the
-first integrator inverts once more than the second.
+Only the positive half is drawn. Both integrators invert, so X1 enters
+the sum crossed.
 
 ## Results
 
 Every figure below comes from the schematic (transistors with junction
 areas and estimated wire loads, no layout yet) and was made by
-`signoff run signoff/phasedchop.toml` on 2026-12-20, the run that
-`make test` makes (table in build/signoff/phasedchop/spec/table.md).
+`signoff run signoff/phasedchop.toml` inside `bash .ci/run` on a clean
+clone of this repository on 2026-12-20, the run that `make test` makes
+(table in build/signoff/phasedchop/spec/table.md).
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow RC) and
 ff_hot (1.98 V, 125 C, fast RC). Nothing here comes from the error model,
 which is not built yet.
@@ -58,17 +59,19 @@ Own rows, also on the schematic from the same run:
 | chopper-edge charge loss, 2 Cin / (C1 2π GBW T) | ≤ 0.05 % | 0.090 | 0.051 | 0.134 |
 | demodulator delay over τc | 0.72 to 0.88 | 0.790 | 0.855 | 0.752 |
 | comparator resolve time for 1 mV | ≤ 12 ns | 6.56 | 4.01 | 5.21 |
-| comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | | |
-| OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | | |
+| DAC edge spread, inputs 10 uV to 100 mV | ≤ 0.5 ns | 0.066 | 0.205 | 0.083 |
+| comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | 2.48 | 2.71 |
+| OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 |
 | DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.54 | | |
 
 The ideal loop (`make loop`, phasedchop.loop) reads 77.7 dB SQNR at
--3 dBFS with typical RC, 76.3 dB with RC 20 % fast and 78.3 dB with RC
-20 % slow. It holds no circuit error.
+-3 dBFS with typical RC, 76.3 dB with every RC scaled by 1/1.2 and 78.3 dB with RC
+scaled by 1.2. It holds no circuit error.
 
 Rows that are not met stand in signoff/pending with their figures and
-reasons, and doc/design_notes.rst records what was tried. A whole run of
-`make test` took RUN_TIME on 8 cores; one whole-circuit run of 330 cycles
+reasons, and doc/design_notes.rst records what was tried. That CI run
+(`bash .ci/run`, apt and pip installs included) took 14 min 51 s of wall
+time on 8 cores and 104 min of CPU; one whole-circuit run of 330 cycles
 takes 3 min 35 s of CPU (main at tt, timed with `time signoff sim signoff/phasedchop.toml main --corner tt` on an idle machine, 2026-12-20).
 
 ## Ports
