@@ -91,40 +91,39 @@ ratio rose 23 % at ss_cold. The driver is now 2/0.15 um so the resistor
 and capacitor set the delay, and the trip pair is lvt so that it switches
 near mid supply at ss_cold.
 
-Low-frequency wander of the reading
------------------------------------
+Numerical wander of the reading
+-------------------------------
 
-On transistors the sinc² reading moves by several millivolts from one
-window end to the next, where the ideal loop (``make loop``, and the
+On transistors the sinc² reading first moved by several millivolts from
+one window end to the next, where the ideal loop (``make loop``, and the
 model cases in tests/test_loop.py) reads within one step after 300
 cycles. The zero bench at tt read 8.8 to 16 mV over windows ending at
-cycles 260 to 330. Temporary copies of that bench, run for 600 cycles
-at tt and not kept, read 3 to 8 mV in zero mode, fell from 13.7 mV to
-0.3 mV in normal mode with a zero input, and read -5 to -7 mV in zero
-mode with the chopper bypassed, while the offset bench reads 0 uV on
-nominal devices. This sets the
-misses of the function row at ss_cold and ff_hot, of the half-scale row
-at those corners and of the zero-mode row.
+cycles 260 to 330, and the function, half-scale and stability rows missed
+at the corners by similar amounts.
 
-The averaged currents into the summing nodes balance within one bit of
-the window, and the integrator common modes stay fixed, so the cause is
-not a static leak. Adding a data-dependent kick of ±20 mV to the ideal
-loop did not reproduce it. The sum's DC path (see the limit cycle above)
-was the first attempt and removed the gross error at tt. The comparator's
-input capacitance, which changes from about 90 fF to 450 fF with its
-decision, and OTA windup at start-up are the next suspects.
+The cause is the simulator, not the circuit. Temporary copies of the zero
+bench with the chopper bypassed (run at tt and not kept) read -6.8 to
+-4.9 mV with ngspice's default tolerances, +9.2 to +11.6 mV with the
+comparator's inputs buffered by ideal sources, and +6.6 to +13.5 mV with an
+ideal OTA2. With reltol = 1e-4, or with trtol = 1, the same deck read
+within one step (-330 uV at cycle 260, 0 from cycle 280 on). A 5 ns step
+limit alone, trtol = 3, reltol = 3e-4 and chgtol = 1e-16 each left
+errors of 0.2 to 23 mV. The whole-circuit benches now set trtol = 1,
+which costs about twice the CPU time of the default.
 
 Core offset at ss_cold
 ----------------------
 
 With clockgen driving the choppers, the offset bench reads up to 157 uV
 at ss_cold (6 of 20 samples over 100 uV), where ideal bench phases with a
-fixed 3.2 ns delay gave 74 uV. Two attempts are recorded. A CH1 with the
+fixed 3.2 ns delay gave 74 uV. Three attempts are recorded. A CH1 with the
 least NMOS width (0.42 um, half the channel charge) read 158 uV, so
 switch charge injection is not the cause. A stronger trip NMOS in the
 delay cell cut the m2 rise-to-fall difference at ss_cold from 0.48 ns to
 0.20 ns and read 157 uV, so the edge asymmetry is not the cause either.
-Both changes were taken back. The remaining difference from the ideal
+Both changes were taken back. A third run with trtol = 1 read 158.7 uV,
+so unlike the whole-circuit readings this miss is not numerical. The
+remaining difference from the ideal
 phases is the demodulator delay itself (4.0 ns, ratio 0.85, against
 3.2 ns). No series input resistor was added, so R·Cin is set by the CH1
 switch alone and lies far below the tenth of τc that the 0.8 ratio

@@ -28,26 +28,25 @@ the sum crossed.
 
 Every figure below comes from the schematic (transistors with junction
 areas and estimated wire loads, no layout yet) and was made by
-`signoff run signoff/phasedchop.toml` inside `bash .ci/run` on a clean
-clone of this repository on 2026-12-20, the run that `make test` makes
-(table in build/signoff/phasedchop/spec/table.md).
+`signoff run signoff/phasedchop.toml` on 2026-12-20, the run that
+`make test` makes (table in build/signoff/phasedchop/spec/table.md).
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow RC) and
 ff_hot (1.98 V, 125 C, fast RC). Nothing here comes from the error model,
 which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.056 | 0.884 | 0.518 | met at tt, pending at ss_cold and ff_hot |
-| power, normal mode | ≤ 470 uW | 305.6 | | | met |
-| half-scale ones density error | ≤ 0.5 % | 0.098 | 0.789 | 0.716 | met at tt, pending |
+| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.081 | 0.105 | 0.129 | met |
+| power, normal mode | ≤ 470 uW | 305.8 | | | met |
+| half-scale ones density error | ≤ 0.5 % | 0.244 | 0.220 | 0.277 | met |
 | core offset, chopper on, worst of 20 samples | ≤ 100 uV | 81.7 | 157.0 | 85.1 | pending at ss_cold |
 | chopped mean square offset, 20 samples | ≤ 10000 uV² | 1860 | | | met |
 | chopper suppression, rms bypassed over rms chopped | ≥ 10 | 94.8 | | | met |
-| zero-mode offset from the bitstream | ≤ 100 uV | 16150 | | | pending |
+| zero-mode offset from the bitstream | ≤ 100 uV | 109.9 | | | pending, one step of the reading |
 | OTA1 phase margin, differential / common mode | ≥ 55° | 70.0 / 65.8 | 65.2 / 68.9 | 64.7 / 62.5 | met |
 | OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | met |
-| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.33 / 1.69 | 2.20 / 0.40 | 0.43 / 1.26 | pending |
-| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.23 / 0.22 | 0.45 / 0.16 | -0.07 / -0.07 | pending |
+| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.26 / 0.31 | 0.20 / 0.21 | 0.31 / 0.27 | met |
+| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.44 / 0.24 | 0.45 / 0.14 | 0.31 / 0.33 | pending at ss_cold, 125 C |
 | peak SNDR, DR, model against transistors | | | | | pending (error model) |
 | test-mode counter rows | | | | | pending (counter) |
 
@@ -69,10 +68,15 @@ The ideal loop (`make loop`, phasedchop.loop) reads 77.7 dB SQNR at
 scaled by 1.2. It holds no circuit error.
 
 Rows that are not met stand in signoff/pending with their figures and
-reasons, and doc/design_notes.rst records what was tried. That CI run
-(`bash .ci/run`, apt and pip installs included) took 14 min 51 s of wall
-time on 8 cores and 104 min of CPU; one whole-circuit run of 330 cycles
-takes 3 min 35 s of CPU (main at tt, timed with `time signoff sim signoff/phasedchop.toml main --corner tt` on an idle machine, 2026-12-20).
+reasons, and doc/design_notes.rst records what was tried. The
+whole-circuit benches run with trtol = 1, because the default tolerance
+left a numerical charge error of several millivolts in the reading (see
+the design notes). That doubles their CPU time. A whole-circuit run of
+330 cycles took about 11 minutes of wall time with four other
+simulations beside it, so the aim of 4 CPU minutes a run is missed; its
+CPU time alone was not measured. The full `signoff run` took 28 min 42 s
+of wall time on 8 cores and 197 min of CPU, with two other simulations
+running beside it.
 
 ## Ports
 
