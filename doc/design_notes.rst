@@ -109,7 +109,7 @@ ideal OTA2. With reltol = 1e-4, or with trtol = 1, the same deck read
 within one step (-330 uV at cycle 260, 0 from cycle 280 on). A 5 ns step
 limit alone, trtol = 3, reltol = 3e-4 and chgtol = 1e-16 each left
 errors of 0.2 to 23 mV. The whole-circuit benches now set trtol = 1,
-which costs about twice the CPU time of the default.
+which makes each run slower (see the README for the times measured).
 
 Core offset at ss_cold
 ----------------------

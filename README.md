@@ -71,12 +71,15 @@ Rows that are not met stand in signoff/pending with their figures and
 reasons, and doc/design_notes.rst records what was tried. The
 whole-circuit benches run with trtol = 1, because the default tolerance
 left a numerical charge error of several millivolts in the reading (see
-the design notes). That doubles their CPU time. A whole-circuit run of
-330 cycles took about 11 minutes of wall time with four other
-simulations beside it, so the aim of 4 CPU minutes a run is missed; its
-CPU time alone was not measured. The full `signoff run` took 28 min 42 s
-of wall time on 8 cores and 197 min of CPU, with two other simulations
-running beside it.
+the design notes). The main bench at tt took 3 min 35 s of CPU on an
+idle machine with the default tolerance, and 11 min 22 s of wall time
+with trtol = 1 and four other simulations beside it. Its CPU time alone
+with trtol = 1 was not measured, and the aim of 4 CPU minutes a
+whole-circuit run is taken as missed. The full `signoff run` took
+28 min 42 s of wall time on 8 cores and 197 min of CPU, with two other
+simulations running beside it. The clean-clone CI run on 2026-12-20
+(`bash .ci/run` with an empty HOME, apt and pip installs included) took
+24 min 38 s of wall time on 8 cores and 179 min of CPU.
 
 ## Ports
 
@@ -118,4 +121,4 @@ stands in signoff/pending, which CI prints.
 | phasedchop/ | the readout (bitstream reader, sinc² mean) and the ideal loop |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and the design notes |
-| tests/ | pytest cases, with their inputs in tests/cases |
+| tests/ | pytest cases, their inputs in tests/cases and the planted fault in tests/faults |
