@@ -151,3 +151,10 @@ wants a direct-path weight of about 0.05, which comes to about 2 fF
 against the 0.36 pF of Cf1. Scratch runs of the ideal loop made while the
 sum was chosen (not kept) showed no gain from it beyond their scatter of
 about 1 dB. The sum has no such capacitor.
+
+Tap-select device size
+----------------------
+
+The first testmux drew its tap-select PMOS as pfet_01v8_lvt at
+L = 0.15 um, for which the kit has no model bin, so the whole-circuit
+deck stopped at parse time. They are regular pfet_01v8 now.
