@@ -2,10 +2,6 @@ phasedchop main: supply ramp from zero, +0.3 full scale through 1 kohm
 .param uin=0.3 mode0=0 mode1=0 chopbyp=0 tramp=5u cycles=330
 .include $ROOT/benches/whole_circuit.spice
 .save v(dout) v(vdd_src) v(vref_src) i(vsup) i(vvref)
-* The default truncation-error tolerance lets the integrators gather a
-* numerical charge error, which reads as millivolts of offset that move
-* with the reading window. trtol = 1 holds the zero reading within one step.
-.options trtol=1
 .tran 50n {tstop}
 .control
 set num_threads=1

@@ -2,10 +2,6 @@ phasedchop stability: 0.7 full scale for 300 cycles
 .param uin=0.7 mode0=0 mode1=0 chopbyp=0 tramp=2u cycles=300
 .include $ROOT/benches/whole_circuit.spice
 .save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd)
-* The default truncation-error tolerance lets the integrators gather a
-* numerical charge error, which reads as millivolts of offset that move
-* with the reading window. trtol = 1 holds the zero reading within one step.
-.options trtol=1
 .tran 50n {tstop}
 .control
 set num_threads=1

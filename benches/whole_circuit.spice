@@ -5,6 +5,11 @@
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/phasedchop.spice
 
+* The default truncation-error tolerance lets the integrators gather a
+* numerical charge error, which reads as millivolts of offset that move
+* with the reading window. trtol = 1 holds the zero reading within one step.
+.options trtol=1
+
 .param period = {1/3.072e6}
 .param tstart = {tramp + 1u}
 .param tstop = {tstart + cycles*period}
