@@ -44,7 +44,7 @@ xr2n x1n x2s vss sky130_fd_pr__res_high_po w=1.41 l=1775
 csump x1p 0 0.25p
 csumn x1n 0 0.25p
 
-.save x1p x1n
+.save x1p x1n m2 m2b vdd
 
 .control
 set num_threads=1
@@ -62,8 +62,18 @@ meas tran vmean avg vdiff from = 10.4166667u to = 93.75u > /dev/null
 let vchop = vmean * 401 / 400 * 1e6
 let vabs = abs(vchop)
 let chopsq = vchop * vchop
+* skew of the two demodulator phases, m2 against m2b at mid supply
+let half = 0.5 * v(vdd)[0]
+meas tran m2up when v(m2) = $&half rise = 2 > /dev/null
+meas tran m2bdown when v(m2b) = $&half fall = 2 > /dev/null
+meas tran m2down when v(m2) = $&half fall = 2 > /dev/null
+meas tran m2bup when v(m2b) = $&half rise = 2 > /dev/null
+let skew_rise_ns = (m2up - m2bdown) * 1e9
+let skew_fall_ns = (m2down - m2bup) * 1e9
 echo "offset_uv = $&vabs"
 echo "chopped_sq_uv2 = $&chopsq"
 echo "bypassed_sq_uv2 = $bypassed"
+echo "m2_skew_rise_ns = $&skew_rise_ns"
+echo "m2_skew_fall_ns = $&skew_fall_ns"
 .endc
 .end

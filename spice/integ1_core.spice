@@ -1,7 +1,11 @@
 .subckt integ1_core xp xn x1p x1n m1 m1b m2 m2b ib cmo vdd vss
 
+* series input resistors, R Cin near tau_c / 10 with the pair's gate capacitance
+xrip xp xpr vss sky130_fd_pr__res_high_po w=1.41 l=22
+xrin xn xnr vss sky130_fd_pr__res_high_po w=1.41 l=22
+
 * input modulator at the pair gates
-xch1 xp xn ginn ginp m1 m1b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmos=0.15
+xch1 xpr xnr ginn ginp m1 m1b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmos=0.15
 * about 1 kohm at 0.45 V and 1.62 V drive, small charge on the summing nodes
 
 * amplifier
