@@ -10,6 +10,7 @@ from .readout import (
     sample_bits,
     sinc2_mean,
     sinc2_weights,
+    window_means,
     worst,
 )
 
@@ -23,5 +24,6 @@ __all__ = [
     "sample_bits",
     "sinc2_mean",
     "sinc2_weights",
+    "window_means",
     "worst",
 ]

@@ -77,6 +77,17 @@ def sinc2_mean(bits):
     return float(np.dot(weights, bits[-len(weights):]))
 
 
+def window_means(bits, ends):
+    """Sinc-squared density of the windows that end after each count of bits."""
+    bits = np.asarray(bits)
+    means = []
+    for end in ends:
+        if end < WINDOW or end > len(bits):
+            raise BitstreamError(f"a window ending after bit {end} needs {WINDOW} to {len(bits)} bits")
+        means.append(sinc2_mean(bits[:end]))
+    return means
+
+
 def density_to_volts(density, vref):
     return (2.0 * density - 1.0) * vref
 

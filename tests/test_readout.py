@@ -11,6 +11,7 @@ from phasedchop import (
     sample_bits,
     sinc2_mean,
     sinc2_weights,
+    window_means,
     worst,
 )
 from phasedchop import post
@@ -147,3 +148,34 @@ def test_post_fails_without_waveform(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_VREF", "0.9")
     assert post.main(["offset", "--cycles", "330", "--first-edge", "10e-9"]) == 1
+
+
+def test_window_means_follow_a_step_in_density():
+    bits = np.concatenate([np.zeros(256, dtype=int), np.ones(64, dtype=int)])
+    early, late = window_means(bits, [256, 320])
+    assert early == 0.0
+    # the last 64 weights fall from 64 to 1 over 128 squared
+    assert late == pytest.approx(64 * 65 / 2 / 128**2, abs=1e-12)
+
+
+def test_window_means_reject_ends_outside_the_bits():
+    bits = np.tile([1, 0], 150)
+    with pytest.raises(BitstreamError, match="needs 256 to 300"):
+        window_means(bits, [255])
+    with pytest.raises(BitstreamError, match="needs 256 to 300"):
+        window_means(bits, [301])
+
+
+def test_post_prints_offset_at_each_window_end(tmp_path, monkeypatch, capsys):
+    bits = np.concatenate([np.tile([1, 0], 144), np.tile([1, 1, 1, 0], 8)])
+    time, voltage = logic_waveform(bits, 1.8)
+    write_waveform(tmp_path / "dout.txt", time, voltage)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    arguments = ["offset", "--cycles", "320", "--first-edge", "10e-9", "--window-ends", "288,320"]
+    assert post.main(arguments) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["offset_end_288_uv"]) == 0.0
+    assert float(figures["offset_end_320_uv"]) > 0.0
+    assert float(figures["offset_end_320_uv"]) == pytest.approx(float(figures["offset_uv"]))
