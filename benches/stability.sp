@@ -1,5 +1,5 @@
-phasedchop stability: 0.7 full scale for 300 cycles
-.param uin=0.7 mode0=0 mode1=0 chopbyp=0 tramp=2u cycles=300
+phasedchop stability: 0.7 full scale for 300 settled cycles
+.param uin=0.7 mode0=0 mode1=0 chopbyp=0 tramp=2u settle=96 cycles={settle + 300}
 .include $ROOT/benches/whole_circuit.spice
 .save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd)
 .tran 50n {tstop}
@@ -8,28 +8,37 @@ set num_threads=1
 run
 wrdata dout.txt v(dout)
 
-* headroom of both integrators over the 256 cycles that the reading uses
-* Start-up is left out: the supply ramp saturates both integrators before the
-* loop takes hold, and the main bench shows the recovery.
+* least distance of either integrator output from a rail
+let low_1 = (v(xdut.x1p) + v(xdut.x1n) - abs(v(xdut.x1p) - v(xdut.x1n)))/2
+let low_2 = (v(xdut.x2p) + v(xdut.x2n) - abs(v(xdut.x2p) - v(xdut.x2n)))/2
+let high_1 = (v(xdut.x1p) + v(xdut.x1n) + abs(v(xdut.x1p) - v(xdut.x1n)))/2
+let high_2 = (v(xdut.x2p) + v(xdut.x2n) + abs(v(xdut.x2p) - v(xdut.x2n)))/2
+let low = (low_1 + low_2 - abs(low_1 - low_2))/2
+let high = (high_1 + high_2 + abs(high_1 - high_2))/2
+let upper = v(vdd) - high
+let margin = (upper + low - abs(upper - low))/2
+
+* recovery from the supply ramp, the last rise of the margin through 0.2 V
+* The supply ramp saturates both integrators, so the 300 judged cycles start
+* after a settling time, and the recovery time shows that they do.
 let tend = time[length(time)-1]
-let tfrom = tend - 256/3.072e6
-meas tran top_1p max v(xdut.x1p) from=$&tfrom to=$&tend > /dev/null
-meas tran top_1n max v(xdut.x1n) from=$&tfrom to=$&tend > /dev/null
-meas tran top_2p max v(xdut.x2p) from=$&tfrom to=$&tend > /dev/null
-meas tran top_2n max v(xdut.x2n) from=$&tfrom to=$&tend > /dev/null
-meas tran bottom_1p min v(xdut.x1p) from=$&tfrom to=$&tend > /dev/null
-meas tran bottom_1n min v(xdut.x1n) from=$&tfrom to=$&tend > /dev/null
-meas tran bottom_2p min v(xdut.x2p) from=$&tfrom to=$&tend > /dev/null
-meas tran bottom_2n min v(xdut.x2n) from=$&tfrom to=$&tend > /dev/null
-meas tran supply_min min v(vdd) from=$&tfrom to=$&tend > /dev/null
-let top_1 = (top_1p + top_1n + abs(top_1p - top_1n))/2
-let top_2 = (top_2p + top_2n + abs(top_2p - top_2n))/2
-let top = (top_1 + top_2 + abs(top_1 - top_2))/2
-let bottom_1 = (bottom_1p + bottom_1n - abs(bottom_1p - bottom_1n))/2
-let bottom_2 = (bottom_2p + bottom_2n - abs(bottom_2p - bottom_2n))/2
-let bottom = (bottom_1 + bottom_2 - abs(bottom_1 - bottom_2))/2
-let upper = supply_min - top
-let headroom = (upper + bottom - abs(upper - bottom))/2
+let tfrom = tend - 300/3.072e6
+meas tran trecover when margin = 0.2 rise = last > /dev/null
+let recovery_us = (trecover - 2e-6) * 1e6
+let window_start_us = (tfrom - 2e-6) * 1e6
+meas tran headroom min margin from=$&tfrom to=$&tend > /dev/null
 echo "headroom_v = $&headroom"
+echo "recovery_us = $&recovery_us"
+echo "window_start_us = $&window_start_us"
+
+* integrator common modes against their references
+let cm_1 = (v(xdut.x1p) + v(xdut.x1n))/2
+let cm_2 = (v(xdut.x2p) + v(xdut.x2n))/2
+meas tran cm_1_avg avg cm_1 from=$&tfrom to=$&tend > /dev/null
+meas tran cm_2_avg avg cm_2 from=$&tfrom to=$&tend > /dev/null
+let cm_error_x1_mv = (cm_1_avg - 0.65) * 1000
+let cm_error_x2_mv = (cm_2_avg - 0.8) * 1000
+echo "cm_error_x1_mv = $&cm_error_x1_mv"
+echo "cm_error_x2_mv = $&cm_error_x2_mv"
 .endc
 .end

@@ -15,15 +15,17 @@ xota ginp ginn fp fn sp sn lp ln hp hn x1p x1n ib cmo vdd vss ota1
 xcsp fp vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 xcsn fn vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 * 98 fF, the fold node junctions and the Rs parasitic bring tau_c to 4 ns at tt
-xch2n fp fn rp rn m2 m2b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmos=0.15
-* under 1 kohm at the 0.4 V fold node
+xch2n fp fn rp rn m2 m2b vdd vss chopper wnmos=4 lnmos=0.15 wpmos=0.42 lpmos=0.15
+* The switches carry the cascode current. Their on-resistance mismatch times
+* that current moves the fold nodes with the chopper phase and demodulates
+* into offset, so they are four times the CH1 width.
 xrsp rp sp vss sky130_fd_pr__res_high_po w=5.73 l=262
 xrsn rn sn vss sky130_fd_pr__res_high_po w=5.73 l=262
 * 15 kohm, four times the cascode 1/gm at tt, wide because its mismatch is not chopped
 
 * pmos demodulator
-xch2p lp ln hp hn m2 m2b vdd vss chopper wnmos=0.42 lnmos=0.15 wpmos=2 lpmos=0.15
-* pfet set, about 3 kohm, 40 mV drop at the load current
+xch2p lp ln hp hn m2 m2b vdd vss chopper wnmos=0.42 lnmos=0.15 wpmos=8 lpmos=0.15
+* pfet set, under 1 kohm for the same reason as ch2n
 
 * wire estimates
 cw1 xp vss 3f
