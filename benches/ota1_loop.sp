@@ -16,14 +16,16 @@ vm2 m2 0 {vdd}
 vm2b m2b 0 0
 
 * integ1_core, broken between Rs and the cascode sources, where both the differential and the cmfb loop pass
-xch1 xp xn ginn ginp m1 m1b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmos=0.15
+xrip xp xpr vss sky130_fd_pr__res_high_po w=1.41 l=22
+xrin xn xnr vss sky130_fd_pr__res_high_po w=1.41 l=22
+xch1 xpr xnr ginn ginp m1 m1b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmos=0.15
 xota ginp ginn fp fn sxp sxn lp ln hp hn x1p x1n ib cmo vdd vss ota1
 xcsp fp vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 xcsn fn vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xch2n fp fn rp rn m2 m2b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmos=0.15
+xch2n fp fn rp rn m2 m2b vdd vss chopper wnmos=4 lnmos=0.15 wpmos=0.42 lpmos=0.15
 xrsp rp syp vss sky130_fd_pr__res_high_po w=5.73 l=262
 xrsn rn syn vss sky130_fd_pr__res_high_po w=5.73 l=262
-xch2p lp ln hp hn m2 m2b vdd vss chopper wnmos=0.42 lnmos=0.15 wpmos=2 lpmos=0.15
+xch2p lp ln hp hn m2 m2b vdd vss chopper wnmos=0.42 lnmos=0.15 wpmos=8 lpmos=0.15
 cw1 xp vss 3f
 cw2 xn vss 3f
 cw3 rp vss 3f

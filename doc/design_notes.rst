@@ -111,23 +111,120 @@ limit alone, trtol = 3, reltol = 3e-4 and chgtol = 1e-16 each left
 errors of 0.2 to 23 mV. The whole-circuit benches now set trtol = 1,
 which makes each run slower (see the README for the times measured).
 
+Tolerance and CPU time
+----------------------
+
+The zero bench at tt was run once with each of four settings in the
+whole-circuit harness, four runs side by side on the 8-core machine with
+other simulations beside them, so the CPU times are high against an idle
+machine but comparable with each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU time
+     - Readings at window ends 266, 282, 298, 314 and 330 (uV)
+   * - trtol = 1
+     - 925 s
+     - -659, -440, -110, -220, -110
+   * - reltol = 1e-4
+     - 1041 s
+     - -659, -440, -220, -330, -110
+   * - method = gear
+     - 564 s
+     - -5054, -1428, 769, 3845, -6921
+   * - method = gear, trtol = 1
+     - 1168 s
+     - -659, -440, -220, -330, -110
+
+Gear alone wanders by millivolts as the default tolerance did. The three
+settings that hold the reading agree within one step at every window end,
+and trtol = 1 is the cheapest of them, so it stays. The readings still
+move toward zero from window to window, so the loop has not fully settled
+at cycle 266 (see the zero-mode reading below).
+
+Zero-mode reading
+-----------------
+
+The zero bench runs at tt with no mismatch, so the nominal circuit has no
+offset to find. Its reading over the last window is one step (-110 uV)
+and the earlier windows read -659 to -220 uV, moving toward zero as the
+run goes on. The step of the reading and the settling after the supply
+ramp set the figure, not the circuit, and the row stays open as DR8
+foresaw.
+
 Core offset at ss_cold
 ----------------------
 
-With clockgen driving the choppers, the offset bench reads up to 157 uV
+With clockgen driving the choppers, the offset bench read up to 157 uV
 at ss_cold (6 of 20 samples over 100 uV), where ideal bench phases with a
-fixed 3.2 ns delay gave 74 uV. Three attempts are recorded. A CH1 with the
-least NMOS width (0.42 um, half the channel charge) read 158 uV, so
-switch charge injection is not the cause. A stronger trip NMOS in the
-delay cell cut the m2 rise-to-fall difference at ss_cold from 0.48 ns to
-0.20 ns and read 157 uV, so the edge asymmetry is not the cause either.
-Both changes were taken back. A third run with trtol = 1 read 158.7 uV,
-so unlike the whole-circuit readings this miss is not numerical. The
-remaining difference from the ideal
-phases is the demodulator delay itself (4.0 ns, ratio 0.85, against
-3.2 ns). No series input resistor was added, so R·Cin is set by the CH1
-switch alone and lies far below the tenth of τc that the 0.8 ratio
-assumes.
+fixed 3.2 ns delay gave 74 uV. Six attempts are recorded, each run with
+``signoff sim signoff/phasedchop.toml offset --corner ss_cold`` over 20
+samples.
+
+1. A CH1 with the least NMOS width (0.42 um, half the channel charge)
+   read 158 uV, so switch charge injection is not the cause.
+2. A stronger trip NMOS in the delay cell cut the m2 rise-to-fall
+   difference at ss_cold from 0.48 ns to 0.20 ns and read 157 uV, so the
+   edge asymmetry is not the cause either.
+3. trtol = 1 read 158.7 uV, so unlike the whole-circuit readings this
+   miss is not numerical. Attempts 1 to 3 were taken back.
+4. A 5 kΩ series resistor (res_high_po, 1.41 by 22 um) ahead of CH1 in
+   each leg, for R·Cin near τc/10, read 119 uV worst (2 of 20 over
+   100 uV). It is kept. Adding devices redraws every sample, so the
+   samples of this run and the earlier ones are not the same draws.
+5. The delay cell's capacitor at 8.5, 9.37 and 10 um a side read 119.09,
+   119.07 and 119.07 uV on the same draws, and no sample moved by more
+   than 11 uV. The residual does not depend on the demodulator delay.
+   The offset bench now prints the m2 to m2b skew of each sample. It is
+   0.01 ns on most edges and up to 1 ns on a few, and does not follow the
+   offset (the worst sample has 0.01 ns), so both phases still come from
+   their own delay cells.
+6. With the choppers held still, the mean of the straight and crossed
+   operating points matched the chopped reading of each sample within a
+   few microvolts, so the residual is static. Scratch copies of the bench
+   (not kept) then held every device of the core free of mismatch
+   (mult = 1e12 leaves a kit device's size as it is and scales away its
+   mismatch) except one group at a time. The CH2n and CH2p switches
+   dominated. They carry the cascode and load currents, and their
+   on-resistance mismatch moves the fold nodes in step with the chopper,
+   which the demodulator turns into a DC error. CH2n went from 1 to 4 um
+   and CH2p from 2 to 8 um. The full bench then read 59.8, 54.5 and
+   66.1 uV worst of 20 at tt, ss_cold and ff_hot.
+
+The largest remaining parts are the NMOS cascodes (up to 50 uV at tt
+alone) and the bench itself. Its feedback resistors pull the summing
+nodes to 0.55 V, so each input and feedback resistor carries 0.1 V of
+common mode and its mismatch reads as up to 30 uV of offset with the core
+free of mismatch. The modulator carries no such current through C1.
+
+Chopper-edge charge loss
+------------------------
+
+The own row ``charge_loss``, 2 Cin / (C1 2π GBW T), reads 0.090, 0.052
+and 0.135 % at tt, ss_cold and ff_hot against 0.05 %
+(``signoff sim signoff/phasedchop.toml ota1_loop``, with the series input
+resistors and the wider CH2 switches). Three attempts are recorded, each
+run on ota1_loop at the three corners and taken back.
+
+1. Miller capacitors from 25.3 to 21 um a side (0.9 pF) raised the GBW
+   to 24.4, 30.3 and 20.4 MHz and cut the loss to 0.074, 0.047 and
+   0.105 %, but the differential phase margin fell to 46 to 51 degrees.
+2. The input pair at half width (12/1) cut Cin in half, but its gm fell
+   with it (GBW 15.8, 21.4 and 12.8 MHz), so the loss only fell to 0.080,
+   0.051 and 0.107 %.
+3. The pair at 12/0.5 met the row (0.023, 0.011 and 0.040 %) with at
+   least 71 degrees of margin. Its lower output resistance refers the
+   cascode and CH2 errors to the input more strongly, and the static
+   offset (mean of the straight and crossed operating points, which
+   tracks the chopped reading within a few microvolts) rose to 76, 78
+   and 101 uV worst of 20 at tt, ss_cold and ff_hot, against 50 to 61 uV
+   with the 24/1 pair.
+
+Row 1 binds and the charge-loss bound is the project's own, so the pair
+stays at 24/1 and the row stays open. The error model carries the loss
+as a term of its own and will show what it costs in SNDR.
 
 Comparator metastability
 ------------------------
