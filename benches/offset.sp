@@ -10,8 +10,10 @@ vcmo cmo0 0 0.65
 rcmo cmo0 cmo 10k
 
 * chopper phases from clockgen, which delays m2 by its own delay cell
+* The sampling clock is held low. No chopper phase comes from it, and its
+* edges took three quarters of the run time.
 .param tclk = {1 / 3.072e6}
-vclk clk_src 0 pulse(0 {vdd} 20n 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+vclk clk_src 0 0
 rclk clk_src clk 50
 vch ch_src 0 pulse({vdd} 0 {tch/2 + 20n + tclk/2} 0.5n 0.5n {tch/2 - 0.5n} {tch})
 rch ch_src clkch 50

@@ -182,8 +182,8 @@ samples.
    offset (the worst sample has 0.01 ns), so both phases still come from
    their own delay cells.
 6. With the choppers held still, the mean of the straight and crossed
-   operating points matched the chopped reading of each sample within a
-   few microvolts, so the residual is static. Scratch copies of the bench
+   operating points matched the chopped reading of each sample within
+   15 uV, so the residual is mostly static. Scratch copies of the bench
    (not kept) then held every device of the core free of mismatch
    (mult = 1e12 leaves a kit device's size as it is and scales away its
    mismatch) except one group at a time. The CH2n and CH2p switches
@@ -218,7 +218,7 @@ run on ota1_loop at the three corners and taken back.
    least 71 degrees of margin. Its lower output resistance refers the
    cascode and CH2 errors to the input more strongly, and the static
    offset (mean of the straight and crossed operating points, which
-   tracks the chopped reading within a few microvolts) rose to 76, 78
+   tracks the chopped reading within 15 uV) rose to 76, 78
    and 101 uV worst of 20 at tt, ss_cold and ff_hot, against 50 to 61 uV
    with the 24/1 pair.
 

@@ -138,5 +138,67 @@ model, the layout), the table says so, and the item stands in
      - A chopper-edge charge loss of 0.15 % alone lowers SNDR to 71.5 dB.
      - serious
      - The loss is bounded at 0.05 %, which sets OTA1's least GBW and
-       largest input capacitance.
-     - Own row ``charge_loss`` on ``ota1_loop`` at every corner.
+       largest input capacitance. The bound is missed at tt and ff_hot
+       (0.090 and 0.135 %), and a pair small enough to meet it raises
+       the offset of row 1 (design notes).
+     - Own row ``charge_loss`` on ``ota1_loop`` at every corner, pending.
+       The error model will take Cin and the GBW from the same corner's
+       block runs, apply the loss at each chopper edge, and print the
+       SNDR it costs, so the bound can be judged by its effect on row 5.
+
+Review of the first landing
+---------------------------
+
+The landed netlists and results were read again, and the runs named below
+were made. Each row gives the failing case and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Row 1 at ss_cold read 157 uV worst of 20 with clockgen driving the
+       choppers.
+     - serious
+     - A 5 kΩ series resistor ahead of CH1 in each leg, for R·Cin near
+       τc/10 (119 uV). A delay sweep showed the residual independent of
+       the demodulator delay, and the m2 to m2b skew, now printed per
+       sample, does not follow it. The residual matched the mean of the
+       two static chopper states, and CH2n and CH2p on-resistance
+       mismatch dominated it, so those switches are four times wider.
+     - ``offset`` at three corners over 20 samples, 59.8, 54.5 and
+       66.1 uV worst.
+   * - L2
+     - ``stable_headroom`` at ss_cold and 125 C read 0.137 V inside the
+       recovery from the supply ramp.
+     - moderate
+     - The stability bench waits 96 cycles after the ramp and judges the
+       next 300. It prints the recovery time (the last rise of the
+       margin through 0.2 V) and the common-mode error of both
+       integrators.
+     - ``stable`` and ``stable_headroom`` at -40 and 125 C at every
+       corner. Worst headroom 0.31 V (ff_hot, -40 C), recovery 10.5
+       to 15.4 us against a window that starts 32.25 us after the ramp,
+       common-mode error of X1 at most 74 mV and of X2 at most 36 mV.
+   * - L3
+     - The zero-mode row reads one step (110 uV) at tt.
+     - moderate
+     - None within the specification (DR8). The reading is printed at
+       the window ends 266, 282, 298, 314 and 330, and moves toward zero
+       from -659 to -110 uV as the loop settles.
+     - ``zero`` row, pending.
+   * - L4
+     - CI on a 2-core machine with the extracted core, the model's
+       agreement runs and the counter flow still to come, against a
+       120-minute limit.
+     - serious
+     - trtol = 1 stays, as the cheapest setting that holds the reading
+       (compared with reltol = 1e-4 and gear on the zero bench). The
+       offset bench holds the sampling clock low, which cut its run time
+       by three quarters. The README records the CPU time of each bench.
+     - The clean-clone CI run recorded in the README.
