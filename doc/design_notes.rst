@@ -199,6 +199,60 @@ nodes to 0.55 V, so each input and feedback resistor carries 0.1 V of
 common mode and its mismatch reads as up to 30 uV of offset with the core
 free of mismatch. The modulator carries no such current through C1.
 
+Headroom inside the start-up
+----------------------------
+
+The stability bench first judged the headroom over the last 256 of 300
+cycles, which at ss_cold and 125 C began inside the recovery from the
+supply ramp (0.137 V). The bench now waits 96 cycles after the ramp and
+judges the next 300, and prints the recovery time, the last rise of the
+least rail distance through 0.2 V.
+``signoff sim signoff/phasedchop.toml stability`` (schematic) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Headroom (V)
+     - Recovery (us)
+     - X1 / X2 CM error (mV)
+     - Reading error (%FS)
+   * - tt, -40 C
+     - 0.44
+     - 12.7
+     - -20 / -5
+     - 0.25
+   * - tt, 125 C
+     - 0.35
+     - 13.9
+     - -70 / 9
+     - 0.26
+   * - ss_cold, -40 C
+     - 0.49
+     - 14.0
+     - -26 / -36
+     - 0.02
+   * - ss_cold, 125 C
+     - 0.32
+     - 15.4
+     - -70 / -8
+     - 0.33
+   * - ff_hot, -40 C
+     - 0.31
+     - 10.5
+     - -23 / 12
+     - 0.31
+   * - ff_hot, 125 C
+     - 0.31
+     - 11.3
+     - -74 / 29
+     - 0.26
+
+Every recovery ends well before the judged window opens (32.25 us after
+the ramp). The X1 common mode sits up to 74 mV low when hot, because only
+a third of the output CM reaches the CMFB pair, but the headroom keeps
+0.31 V, so the CMFB loops were left as they are.
+
 Chopper-edge charge loss
 ------------------------
 
