@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff pending clean loop
+.PHONY: all deps run test pytest signoff pending clean loop crossings
 
 all: run
 
@@ -38,3 +38,7 @@ clean:
 # ideal loop at slow, typical and fast RC
 loop: deps
 	$(PYTHON) -m phasedchop.loop
+
+# each leaf block's shortest bench at the supply and temperature crossings, outside CI
+crossings: deps
+	$(PYTHON) -m phasedchop.crossings

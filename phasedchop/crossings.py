@@ -1,0 +1,288 @@
+"""Each leaf block's shortest bench at the crossings of the supply and temperature ranges."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/phasedchop.toml"
+GENERATOR = "phasedchop/crossings.py"
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+    about: str
+
+
+CROSSINGS = [
+    Crossing("ss_cold", "ss", 1.62, -40, "high", "slow devices cold at low supply (the locked corner)"),
+    Crossing("ff_hot_low_vdd", "ff", 1.62, 125, "low", "fast devices hot at low supply"),
+    Crossing("ss_cold_fast_rc", "ss", 1.62, -40, "low", "slow devices with fast passives, cold"),
+    Crossing("ss_hot_fast_rc", "ss", 1.62, 125, "low", "slow devices with fast passives, hot"),
+    Crossing("ff_cold_slow_rc", "ff", 1.98, -40, "high", "fast devices with slow passives, cold"),
+    Crossing("ff_hot_slow_rc", "ff", 1.98, 125, "high", "fast devices with slow passives, hot"),
+]
+
+# shortest bench of each leaf cell
+BENCHES = {
+    "ota1_loop": ["ota1", "chopper"],
+    "ota2_loop": ["ota2"],
+    "quantizer_offset": ["strongarm", "srlatch"],
+    "dac": ["retimer", "dac"],
+    "delay": ["delay_cell", "clockgen"],
+    "halfscale": ["testmux", "cmref", "bias"],
+}
+
+UNITS = {"deg": "deg", "mhz": "MHz", "pct": "%", "mv": "mV", "uv": "uV", "ohm": "ohm", "ua": "uA", "ns": "ns", "db": "dB"}
+
+
+@dataclass
+class Run:
+    values: dict = field(default_factory=dict)
+    fault: str = ""
+
+
+@dataclass
+class Limit:
+    low: float = None
+    high: float = None
+    unit: str = ""
+    statistic: str = ""
+
+    def text(self):
+        if self.low is not None and self.high is not None:
+            words = f"{self.low:g} to {self.high:g}"
+        elif self.low is not None:
+            words = f"≥ {self.low:g}"
+        else:
+            words = f"≤ {self.high:g}"
+        return f"{self.statistic} {words}" if self.statistic else words
+
+    def missed(self, value):
+        # signoff fails a value that meets a lone max only by being negative, and so does this table
+        if self.statistic:
+            return False
+        if self.low is not None and value < self.low:
+            return True
+        if self.high is not None and (value > self.high or self.low is None and value < 0):
+            return True
+        return False
+
+
+def corner_toml(crossing):
+    return "\n".join([
+        "[[corner]]",
+        f'name = "{crossing.name}"',
+        f'process = "{crossing.process}"',
+        f"vdd = {crossing.vdd}",
+        f"temp = {crossing.temp}",
+        f'res = "{crossing.passives}"',
+        f'cap = "{crossing.passives}"',
+        "params = {vref = 0.9}",
+        "",
+    ])
+
+
+def write_config(folder):
+    # ss_cold is already a corner of the locked file, and a corner may not be given twice
+    path = folder / "crossings.toml"
+    added = [corner_toml(crossing) for crossing in CROSSINGS if crossing.name != "ss_cold"]
+    path.write_text(f'include = "{CONFIG}"\n\n' + "\n".join(added))
+    return path
+
+
+def read_limits(path=CONFIG):
+    config = tomllib.loads((ROOT / path).read_text())
+    included = config.get("include", [])
+    limits = {}
+    for other in [included] if isinstance(included, str) else included:
+        limits.update(read_limits(other))
+    for row in config.get("spec", []):
+        if row.get("stretch"):
+            continue
+        limit = limits.setdefault(row["figure"], Limit())
+        if "min" in row:
+            limit.low = row["min"] if limit.low is None else max(limit.low, row["min"])
+        if "max" in row:
+            limit.high = row["max"] if limit.high is None else min(limit.high, row["max"])
+        limit.unit = row.get("unit", limit.unit)
+        limit.statistic = row.get("statistic", limit.statistic)
+    return limits
+
+
+def parse_summary(text, bench):
+    """Runs by corner from the lines that signoff sim prints, 'BENCH CORNER: name=value, ...'."""
+    runs = {}
+    for line in text.splitlines():
+        match = re.fullmatch(rf"{re.escape(bench)} (\w+): (.*)", line.strip())
+        if not match:
+            continue
+        pairs = [re.fullmatch(r"(\w+)=(\S+)", word) for word in match[2].split(", ")]
+        if not all(pairs):
+            runs[match[1]] = Run(fault=match[2])
+            continue
+        run = Run()
+        for pair in pairs:
+            try:
+                value = float(pair[2])
+            except ValueError:
+                value = None
+            run.values[pair[1]] = value if value is not None and math.isfinite(value) else None
+        runs[match[1]] = run
+    return runs
+
+
+def unit_of(figure, limits):
+    if figure in limits and limits[figure].unit:
+        return limits[figure].unit
+    return UNITS.get(figure.rsplit("_", 1)[-1], "")
+
+
+def cell(run, name, limit):
+    if run.fault:
+        return "failed (run)"
+    value = run.values.get(name)
+    if name not in run.values:
+        return "failed (not printed)"
+    if value is None:
+        return "failed (none)"
+    if limit and limit.missed(value):
+        return f"**{value:.5g} miss**"
+    return f"{value:.5g}"
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(map(str, widths)))
+    lines.append("")
+    for row in [header, *rows]:
+        lines += [f"   {'*' if index == 0 else ' '} - {text}".rstrip() for index, text in enumerate(row)]
+    return lines + [""]
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f} min"
+
+
+def document(results, times, limits):
+    names = [crossing.name for crossing in CROSSINGS]
+    lines = [
+        f".. Generated by `make crossings` ({GENERATOR}). Edit the generator, not this file.",
+        "",
+        "Crossings",
+        "=========",
+        "",
+        "The three sign-off corners (tt, ss_cold and ff_hot) move supply, temperature and",
+        "process together. The specification allows a supply of 1.62 to 1.98 V at any",
+        "temperature from -40 to 125 C, and the poly resistors and MIM capacitors of SKY130",
+        "have their own corners. Before the corners count as closed, each leaf block's",
+        "shortest bench is run once at the crossings below, without mismatch samples.",
+        "These runs are not part of CI.",
+        "",
+    ]
+    lines += list_table(
+        ["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors", "Meaning"],
+        [[c.name, c.process, f"{c.vdd:g}", f"{c.temp:g}", c.passives, c.about] for c in CROSSINGS],
+        [16, 8, 8, 10, 12, 30],
+    )
+    lines += [
+        "VREF is 0.9 V at every crossing. The corners other than ss_cold are added by a",
+        "configuration under build/crossings that includes the project's configuration,",
+        "so the locked limits and the CI configuration are left as they are.",
+        "",
+        "Benches",
+        "-------",
+        "",
+        "Every bench is run with ``signoff sim`` on the schematics, so each figure repeats",
+        "exactly. The whole-circuit benches take several CPU minutes each, so testmux,",
+        "cmref and bias are covered by one of them, halfscale.",
+        "",
+    ]
+    lines += list_table(
+        ["Bench", "Leaf cells", "Wall time", "CPU time"],
+        [[bench, ", ".join(BENCHES[bench]), minutes(times[bench][0]), minutes(times[bench][1])] for bench in results],
+        [20, 30, 10, 10],
+    )
+    lines += [
+        "Results",
+        "-------",
+        "",
+        "A limit is taken from the specification rows of the sign-off configuration. A",
+        "value outside it is marked as a miss. A figure that a run did not print, and",
+        "every figure of a run that failed, is marked as failed. The limit on a spread of",
+        "mismatch samples (sigma) is shown but not applied, because a crossing is one run",
+        "without mismatch.",
+        "",
+    ]
+    rows = []
+    for bench, runs in results.items():
+        figures = [figure.split(".", 1)[1] for figure in limits if figure.startswith(bench + ".")]
+        for run in runs.values():
+            figures += [name for name in run.values if name not in figures]
+        for name in figures:
+            figure = f"{bench}.{name}"
+            limit = limits.get(figure)
+            rows.append([figure, unit_of(figure, limits), limit.text() if limit else "no row", *[cell(runs[corner], name, limit) for corner in names]])
+    lines += list_table(["Figure", "Unit", "Limit", *names], rows, [24, 6, 10, *[10] * len(names)])
+    failures = [(bench, corner, run.fault) for bench, runs in results.items() for corner, run in runs.items() if run.fault]
+    if failures:
+        lines += ["Runs that failed:", ""]
+        lines += [f"- {bench} at {corner}: {fault}" for bench, corner, fault in failures]
+        lines.append("")
+    wall, cpu = (sum(spent[index] for spent in times.values()) for index in (0, 1))
+    lines += [f"The runs took {minutes(wall)} of wall time and {minutes(cpu)} of CPU, on two cores.", ""]
+    misses = sum(text.endswith(" miss**") for row in rows for text in row)
+    failed = sum(text.startswith("failed") for row in rows for text in row)
+    return "\n".join(lines), misses, failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m phasedchop.crossings")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("benches", nargs="*", default=list(BENCHES))
+    args = parser.parse_args(argv)
+    os.chdir(ROOT)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    config = write_config(folder)
+    corners = ",".join(crossing.name for crossing in CROSSINGS)
+
+    # one signoff sim a bench, two cores, no mismatch samples
+    results, times = {}, {}
+    for bench in args.benches:
+        start, before = time.monotonic(), os.times()
+        command = ["signoff", "sim", str(config), bench, "--corner", corners, "--samples", "0", "-j", "2", "--out", str(folder / bench)]
+        print(" ".join(command), flush=True)
+        done = subprocess.run(command, capture_output=True, text=True)
+        (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
+        print(done.stdout + done.stderr, end="", flush=True)
+        runs = parse_summary(done.stdout, bench)
+        last = (done.stdout + done.stderr).strip().splitlines()[-1:] or [f"exit status {done.returncode}"]
+        for crossing in CROSSINGS:
+            runs.setdefault(crossing.name, Run(fault=f"no figures printed ({last[0]})"))
+        results[bench] = runs
+        after = os.times()
+        times[bench] = (time.monotonic() - start, after.children_user + after.children_system - before.children_user - before.children_system)
+
+    text, misses, failed = document(results, times, read_limits())
+    Path(args.doc).write_text(text)
+    print(f"crossings: {misses} misses, {failed} failed figures, written to {args.doc}")
+    return 1 if misses or failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

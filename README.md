@@ -105,6 +105,7 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make run` | the whole modulator on transistors at typical, +0.3 of full scale after a supply ramp, and prints its reading |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make loop` | the ideal loop (phasedchop.loop) at slow, typical and fast RC |
+| `make crossings` | each leaf block's shortest bench at the crossings of the supply and temperature ranges, outside CI, written to doc/crossings.rst |
 
 Each target installs the Python packages it needs (numpy, scipy, pytest)
 with pip. The project needs ngspice, the SKY130 PDK under $PDK_ROOT and
@@ -120,5 +121,5 @@ stands in signoff/pending, which CI prints.
 | benches/ | ngspice testbenches, one per row |
 | phasedchop/ | the readout (bitstream reader, sinc² mean) and the ideal loop |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the crossing table |
 | tests/ | pytest cases, their inputs in tests/cases and the planted fault in tests/faults |
