@@ -119,7 +119,7 @@ stands in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one subcircuit a file: leaf blocks, integ1_core, integ1, integ2 and the top level phasedchop |
 | benches/ | ngspice testbenches, one per row |
-| phasedchop/ | the readout (bitstream reader, sinc² mean) and the ideal loop |
+| phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop and the crossing runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, the design notes and the crossing table |
 | tests/ | pytest cases, their inputs in tests/cases and the planted fault in tests/faults |
