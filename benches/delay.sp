@@ -72,11 +72,15 @@ iinjn 0 xcore.fn dc 0 ac -1n
 .control
 set num_threads=1
 
-* tau_c as the pole of the current through Rs, normalised to low frequency
+* tau_c as the pole of the current through Rs, against its level at 1 MHz
+* The response still climbs below about 100 kHz at some crossings, so a
+* level taken at the lowest frequency would put the pole too high.
 ac dec 100 10k 10g
 let vrs = (v(xcore.rp) - v(xcore.sp)) - (v(xcore.rn) - v(xcore.sn))
-let h = mag(vrs) / mag(vrs[0])
-meas ac f3 when h = 0.7071068 fall = 1 > /dev/null
+let vrsm = mag(vrs)
+meas ac plateau find vrsm at = 1e6 > /dev/null
+let h = vrsm / plateau
+meas ac f3 when h = 0.7071068 fall = 1 from = 1e6 > /dev/null
 let tauc = 1e9/(2*pi*f3)
 set tauc_keep = "$&tauc"
 
