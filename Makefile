@@ -2,12 +2,19 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff pending clean loop
+.PHONY: all deps run test pytest signoff pending clean loop layout layout-png
 
 all: run
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
+
+# first-integrator core, drawn from the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1_core.tcl
+
+layout-png: layout
+	klayout -zz -r layout/integ1_core_png.py -rd gds=build/layout/integ1_core.gds -rd png=doc/integ1_core.png
 
 # whole modulator at typical, +0.3 full scale, prints its reading
 run: deps
@@ -16,7 +23,7 @@ run: deps
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps
+signoff: deps layout
 	@mkdir -p build
 	@status=0; for config in $(RUNS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \

@@ -11,8 +11,4 @@ xs3n ap phb yn vss sky130_fd_pr__nfet_01v8_lvt w={wnmos} l={lnmos} nf=1 ad={wnmo
 xs3p ap ph yn vdd sky130_fd_pr__pfet_01v8 w={wpmos} l={lpmos} nf=1 ad={wpmos*0.29} as={wpmos*0.29} pd={2*(wpmos+0.29)} ps={2*(wpmos+0.29)}
 xs4n an phb yp vss sky130_fd_pr__nfet_01v8_lvt w={wnmos} l={lnmos} nf=1 ad={wnmos*0.29} as={wnmos*0.29} pd={2*(wnmos+0.29)} ps={2*(wnmos+0.29)}
 xs4p an ph yp vdd sky130_fd_pr__pfet_01v8 w={wpmos} l={lpmos} nf=1 ad={wpmos*0.29} as={wpmos*0.29} pd={2*(wpmos+0.29)} ps={2*(wpmos+0.29)}
-
-* wire estimates
-cw1 yp vss 2f
-cw2 yn vss 2f
 .ends

@@ -12,9 +12,9 @@ xch1 xpr xnr ginn ginp m1 m1b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmo
 xota ginp ginn fp fn sp sn lp ln hp hn x1p x1n ib cmo vdd vss ota1
 
 * spike shaping ahead of the nmos demodulator
-xcsp fp vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xcsn fn vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-* 98 fF, the fold node junctions and the Rs parasitic bring tau_c to 4 ns at tt
+xcsp fp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsn fn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 54 fF, the fold node junctions, the Rs parasitic and the drawn wiring bring tau_c to 4 ns at tt
 xch2n fp fn rp rn m2 m2b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmos=0.15
 * under 1 kohm at the 0.4 V fold node
 xrsp rp sp vss sky130_fd_pr__res_high_po w=5.73 l=262
@@ -24,10 +24,4 @@ xrsn rn sn vss sky130_fd_pr__res_high_po w=5.73 l=262
 * pmos demodulator
 xch2p lp ln hp hn m2 m2b vdd vss chopper wnmos=0.42 lnmos=0.15 wpmos=2 lpmos=0.15
 * pfet set, about 3 kohm, 40 mV drop at the load current
-
-* wire estimates
-cw1 xp vss 3f
-cw2 xn vss 3f
-cw3 rp vss 3f
-cw4 rn vss 3f
 .ends

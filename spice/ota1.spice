@@ -81,12 +81,4 @@ xmns vbp nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.
 xrp vdd rp1 vss sky130_fd_pr__res_high_po w=0.35 l=190
 xmrp vbp vbp rp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 0.35 V across the pmos loads
-
-* wire estimates
-cw1 o1p vss 5f
-cw2 o1n vss 5f
-cw3 outp vss 10f
-cw4 outn vss 10f
-cw5 tail vss 5f
-cw6 vcm vss 5f
 .ends
