@@ -20,45 +20,14 @@ xdut clk clkch chopbyp clks clkr m1 m1b m2 m2b vdd 0 clockgen
 cclks clks 0 20f
 cclkr clkr 0 10f
 
-* ch1 gates, four lvt switches a phase
-vx nx 0 0.45
-xs1a nx m1 nx 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs1b nx m1 nx 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs1c nx m1 nx 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs1d nx m1 nx 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs2a nx m1b nx 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs2b nx m1b nx 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs2c nx m1b nx 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xs2d nx m1b nx 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-
-* ch2n and ch2p gates, four nfet and four pfet on each phase
-vn nn 0 0.3
-vp np 0 {vdd-0.3}
-xs3a nn m2 nn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs3b nn m2 nn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs3c nn m2 nn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs3d nn m2 nn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs4a np m2 np vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xs4b np m2 np vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xs4c np m2 np vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xs4d np m2 np vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xs5a nn m2b nn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs5b nn m2b nn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs5c nn m2b nn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs5d nn m2b nn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xs6a np m2b np vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xs6b np m2b np vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xs6c np m2b np vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xs6d np m2b np vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-
-* first-integrator core, chopper straight, for its shaping time constant
+* first-integrator core, the chopper load, static in .ac for its shaping time constant
 iib ib 0 5u
 vcmo cmo0 0 0.65
 rcmo cmo0 cmo 10k
 vin in0 0 0.45
 rsrcp in0 xp 1k
 rsrcn in0 xn 1k
-xcore xp xn x1p x1n vdd 0 vdd 0 ib cmo vdd 0 integ1_core
+xcore xp xn x1p x1n m1 m1b m2 m2b ib cmo vdd 0 integ1_core
 vx2 x2s 0 0.65
 xr2p x1p x2s 0 sky130_fd_pr__res_high_po w=1.41 l=1775
 xr2n x1n x2s 0 sky130_fd_pr__res_high_po w=1.41 l=1775

@@ -20,8 +20,8 @@ xrip xp xpr vss sky130_fd_pr__res_high_po w=1.41 l=22
 xrin xn xnr vss sky130_fd_pr__res_high_po w=1.41 l=22
 xch1 xpr xnr ginn ginp m1 m1b vdd vss chopper wnmos=1 lnmos=0.15 wpmos=0.42 lpmos=0.15
 xota ginp ginn fp fn sxp sxn lp ln hp hn x1p x1n ib cmo vdd vss ota1
-xcsp fp vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xcsn fn vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xcsp fp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsn fn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xch2n fp fn rp rn m2 m2b vdd vss chopper wnmos=4 lnmos=0.15 wpmos=0.42 lpmos=0.15
 xrsp rp syp vss sky130_fd_pr__res_high_po w=5.73 l=262
 xrsn rn syn vss sky130_fd_pr__res_high_po w=5.73 l=262
