@@ -24,16 +24,21 @@ xclock clk clkch byp clks clkr m1 m1b m2 m2b vdd vss clockgen
 cclks clks 0 20f
 cclkr clkr 0 10f
 
-* input legs, wide resistors because their mismatch times the 0.1 V across them is read as offset
+* input legs
 vin in0 0 0.45
 rsrcp in0 inp 1k
 rsrcn in0 inn 1k
 xr1p inp xp vss sky130_fd_pr__res_high_po w=5.73 l=7230
 xr1n inn xn vss sky130_fd_pr__res_high_po w=5.73 l=7230
 
-* feedback
-xrfp x1p xp vss sky130_fd_pr__res_high_po w=5.73 l=7230
-xrfn x1n xn vss sky130_fd_pr__res_high_po w=5.73 l=7230
+* feedback through 0.2 V level shifts
+* The summing nodes then sit at 0.45 V as in the modulator, and no input or
+* feedback resistor carries common-mode current. Without the shifts they sat
+* at 0.55 V, and the resistors' own mismatch read as up to 30 uV of offset.
+vshp x1p fbp 0.2
+vshn x1n fbn 0.2
+xrfp fbp xp vss sky130_fd_pr__res_high_po w=5.73 l=7230
+xrfn fbn xn vss sky130_fd_pr__res_high_po w=5.73 l=7230
 xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
 xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
 

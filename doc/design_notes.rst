@@ -253,6 +253,62 @@ the ramp). The X1 common mode sits up to 74 mV low when hot, because only
 a third of the output CM reaches the CMFB pair, but the headroom keeps
 0.31 V, so the CMFB loops were left as they are.
 
+Delay ratio on the drawn core
+-----------------------------
+
+The drawn core carries about 1.3 pF of wiring, and its fold nodes took
+enough of it that Cs went from 6.8 to 5 um a side to hold τc near 4 ns.
+With wider CH2 switches and that wiring, the delay bench read Δt/τc of
+0.733, 0.815 and 0.656 at tt, ss_cold and ff_hot. τc spread only 1.23
+from ss_cold to ff_hot, because the wiring, junction and gate capacitance
+of the fold nodes does not follow the MIM corner, while the delay cell's
+all-MIM load spread 1.53 with the resistor and cap corners together. The
+0.72 to 0.88 window allows a spread of 1.22 at most. Three steps are
+recorded (``signoff sim signoff/phasedchop.toml delay``).
+
+1. The chopper load of the delay bench was eight dummy switches a phase,
+   sized for the old core. The bench now drives the core's own choppers.
+   The ratio moved by less than 0.01.
+2. With a small MIM (2 um a side) the delay fell to 0.55 ns at tt, so the
+   transistor stages are a small part of Δt and the spread comes from the
+   load.
+3. The load is now about a third MIM (5.95 um a side) and the rest two
+   gate capacitors of 2.85/4 um, an NMOS to VSS and a PMOS to VDD. The
+   ratio reads 0.794, 0.786 and 0.809, and it no longer moves with the
+   corner.
+
+The delay bench also normalised the Rs current to its value at 10 kHz.
+At some crossings the response still climbs up to about 100 kHz, which
+put the pole too high (τc 2.37 ns and a ratio of 1.82 at ff, 1.98 V,
+125 C with slow passives). It now normalises to the level at 1 MHz.
+
+Offset on the drawn core
+------------------------
+
+The first offset run on the extracted core read 98, 91 and 125 uV worst
+of 20 at tt, ss_cold and ff_hot, with the old delay cell (ratio 0.656 at
+ff_hot). The extracted netlist is flat, so its mismatch draws differ from
+the schematic's. With the delay cell above, ff_hot read 104 uV, and each
+sample now tracked the mean of the two static chopper states, so the
+delay had set the dynamic part and a static part remained.
+
+Estimates from the kit's matching coefficients gave about 16 uV sigma
+from the NMOS cascodes, a few uV from Rs, and about 20 uV from the
+bench's own 400 kΩ resistors, which carried 0.1 V of common mode each
+because the feedback pulled the summing nodes to 0.55 V. NMOS cascodes
+twice as wide (80/2) gave no clear gain on the extracted core and cost
+core_pm (54.7 degrees at ff_hot), and were taken back. The feedback resistors now return through
+0.2 V level shifts in the bench, so the summing nodes sit at 0.45 V as
+in the modulator and no bench resistor carries common-mode current.
+With the level shifts the offset read 86.9, 74.5 and 119.2 uV worst of
+20 at tt, ss_cold and ff_hot (3 of 20 over 100 uV at ff_hot), against
+104 uV at ff_hot without them on the same draws. The summing nodes at
+0.45 V leave the input pair less drain-source voltage, which lowers the
+fold-node resistance that divides the cascode errors. An input pair of
+36/1.5 um (the same W/L) read 103 uV static at ff_hot against 109 uV for
+the 24/1 pair, with core_pm down to 55.7 degrees, and was not kept. The
+row stays open at ff_hot on the drawn core.
+
 Chopper-edge charge loss
 ------------------------
 

@@ -171,8 +171,10 @@ were made. Each row gives the failing case and what covers it now.
        sample, does not follow it. The residual matched the mean of the
        two static chopper states, and CH2n and CH2p on-resistance
        mismatch dominated it, so those switches are four times wider.
-     - ``offset`` at three corners over 20 samples, 59.8, 54.5 and
-       66.1 uV worst.
+     - ``offset`` at three corners over 20 samples. The schematic read
+       59.8, 54.5 and 66.1 uV worst. The drawn core reads 86.9, 74.5 and
+       119.2 uV with the summing nodes at 0.45 V, so the row stays open
+       at ff_hot (design notes).
    * - L2
      - ``stable_headroom`` at ss_cold and 125 C read 0.137 V inside the
        recovery from the supply ramp.
