@@ -297,9 +297,10 @@ from the NMOS cascodes, a few uV from Rs, and about 20 uV from the
 bench's own 400 kΩ resistors, which carried 0.1 V of common mode each
 because the feedback pulled the summing nodes to 0.55 V. NMOS cascodes
 twice as wide (80/2) gave no clear gain on the extracted core and cost
-core_pm (54.7 degrees at ff_hot), and were taken back. The feedback resistors now return through
-0.2 V level shifts in the bench, so the summing nodes sit at 0.45 V as
-in the modulator and no bench resistor carries common-mode current.
+core_pm (54.7 degrees at ff_hot), and were taken back. The feedback
+resistors now return through 0.2 V level shifts in the bench, so the
+summing nodes sit at 0.45 V as in the modulator and no bench resistor
+carries common-mode current.
 With the level shifts the offset read 86.9, 74.5 and 119.2 uV worst of
 20 at tt, ss_cold and ff_hot (3 of 20 over 100 uV at ff_hot), against
 104 uV at ff_hot without them on the same draws. The summing nodes at

@@ -13,9 +13,9 @@ from a VREF ladder, or bypass the chopper.
 ## Block diagram
 
 ```
-INP --1k-- R1 --Sm--+ X+        +------------ C1 ------------+
-ladder ---- R1t --St-+          |                             |
-DAC ------- RDAC ----+-- CH1 -- OTA1 (pair, Rs/Cs, CH2n, CH2p) --+-- X1 -- R2 -- OTA2 -- X2
+INP --1k-- R1 --Sm--+ X+              +------------ C1 ------------+
+ladder ---- R1t --St-+                |                             |
+DAC ------- RDAC ----+-- Rin -- CH1 -- OTA1 (pair, Rs/Cs, CH2n, CH2p) --+-- X1 -- R2 -- OTA2 -- X2
 resonator (63 MΩ T network) from X2- --+    m1      m2 = m1 + 0.8 τc
                     X1 --Cf1--+
                     X2 --Cf2 || Rf2--+-- StrongARM -- SR latch -- retimer (CLK + 15 ns) -- DAC, DOUT
