@@ -148,9 +148,11 @@ Zero-mode reading
 -----------------
 
 The zero bench runs at tt with no mismatch, so the nominal circuit has no
-offset to find. Its reading over the last window is one step (-110 uV)
-and the earlier windows read -659 to -220 uV, moving toward zero as the
-run goes on. The step of the reading and the settling after the supply
+offset to find. On the schematic its reading over the last window was one
+step (-110 uV) and the earlier windows read -659 to -220 uV, moving
+toward zero as the run went on. With the drawn core (CI run of commit
+0e3ad8f) the windows ending at cycles 266, 282, 298 and 314 read -659,
+-440, -110 and -110 uV and the last one 220 uV in magnitude. The step of the reading and the settling after the supply
 ramp set the figure, not the circuit, and the row stays open as DR8
 foresaw.
 
@@ -276,6 +278,13 @@ recorded (``signoff sim signoff/phasedchop.toml delay``).
    gate capacitors of 2.85/4 um, an NMOS to VSS and a PMOS to VDD. The
    ratio reads 0.794, 0.786 and 0.809, and it no longer moves with the
    corner.
+
+A rerun of ``make crossings`` on the drawn core read a delay ratio of
+0.725 to 0.840 at the six crossings (0.725 with slow devices, fast
+passives and 125 C). That rerun was stopped before its halfscale runs to
+leave the machine to CI, so doc/crossings.rst still holds the first
+crossing run, made before the CH2 switches, the delay cell's load and the
+drawn core.
 
 The delay bench also normalised the Rs current to its value at 10 kHz.
 At some crossings the response still climbs up to about 100 kHz, which

@@ -191,8 +191,9 @@ were made. Each row gives the failing case and what covers it now.
      - The zero-mode row reads one step (110 uV) at tt.
      - moderate
      - None within the specification (DR8). The reading is printed at
-       the window ends 266, 282, 298, 314 and 330, and moves toward zero
-       from -659 to -110 uV as the loop settles.
+       the window ends 266, 282, 298, 314 and 330, and moves from -659
+       to -110 uV as the loop settles, then reads 220 uV at the last
+       window with the drawn core.
      - ``zero`` row, pending.
    * - L4
      - CI on a 2-core machine with the extracted core, the model's
@@ -203,4 +204,7 @@ were made. Each row gives the failing case and what covers it now.
        (compared with reltol = 1e-4 and gear on the zero bench). The
        offset bench holds the sampling clock low, which cut its run time
        by three quarters. The README records the CPU time of each bench.
-     - The clean-clone CI run recorded in the README.
+     - The clean-clone CI run recorded in the README. With the drawn
+       core a whole-circuit run takes 30 to 34 CPU-min, so ``make test``
+       stays far over 150 CPU-min, and the item stands open in the
+       pending list (``ci_cpu``).
