@@ -26,42 +26,49 @@ the sum crossed.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction
-areas and estimated wire loads, no layout yet) and was made by
-`signoff run signoff/phasedchop.toml` on 2026-12-20, the run that
-`make test` makes (table in build/signoff/phasedchop/spec/table.md).
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow RC) and
-ff_hot (1.98 V, 125 C, fast RC). Nothing here comes from the error model,
-which is not built yet.
+The figures below come from the clean-clone CI run of commit 0e3ad8f on
+2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`;
+tables in build/signoff/phasedchop/spec/table.md and
+build/signoff/integ1_core/spec/table.md). Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, slow RC) and ff_hot (1.98 V, 125 C, fast RC). In
+the Source column, "drawn core" means integ1_core simulated from its
+extracted layout (capacitance only) with the rest of the circuit as
+schematic (transistors with junction areas and estimated wire loads),
+and "schematic" means the schematic alone. Nothing here comes from the
+error model, which is not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.105 | 0.457 | 0.142 | drawn core | met |
+| power, normal mode | ≤ 470 uW | 286.6 | | | drawn core | 286.6_ST |
+| half-scale ones density error | ≤ 0.5 % | 0.236 | 0.260 | 0.285 | drawn core | met |
+| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 86.9 | 74.5 | 119.2 | drawn core | pending at ff_hot |
+| chopped mean square offset, 20 samples | ≤ 10000 uV² | 1740 | | | drawn core | met |
+| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 160 | | | drawn core | met |
+| zero-mode offset from the bitstream | ≤ 100 uV | 219.7 | | | drawn core | pending, two steps of the reading |
+| integrator 1 phase margin around the drawn core (core_pm) | ≥ 55° | 65.7 | 62.7 | 61.3 | drawn core | met |
+| OTA1 phase margin, differential / common mode | ≥ 55° | 67.2 / 65.9 | 62.2 / 68.9 | 62.5 / 62.7 | schematic | met |
+| OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | schematic | met |
+| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.25 / 0.20 | 0.24 / 0.25 | 0.32 / 0.29 | drawn core | met |
+| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.46 / 0.41 | 0.50 / 0.34 | 0.31 / 0.29 | drawn core | met |
+| peak SNDR, DR, model against transistors | | | | | | pending (error model) |
+| test-mode counter rows | | | | | | pending (counter) |
+
+The stability runs judge 300 cycles that start 96 cycles after the
+supply ramp. The loop recovered 10.5 to 15.4 us after the ramp, and the window opens 32.25 us after it.
+
+Own rows from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.081 | 0.105 | 0.129 | met |
-| power, normal mode | ≤ 470 uW | 305.8 | | | met |
-| half-scale ones density error | ≤ 0.5 % | 0.244 | 0.220 | 0.277 | met |
-| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 81.7 | 157.0 | 85.1 | pending at ss_cold |
-| chopped mean square offset, 20 samples | ≤ 10000 uV² | 1860 | | | met |
-| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 94.8 | | | met |
-| zero-mode offset from the bitstream | ≤ 100 uV | 109.9 | | | pending, one step of the reading |
-| OTA1 phase margin, differential / common mode | ≥ 55° | 70.0 / 65.8 | 65.2 / 68.9 | 64.7 / 62.5 | met |
-| OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | met |
-| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.26 / 0.31 | 0.20 / 0.21 | 0.31 / 0.27 | met |
-| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.44 / 0.24 | 0.45 / 0.14 | 0.31 / 0.33 | pending at ss_cold, 125 C |
-| peak SNDR, DR, model against transistors | | | | | pending (error model) |
-| test-mode counter rows | | | | | pending (counter) |
-
-Own rows, also on the schematic from the same run:
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| OTA1 unity-gain frequency | ≥ 10 MHz | 20.2 | 27.9 | 15.9 |
-| chopper-edge charge loss, 2 Cin / (C1 2π GBW T) | ≤ 0.05 % | 0.090 | 0.051 | 0.134 |
-| demodulator delay over τc | 0.72 to 0.88 | 0.790 | 0.855 | 0.752 |
-| comparator resolve time for 1 mV | ≤ 12 ns | 6.56 | 4.01 | 5.21 |
-| DAC edge spread, inputs 10 uV to 100 mV | ≤ 0.5 ns | 0.066 | 0.205 | 0.083 |
-| comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | 2.48 | 2.71 |
-| OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 |
-| DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.54 | | |
+| OTA1 unity-gain frequency | ≥ 10 MHz | 20.2 | 27.5 | 15.9 | schematic |
+| chopper-edge charge loss, 2 Cin / (C1 2π GBW T) | ≤ 0.05 % | 0.090 | 0.052 | 0.134 | schematic (pending) |
+| demodulator delay over τc | 0.72 to 0.88 | 0.794 | 0.786 | 0.809 | drawn core |
+| comparator resolve time for 1 mV | ≤ 12 ns | 6.56 | 4.01 | 5.21 | schematic |
+| DAC edge spread, inputs 10 uV to 100 mV | ≤ 0.5 ns | 0.066 | 0.205 | 0.083 | schematic |
+| comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | 2.48 | 2.71 | schematic |
+| OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 | schematic |
+| DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.54 | | | schematic |
 
 The ideal loop (`make loop`, phasedchop.loop) reads 77.7 dB SQNR at
 -3 dBFS with typical RC, 76.3 dB with every RC scaled by 1/1.2 and 78.3 dB with RC
@@ -71,15 +78,59 @@ Rows that are not met stand in signoff/pending with their figures and
 reasons, and doc/design_notes.rst records what was tried. The
 whole-circuit benches run with trtol = 1, because the default tolerance
 left a numerical charge error of several millivolts in the reading (see
-the design notes). The main bench at tt took 3 min 35 s of CPU on an
-idle machine with the default tolerance, and 11 min 22 s of wall time
-with trtol = 1 and four other simulations beside it. Its CPU time alone
-with trtol = 1 was not measured, and the aim of 4 CPU minutes a
-whole-circuit run is taken as missed. The full `signoff run` took
-28 min 42 s of wall time on 8 cores and 197 min of CPU, with two other
-simulations running beside it. The clean-clone CI run on 2026-12-20
-(`bash .ci/run` with an empty HOME, apt and pip installs included) took
-24 min 38 s of wall time on 8 cores and 179 min of CPU.
+the design notes).
+
+## CPU time
+
+The same CI run took 72.9 min of wall time on 8 cores and 426.6 min of
+CPU (user time of `bash .ci/run`, apt and pip installs included). The
+table gives each bench's run time, summed over its runs from the run
+folders' file times, with one ngspice thread a run and no other load.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| stability | 6 | 200.8 |
+| halfscale | 3 | 91.7 |
+| main | 3 | 82.6 |
+| offset | 60 | 46.6 |
+| zero | 1 | 32.2 |
+| delay | 3 | 18.1 |
+| quantizer_offset | 60 | 8.2 |
+| comparator | 3 | 5.7 |
+| edge | 3 | 5.2 |
+| dac | 20 | 0.8 |
+| ota1_loop, ota2_loop, core_loop | 9 | 0.3 |
+
+The total is far over the aim of 150 CPU-min that would let
+CI fit its 120-minute limit on a 2-core machine. A whole-circuit run with
+the drawn core takes 30 to 34 CPU-min, and the thirteen of them make
+most of the total. The zero bench on the schematic alone took 15 CPU-min
+with other simulations beside it (design notes).
+
+## Drawn core
+
+integ1_core (OTA1, CH1, CH2n, CH2p, the series input resistors, Rs and
+Cs) is drawn by layout/integ1_core.tcl from the kit's device generators
+in Magic. The PMOS devices sit in a row above a channel of metal-4
+tracks and the NMOS devices and MIM capacitors in a row below it. Each
+device terminal drops to its track on metal 3. The input pair is one
+ten-finger ABBA cell with a dummy at each end on the axis, the CMFB sinks
+are a common-centroid cell on the axis of the lower row, and every other
+pair is mirrored about the axis. Nets of a pair share a track row, and
+the clock tracks keep away from the pairs that cross the axis, so the
+clocks couple into both halves alike. The cell
+is 62,024 um². Every port and the inner nets fp, fn, rp, rn, sp and sn
+are labelled on metal 4.
+
+![integ1_core](doc/integ1_core.png)
+
+`signoff run signoff/integ1_core.toml` checks it: zero DRC errors in
+KLayout's and Magic's rules, an LVS match, and the locked row core_pm on
+the extracted netlist (capacitance only). The modulator's configuration
+lists the core with its layout, so the offset, delay and whole-circuit
+benches simulate the extracted netlist. The schematic of the core has no
+wire-load capacitors, and Cs is 5 um a side there because the drawn
+fold-node wiring supplies the rest of τc.
 
 ## Ports
 
@@ -106,10 +157,13 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make loop` | the ideal loop (phasedchop.loop) at slow, typical and fast RC |
 | `make crossings` | each leaf block's shortest bench at the crossings of the supply and temperature ranges, outside CI, written to doc/crossings.rst |
+| `make layout` | draws the first-integrator core with Magic into build/layout/integ1_core.gds |
+| `make layout-png` | renders doc/integ1_core.png from that GDS with KLayout |
 
 Each target installs the Python packages it needs (numpy, scipy, pytest)
-with pip. The project needs ngspice, the SKY130 PDK under $PDK_ROOT and
-`signoff`, the project's sign-off tool. Only a run whose last line is
+with pip. The project needs ngspice, Magic and Netgen, KLayout for the
+picture, the SKY130 PDK under $PDK_ROOT and `signoff`, the project's
+sign-off tool. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending, which CI prints.
 
@@ -118,8 +172,9 @@ stands in signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: leaf blocks, integ1_core, integ1, integ2 and the top level phasedchop |
+| layout/ | the Magic script that draws integ1_core, and the script that renders its picture |
 | benches/ | ngspice testbenches, one per row |
 | phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop and the crossing runs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design notes and the crossing table |
-| tests/ | pytest cases, their inputs in tests/cases and the planted fault in tests/faults |
+| signoff/ | the sign-off configurations (the modulator, and the drawn core of kind analog), the locked limits and the pending list |
+| doc/ | the design review table, the design notes, the crossing table and the picture of the drawn core |
+| tests/ | pytest cases, their inputs in tests/cases and the planted faults in tests/faults |
