@@ -58,10 +58,10 @@ model, the layout), the table says so, and the item stands in
      - serious
      - Rs dominates τc. The plan gave the delay cell a current from a
        resistor in series with a diode-connected cascode replica. The cell
-       as built is a resistor-starved driver into a MIM load, the same
-       passive types as Rs and Cs, and it does not track the cascode
-       1/gm, which is about 20 to 25 % of τc. The row is met at the three
-       corners without the replica.
+       as built is a resistor-starved driver into a load of about a third
+       MIM and the rest gate capacitance, in about the mix of the drawn
+       fold nodes. It has no cascode replica, and the row is met at the
+       three corners and the six crossings on the drawn core without it.
      - Own row ``delay_ratio`` (0.8 ± 0.08) at every corner.
    * - DR6
      - The SR latch driving the DAC moves each DAC edge with the
