@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png
+.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract
 
 all: run
 
@@ -13,17 +13,23 @@ deps:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1_core.tcl
 
+# Magic's extraction through signoff, then parallel fingers merged into one
+# instance each (phasedchop/merge.py): the netlist that every bench simulates
+extract: deps layout
+	signoff extract layout/integ1_core.extract.toml integ1_core
+	$(PYTHON) -m phasedchop.merge build/extracted/integ1_core.spice build/extracted/integ1_core.merged.spice
+
 layout-png: layout
 	klayout -zz -r layout/integ1_core_png.py -rd gds=build/layout/integ1_core.gds -rd png=doc/integ1_core.png
 
 # whole modulator at typical, +0.3 full scale, prints its reading
-run: deps layout
+run: deps extract
 	signoff sim signoff/phasedchop.toml main --corner tt
 
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps layout
+signoff: deps extract
 	@mkdir -p build
 	@status=0; for config in $(RUNS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
@@ -47,5 +53,5 @@ loop: deps
 	$(PYTHON) -m phasedchop.loop
 
 # each leaf block's shortest bench at the supply and temperature crossings, outside CI
-crossings: deps layout
+crossings: deps extract
 	$(PYTHON) -m phasedchop.crossings

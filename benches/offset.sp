@@ -53,6 +53,10 @@ csumn x1n 0 0.25p
 
 .save x1p x1n m2 m2b vdd
 
+* KLU solves the same equations in less time (same offsets to the last digit
+* printed, design notes)
+.options klu
+
 .control
 set num_threads=1
 

@@ -8,7 +8,10 @@
 * The default truncation-error tolerance lets the integrators gather a
 * numerical charge error, which reads as millivolts of offset that move
 * with the reading window. trtol = 1 holds the zero reading within one step.
-.options trtol=1
+* With a looser one the simulator steps 1.5 to 2.7 ns at a time through the
+* trip of the retimer clock's RC ramp, so the DAC edges land up to 2.5 ns off
+* (design notes). KLU solves the same equations in less time.
+.options trtol=1 klu
 
 .param period = {1/3.072e6}
 .param tstart = {tramp + 1u}
