@@ -144,6 +144,85 @@ and trtol = 1 is the cheapest of them, so it stays. The readings still
 move toward zero from window to window, so the loop has not fully settled
 at cycle 266 (see the zero-mode reading below).
 
+CPU time with the drawn core
+----------------------------
+
+With the extracted core in the benches, a whole-circuit run took 30 to 34
+CPU-min and CI 426.6 CPU-min. Scratch copies of the main bench cut to 40
+cycles at tt (runs side by side, not kept) showed where the time goes:
+about 10,100 timepoints, a quarter of them rejected; 70 % of the analysis
+time in device evaluation; three quarters of the timepoints within 16 ns
+after a clock edge. Magic writes each finger as its own instance, so the
+extracted core had 123 transistors against the schematic's 58 devices,
+and the run took 138 s against 75 s with the schematic core.
+
+- Merging the parallel fingers (phasedchop/merge.py, ``make extract``)
+  gives one instance with m = N and mult = N for each device. The currents
+  and charges are those of the N fingers, and the kit's mismatch, which
+  scales with 1/sqrt(l w mult), has the spread of N fingers drawn apart.
+  signoff's pex and lvs items check the merged netlist against the
+  schematic (``extracted`` in signoff/integ1_core.toml). The 40-cycle run
+  read 225.83 against 225.85 uW, and run side by side with the unmerged
+  netlist it took 85.5 s against 108.0 s.
+- KLU: 116 s against 138 s on the same run, with the same power to four
+  digits, and the offset bench at tt read the same two samples to the last
+  printed digit in 33.9 s against 45.6 s. Both kinds of deck now use it.
+- ``bypass = 1``: a further 18 % less, but in an 80-cycle run the
+  retimer's slave flipped (sa from 0 to 1.8 V) with its clock low and no
+  input moving, which the same run without bypass did not do. Not kept.
+- The stability bench now settles 64 cycles in place of 96. The latest
+  recovery was 15.4 us after the ramp (ss_cold, 125 C) and the window now
+  opens at 21.8 us; ``signoff sim ... stability`` at ff_hot and ss_cold
+  read recoveries of 10.5 to 15.4 us and headrooms of 0.31 to 0.50 V.
+
+Looser tolerances were tried once more on the zero bench at tt, with the
+merged core and KLU (readings at window ends 266, 282, 298, 314 and 330,
+in uV; trtol = 1 read -659, -440, -110, -110 and 110 in 732 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU time
+     - Readings (uV)
+   * - trtol = 3 (with bypass = 1)
+     - 368 s
+     - 22192, 22742, 23511, 21973, 20764
+   * - trtol = 2 (with bypass = 1)
+     - 452 s
+     - 989, 4724, 6482, 7251, 8130
+   * - trtol = 3, chgtol = 1e-16
+     - 830 s
+     - -659, -549, -110, -220, 220
+   * - trtol = 7, chgtol = 1e-16
+     - 443 s
+     - 879, 330, 220, -440, 330
+   * - trtol = 7, chgtol = 3e-16
+     - 490 s
+     - -1428, -879, 440, 1318, 1978
+   * - trtol = 5, chgtol = 1e-15
+     - 537 s
+     - -1868, -549, -549, -879, 549
+   * - trtol = 3, retimer clock from an ideal source 14.7 ns after CLK
+     - 417 s
+     - -659, -440, -220, -110, 110
+
+The waveforms of an 80-cycle run at trtol = 3 show the cause. The
+retimer clock comes from an RC ramp and a trip inverter, an edge that no
+source marks as a breakpoint. The simulator crossed that trip in steps of
+1.5 to 2.7 ns, because the nodes that switch hold less charge than the
+tolerance allows, so the retimed bit changed anywhere from 11.7 to
+15.3 ns after CLK and, in some cycles, on the falling retimer clock. The
+DAC edges moved with it. With the retimer clock from an ideal source
+every other setting of the run held the reading at trtol = 3. A retimer
+keeper twice as wide still read -4.1 to +1.0 mV at trtol = 3 with
+bypass = 1. Two more buffer stages and a 130 fF MIM load on the retimer
+clock, so that its edge holds more charge than the tolerance, still read
+0.1 to 2.1 mV on the zero bench (450 s) and 0.58 %FS on the main bench
+(468 s) at trtol = 3; the clock was left as it is. trtol = 1 stays, now
+with KLU. A retimer clock whose edge the simulator places without tight
+steps is the next step for the CI time.
+
 Zero-mode reading
 -----------------
 
@@ -251,7 +330,7 @@ least rail distance through 0.2 V.
      - 0.26
 
 Every recovery ends well before the judged window opens (32.25 us after
-the ramp). The X1 common mode sits up to 74 mV low when hot, because only
+the ramp in these runs, 21.8 us since the bench settles 64 cycles). The X1 common mode sits up to 74 mV low when hot, because only
 a third of the output CM reaches the CMFB pair, but the headroom keeps
 0.31 V, so the CMFB loops were left as they are.
 

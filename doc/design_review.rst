@@ -179,13 +179,13 @@ were made. Each row gives the failing case and what covers it now.
      - ``stable_headroom`` at ss_cold and 125 C read 0.137 V inside the
        recovery from the supply ramp.
      - moderate
-     - The stability bench waits 96 cycles after the ramp and judges the
+     - The stability bench waits 64 cycles after the ramp and judges the
        next 300. It prints the recovery time (the last rise of the
        margin through 0.2 V) and the common-mode error of both
        integrators.
      - ``stable`` and ``stable_headroom`` at -40 and 125 C at every
        corner. Worst headroom 0.31 V (ff_hot, -40 C), recovery 10.5
-       to 15.4 us against a window that starts 32.25 us after the ramp,
+       to 15.4 us against a window that starts 21.8 us after the ramp,
        common-mode error of X1 at most 74 mV and of X2 at most 36 mV.
    * - L3
      - The zero-mode row reads one step (110 uV) at tt.

@@ -206,8 +206,9 @@ def document(results, times, limits, cores=2):
         "Benches",
         "-------",
         "",
-        "Every bench is run with ``signoff sim`` on the schematics, so each figure repeats",
-        "exactly. The whole-circuit benches take several CPU minutes each, so testmux,",
+        "Every bench is run with ``signoff sim``, integ1_core from its extracted layout with",
+        "parallel fingers merged and every other block from its schematic, so each figure",
+        "repeats exactly. The whole-circuit benches take several CPU minutes each, so testmux,",
         "cmref and bias are covered by one of them, halfscale.",
         "",
     ]

@@ -54,8 +54,8 @@ error model, which is not built yet.
 | peak SNDR, DR, model against transistors | | | | | | pending (error model) |
 | test-mode counter rows | | | | | | pending (counter) |
 
-The stability runs judge 300 cycles that start 96 cycles after the
-supply ramp. The loop recovered 10.5 to 15.4 us after the ramp, and the window opens 32.25 us after it.
+The stability runs judge 300 cycles that start 64 cycles after the
+supply ramp. The loop recovered 10.5 to 15.4 us after the ramp, and the window opens 21.8 us after it.
 
 Own rows from the same run:
 
@@ -126,9 +126,14 @@ are labelled on metal 4.
 
 `signoff run signoff/integ1_core.toml` checks it: zero DRC errors in
 KLayout's and Magic's rules, an LVS match, and the locked row core_pm on
-the extracted netlist (capacitance only). The modulator's configuration
-lists the core with its layout, so the offset, delay and whole-circuit
-benches simulate the extracted netlist. The schematic of the core has no
+the extracted netlist (capacitance only). Magic writes each finger as
+its own instance; `make extract` takes signoff's extraction and merges
+the parallel fingers into one instance each (phasedchop/merge.py, with
+m and mult so that currents, charges and mismatch are those of the
+fingers), and both configurations simulate that merged netlist through
+their `extracted` key, whose match with the schematic signoff checks. The
+modulator's configuration lists the core with its layout, so the offset,
+delay and whole-circuit benches simulate the extracted netlist. The schematic of the core has no
 wire-load capacitors, and Cs is 5 um a side there because the drawn
 fold-node wiring supplies the rest of τc.
 
@@ -159,6 +164,7 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make crossings` | each leaf block's shortest bench at the crossings of the supply and temperature ranges, outside CI, written to doc/crossings.rst |
 | `make layout` | draws the first-integrator core with Magic into build/layout/integ1_core.gds |
 | `make layout-png` | renders doc/integ1_core.png from that GDS with KLayout |
+| `make extract` | extracts the drawn core through signoff and merges its parallel fingers into build/extracted/integ1_core.merged.spice |
 
 Each target installs the Python packages it needs (numpy, scipy, pytest)
 with pip. The project needs ngspice, Magic and Netgen, KLayout for the
