@@ -1,4 +1,9 @@
 PYTHON ?= python3
+
+# one thread a process: numpy's own threads cost more CPU than they save here
+export OMP_NUM_THREADS = 1
+export OPENBLAS_NUM_THREADS = 1
+
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
