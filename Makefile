@@ -7,7 +7,7 @@ export OPENBLAS_NUM_THREADS = 1
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract
+.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract plots
 
 all: run
 
@@ -60,3 +60,10 @@ loop: deps
 # each leaf block's shortest bench at the supply and temperature crossings, outside CI
 crossings: deps extract
 	$(PYTHON) -m phasedchop.crossings
+
+# datasheet curves from a finished sign-off run of signoff/phasedchop.toml, outside CI
+VALUES ?= build/signoff/phasedchop/spec/values.csv
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[plots]"
+	@test -n "$(RUN)" || { echo "name the run that made $(VALUES): make plots RUN='...'" >&2; exit 1; }
+	$(PYTHON) -m phasedchop.plots --values $(VALUES) --run "$(RUN)"

@@ -165,11 +165,13 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make layout` | draws the first-integrator core with Magic into build/layout/integ1_core.gds |
 | `make layout-png` | renders doc/integ1_core.png from that GDS with KLayout |
 | `make extract` | extracts the drawn core through signoff and merges its parallel fingers into build/extracted/integ1_core.merged.spice |
+| `make plots RUN='...'` | redraws the datasheet's curves in doc/ from a finished `signoff run` of signoff/phasedchop.toml and from the error model, outside CI |
 
-Each target installs the Python packages it needs (numpy, scipy, pytest)
-with pip. The project needs ngspice, Magic and Netgen, KLayout for the
-picture, the SKY130 PDK under $PDK_ROOT and `signoff`, the project's
-sign-off tool. Only a run whose last line is
+Each target installs the Python packages it needs (numpy, scipy, pytest,
+and matplotlib for the plots) with pip. The project needs ngspice, Magic
+and Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the
+OpenROAD-flow-scripts under $FLOW_HOME, the SKY130 PDK under $PDK_ROOT and
+`signoff`, the project's sign-off tool. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in signoff/pending, which CI prints.
 
@@ -179,8 +181,10 @@ stands in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one subcircuit a file: leaf blocks, integ1_core, integ1, integ2 and the top level phasedchop |
 | layout/ | the Magic script that draws integ1_core, and the script that renders its picture |
-| benches/ | ngspice testbenches, one per row |
-| phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop and the crossing runs |
+| benches/ | ngspice testbenches, one per row, and the counter's Icarus testbench |
+| rtl/ | the test-mode counter in SystemVerilog |
+| flow/ | the counter's configuration and script for the stock OpenROAD flow on sky130hd |
+| phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop, the error model and SNDR code, the finger merge, the crossing runs and the datasheet plots |
 | signoff/ | the sign-off configurations (the modulator, and the drawn core of kind analog), the locked limits and the pending list |
-| doc/ | the design review table, the design notes, the crossing table and the picture of the drawn core |
+| doc/ | the datasheet and its curves, the design review table, the design notes, the crossing table and the picture of the drawn core |
 | tests/ | pytest cases, their inputs in tests/cases and the planted faults in tests/faults |
