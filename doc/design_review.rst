@@ -4,9 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it and
 who were given only the requirements and the plan. Each fault below comes
 with the case that shows it. A second reading of the plan added R1 to R4.
-Where the covering test belongs to a part that is not built yet (the error
-model, the layout), the table says so, and the item stands in
-``signoff/pending``.
+Where the covering test belongs to a part that is not built yet, the table
+says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +24,13 @@ model, the layout), the table says so, and the item stands in
      - A resonator from X2 to the first summing node places the NTF zeros
        at 11.5 kHz (72.7 dB ideal). The feedforward sum also raises the
        in-band weight of X2 through Rf2.
-     - Error model, row ``sndr``. Not built yet, listed as pending.
+     - Row ``sndr`` from the model bench at each corner. In
+       tests/test_model.py the error model's ideal loop agrees within
+       1 dB with a discrete-time loop of the same NTF (the
+       impulse-invariant transform of the loop filter) through the same
+       estimator, averaged over eight tone phases, without the resonator
+       and with it. Both loops read about 76 and 78 dB, not 71 and
+       72.7 dB, so the case for the review's figures is a listed xfail.
    * - DR2
      - With OTA1 at 2 MHz GBW the first integrator adds about 0.2 T of
        loop delay, the virtual-ground swing compresses the input pair and
@@ -80,8 +85,11 @@ model, the layout), the table says so, and the item stands in
      - serious
      - Loss held small by the 4 ns τc, the 3.2 ns delay and the small
        virtual-ground error. The error model carries an edge-loss term.
-     - Error model. Not built yet, listed as pending. R4 adds a bound on
-       the transistors now.
+     - The model bench takes the edge loss at each corner from the
+       extracted core's input-pair capacitance and OTA1's GBW, and the
+       model applies it at every chopper edge (tests/test_model.py checks
+       that 0.15 % costs more than 1 dB). R4 adds a bound on the
+       transistors.
    * - DR8
      - The sinc²-weighted mean over 256 cycles has a step of 110 uV, above
        the 100 uV offset limit, and near zero the reading depends on the
