@@ -223,6 +223,62 @@ clock, so that its edge holds more charge than the tolerance, still read
 with KLU. A retimer clock whose edge the simulator places without tight
 steps is the next step for the CI time.
 
+Error model at the corners
+--------------------------
+
+The model bench (phasedchop/model_bench.py) simulates, at the run's
+corner, both integrators at .ac with the drawn core, the input noise of
+integrator 1 with its resistors at .noise, R1 and C1 as drawn, and the
+retimer and DAC edges, and then runs the error model. The comparator
+offset and dead zone, the DAC level errors, the chopper residual and the
+absolute DAC delay stay at their ideal values, and the bench says so.
+
+.noise cannot follow a running chopper, so it is taken with the chopper
+held. The held density averaged over 1 to 20 kHz is OTA1's flicker noise
+more than anything, which the running chopper moves to 192 kHz and its
+odd harmonics. The model takes the held density around 192 kHz as the
+chopped in-band density instead. ``signoff sim signoff/phasedchop.toml
+model`` read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR (dB)
+     - DR (dB)
+     - Noise fed, held in band (nV/√Hz)
+     - OTA1 GBW (MHz)
+     - Edge loss (%)
+     - RC scale
+   * - tt
+     - 75.48
+     - 79.71
+     - 252, 460
+     - 39.3
+     - 0.047
+     - 1.00
+   * - ss_cold
+     - 75.69
+     - 80.09
+     - 234, 421
+     - 47.2
+     - 0.030
+     - 1.23
+   * - ff_hot
+     - 73.18
+     - 79.48
+     - 275, 493
+     - 29.5
+     - 0.074
+     - 0.81
+
+A scratch version that fed the held in-band density read 70.8 dB at
+ff_hot, and 73.5 dB with no noise at all there, so the fast RC of ff_hot
+and the noise estimate set the row's margin. The bench's OTA1 GBW is
+measured from the summing node with the loop closed, which is the
+model's definition, so it reads higher than ota1_loop's, and the edge
+loss lower than the charge_loss row.
+
 Zero-mode reading
 -----------------
 

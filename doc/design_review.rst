@@ -133,7 +133,9 @@ says so, and the item stands in ``signoff/pending``.
        flat DC paths, ``make loop`` reads 76.3, 77.7 and 78.3 dB SQNR at
        -3 dBFS (fast, typical and slow RC). Fast RC is the worst case,
        not slow RC.
-     - Error model at each corner. Not built yet, listed as pending.
+     - The model bench measures R1 and C1 as drawn at each corner and
+       scales every RC of the model's loop by their product (0.81 at
+       ff_hot, 1.23 at ss_cold), so row ``sndr`` carries the spread.
    * - R3
      - An offset bench with only the 1 kΩ source at the input refers
        chopper charge to the input 400 times too weakly.

@@ -1,7 +1,9 @@
-"""Error model at one corner, with its OTA, noise, edge-loss and DAC figures simulated first.
+"""Error model at one corner, with its OTA, noise, edge-loss, RC and DAC figures simulated first.
 
 Run by signoff as the command of bench model, from the project's root, with the run's
 header, netlist, corner and VREF in SIGNOFF_* variables. Only figures lines go to stdout.
+The input noise is an estimate from .noise of integrator 1 with its resistors, taken with
+the chopper held, because ngspice's .noise cannot follow a running chopper.
 """
 
 import math
@@ -53,6 +55,12 @@ iib2 ib2 vss 5u
 vcmo2 cmo2 0 0.8
 xi2 x1p x1n x2p x2n ib2 cmo2 vdd vss integ2
 
+* R1 and C1 as drawn, for the corner's RC
+vrt rt 0 1
+xrt rt 0 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+vct ct 0 dc 0 ac 1
+xct ct 0 sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
+
 * sum and comparator load
 cs1p x1p 0 0.25p
 cs1n x1n 0 0.25p
@@ -64,6 +72,8 @@ set num_threads=1
 op
 let cin = {cin}
 echo "cin_f = $&cin"
+let r1 = 1 / abs(i(vrt))
+echo "r1_ohm = $&r1"
 
 * gain from each summing node to its integrator output
 ac dec 20 1 1g
@@ -77,16 +87,20 @@ echo "ota1_gain_db = $&gain1"
 echo "ota1_fu_hz = $&fu1"
 echo "ota2_gain_db = $&gain2"
 echo "ota2_fu_hz = $&fu2"
+let cmag = mag(i(vct))
+meas ac ct1 find cmag at = 1e6
+let c1 = ct1 / (2 * pi * 1e6)
+echo "c1_f = $&c1"
 
-* differential input noise, power mean over the band
-* With the chopper held, OTA1's flicker noise stays in the band, so this
-* density is higher than the chopped circuit's and the SNDR is pessimistic.
+* differential input noise with the chopper held, power mean over the band
 noise v(x1p, x1n) vid lin 96 1k 20k
 setplot noise1
 let density = sqrt(mean(inoise_spectrum * inoise_spectrum))
-echo "noise_density = $&density"
+echo "held_density = $&density"
 
-* the same around the chopper frequency, where the chopper moves the ota's flicker noise
+* The running chopper moves OTA1's flicker noise to 192 kHz and its odd
+* harmonics, and brings the noise found there into the band. The held
+* circuit's density around 192 kHz stands for the chopped in-band density.
 noise v(x1p, x1n) vid lin 21 172k 212k
 setplot noise3
 let density = sqrt(mean(inoise_spectrum * inoise_spectrum))
@@ -254,7 +268,7 @@ def main():
         + f"\n.include {root}/spice/integ1.spice\n.include {root}/spice/integ2.spice",
         cin=pair_capacitance(netlist),
     )
-    names = ["cin_f", "ota1_gain_db", "ota1_fu_hz", "ota2_gain_db", "ota2_fu_hz", "noise_density", "chopped_density"]
+    names = ["cin_f", "r1_ohm", "c1_f", "ota1_gain_db", "ota1_fu_hz", "ota2_gain_db", "ota2_fu_hz", "held_density", "chopped_density"]
     ac = figures(ngspice(deck, "integrators", directory), names, "integrators")
 
     # dac edges
@@ -269,8 +283,9 @@ def main():
     ngspice(deck, "dac_edges", directory)
     skew = dac_skew(waveform, vdd)
 
-    # error model
-    loop = Loop()
+    # error model, every RC of the loop scaled as R1 C1 is at this corner
+    rc = ac["r1_ohm"] * ac["c1_f"] / (Loop().r1 * Loop().c1)
+    loop = Loop().scaled(rc)
     edge_loss = 2 * ac["cin_f"] / (loop.c1 * 2 * np.pi * ac["ota1_fu_hz"] * PERIOD)
     errors = Errors(
         loop=loop,
@@ -280,7 +295,7 @@ def main():
         gbw2=ac["ota2_fu_hz"],
         skew=skew / PERIOD,
         edge_loss=edge_loss,
-        noise_density=ac["noise_density"],
+        noise_density=ac["chopped_density"],
     )
     results = {
         "sndr_db": sndr_db(errors),
@@ -289,9 +304,10 @@ def main():
         "ota1_gbw_mhz": ac["ota1_fu_hz"] / 1e6,
         "ota2_gain_db": ac["ota2_gain_db"],
         "ota2_gbw_mhz": ac["ota2_fu_hz"] / 1e6,
-        "noise_nv_rthz": ac["noise_density"] * 1e9,
-        "chopped_noise_nv_rthz": ac["chopped_density"] * 1e9,
+        "noise_nv_rthz": ac["chopped_density"] * 1e9,
+        "held_noise_nv_rthz": ac["held_density"] * 1e9,
         "edge_loss_pct": 100 * edge_loss,
+        "rc_scale": rc,
         "dac_skew_ns": skew * 1e9,
     }
     for name, value in results.items():
