@@ -272,9 +272,9 @@ model`` read:
      - 0.074
      - 0.81
 
-A scratch version that fed the held in-band density read 70.8 dB at
-ff_hot, and 73.5 dB with no noise at all there, so the fast RC of ff_hot
-and the noise estimate set the row's margin. The bench's OTA1 GBW is
+A scratch version of the bench that fed the held in-band density (run
+with ``signoff sim`` and not kept) read 70.8 dB at ff_hot, so the fast RC
+of ff_hot and the noise estimate set the row's margin. The bench's OTA1 GBW is
 measured from the summing node with the loop closed, which is the
 model's definition, so it reads higher than ota1_loop's, and the edge
 loss lower than the charge_loss row.
