@@ -414,12 +414,16 @@ recorded (``signoff sim signoff/phasedchop.toml delay``).
    ratio reads 0.794, 0.786 and 0.809, and it no longer moves with the
    corner.
 
-A rerun of ``make crossings`` on the drawn core read a delay ratio of
-0.725 to 0.840 at the six crossings (0.725 with slow devices, fast
-passives and 125 C). That rerun was stopped before its halfscale runs to
-leave the machine to CI, so doc/crossings.rst still holds the first
-crossing run, made before the CH2 switches, the delay cell's load and the
-drawn core.
+``make crossings`` on the drawn core with its fingers merged (now in
+doc/crossings.rst) read a delay ratio of 0.725 to 0.840 at the six
+crossings (0.725 with slow devices, fast passives and 125 C), and a
+half-scale density error of 0.07 to 0.40 %. Two figures miss there and
+stand in signoff/pending: OTA1's differential phase margin of 53.7
+degrees at ff, 1.98 V, -40 C with slow passives (56.9 in the first
+crossing run, before the series input resistors and the wider CH2), and
+the retimer clock 26.4 ns after CLK at ff, 1.98 V, 125 C with slow
+passives. The charge-loss row misses at every crossing as it does at the
+sign-off corners.
 
 The delay bench also normalised the Rs current to its value at 10 kHz.
 At some crossings the response still climbs up to about 100 kHz, which

@@ -1,0 +1,305 @@
+phasedchop
+==========
+
+Second-order continuous-time delta-sigma modulator for power telemetry, SKY130
+------------------------------------------------------------------------------
+
+phasedchop digitizes a differential current-sense voltage of up to ±0.9 V
+(±VREF) into a single-bit stream at 3.072 MHz. With an oversampling ratio of
+64 the signal band is 20 kHz. The first integrator is stabilized by
+delay-time chopping at fs/16, so its residual offset stays near a few tens
+of microvolts without trimming, from -40 to 125 C and from 1.62 to 1.98 V.
+A test mode lets a production tester short the input, apply half scale from
+a VREF ladder or bypass the chopper, and a synthesised counter checks the
+ones density of the bitstream against a selected window.
+
+The modulator is built from 1.8 V MOS, res_high_po resistors and
+cap_mim_m3_1 capacitors. The first-integrator core (OTA1 with its choppers,
+shaping RC and series input resistors) is drawn and extracted. The other
+blocks are transistor-level schematics.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   INP --1k-- R1 --Sm--+ X+              +------------ C1 ------------+
+   ladder ---- R1t --St-+                |                             |
+   DAC ------- RDAC ----+-- Rin -- CH1 -- OTA1 (pair, Rs/Cs, CH2n, CH2p) --+-- X1 -- R2 -- OTA2 -- X2
+   resonator (63 MΩ T network) from X2- --+    m1      m2 = m1 + 0.8 τc
+                       X1 --Cf1--+
+                       X2 --Cf2 || Rf2--+-- StrongARM -- SR latch -- retimer (CLK + 15 ns) -- DAC, DOUT
+
+Only the positive half is drawn. Both integrators invert, so X1 enters the
+sum crossed. The input and output choppers of OTA1 switch on CLKCH, a
+first-order RC (τc near 4 ns) shapes the chopper spike, and the demodulator
+phase m2 is delayed by 0.8 τc so that the spike carries no DC. A resonator
+from X2 to the first summing node places the noise-transfer zeros at about
+11.5 kHz. The comparator output is retimed 15 ns after CLK, so every DAC edge
+sits at 0.05 T whatever the comparator's resolve time.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - differential input, ±0.9 V full scale, common mode 0.45 V ± 0.05 V, 400 kΩ per side
+   * - vref
+     - input
+     - 0.9 V reference, which sets full scale
+   * - ibias
+     - input
+     - 5 uA bias current into the block
+   * - clk
+     - input
+     - 3.072 MHz sampling clock
+   * - clkch
+     - input
+     - 192 kHz chopper clock (fs/16, 50 % duty), edges on falling edges of clk
+   * - mode0, mode1
+     - input
+     - test mode, see below
+   * - chopbyp
+     - input
+     - high holds every chopper in the straight phase
+   * - dout
+     - output
+     - bitstream, valid from 25 ns after the rising edge of clk
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply voltage VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - VREF
+     -
+     - 0.9 V
+     -
+   * - Bias current into ibias
+     -
+     - 5 uA
+     -
+   * - Input common mode
+     - 0.40 V
+     - 0.45 V
+     - 0.50 V
+   * - Source resistance per input
+     -
+     - 1 kΩ
+     -
+   * - Clock frequency
+     -
+     - 3.072 MHz
+     -
+
+Electrical characteristics
+--------------------------
+
+The figures come from the clean-clone CI run of commit e92ea31
+(``signoff run signoff/phasedchop.toml`` and ``signoff run
+signoff/integ1_core.toml``) at the sign-off corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, slow resistors and capacitors) and ff_hot
+(1.98 V, 125 C, fast resistors and capacitors). Minimum and maximum are
+taken over the three corners, or over the samples where the row has
+mismatch samples. The source is the drawn core (integ1_core from its
+extracted layout, the rest as schematic), the schematic, or the error
+model fed by block simulations at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 14
+
+   * - Parameter
+     - Limit
+     - Typical (tt)
+     - Minimum
+     - Maximum
+     - Source
+   * - Input-referred offset, chopper on, 20 samples a corner
+     - ≤ 100 uV
+     - 78.8 (worst)
+     - 0.5
+     - 119.6
+     - drawn core
+   * - Mean square offset, chopper on, 20 samples
+     - ≤ 10000 uV²
+     - 1235
+     -
+     -
+     - drawn core
+   * - Chopper suppression (rms bypassed over rms chopped)
+     - ≥ 10
+     - 165
+     -
+     -
+     - drawn core
+   * - Offset read in zero mode
+     - ≤ 100 uV
+     - 109.9
+     -
+     -
+     - drawn core
+   * - Peak SNDR, 1 kHz at -3 dBFS, 20 kHz
+     - ≥ 72 dB
+     - 75.5
+     - 73.2
+     - 75.7
+     - model
+   * - Dynamic range, 20 kHz
+     - ≥ 78 dB (goal)
+     - 79.7
+     - 79.5
+     - 80.1
+     - model
+   * - Reading error at +0.3 FS after a supply ramp
+     - ≤ 0.5 %FS
+     - 0.105
+     - 0.093
+     - 0.178
+     - drawn core
+   * - Reading error at 0.7 FS, -40 and 125 C
+     - ≤ 0.5 %FS
+     - 0.26
+     - 0.18
+     - 0.31
+     - drawn core
+   * - Integrator headroom at 0.7 FS, -40 and 125 C
+     - ≥ 0.2 V
+     - 0.31
+     - 0.31
+     - 0.50
+     - drawn core
+   * - Half-scale ones density error
+     - ≤ 0.5 %
+     - 0.236
+     - 0.236
+     - 0.269
+     - drawn core
+   * - Power from VDD and VREF, normal mode
+     - ≤ 470 uW
+     - 286.7
+     -
+     -
+     - drawn core
+   * - Phase margin of integrator 1 around the drawn core
+     - ≥ 55°
+     - 65.7
+     - 61.3
+     - 65.7
+     - drawn core
+   * - Phase margin of OTA2, differential
+     - ≥ 55°
+     - 80.3
+     - 79.4
+     - 81.7
+     - schematic
+
+Two rows miss. One of the 60 offset samples reads 119.6 uV at ff_hot, and
+the zero-mode reading is one step of 110 uV, which the reading cannot
+resolve below. The agreement of the model with the transistors at -0.5, 0
+and +0.5 of full scale is not yet measured. Power, the chopped mean square
+offset and the zero-mode reading are specified at tt only.
+
+Output format
+-------------
+
+The ones density d of dout rises with the differential input, from 0 at
+-VREF to 1 at +VREF. A DC figure is read as the sinc²-weighted mean d of the last 256 bits
+(two cascaded 128-cycle boxcars) and converted to volts as (2d - 1)·VREF.
+The step of this reading is 2·VREF/128² = 110 uV, so a single reading
+cannot resolve an offset below that. The window holds exactly 16 chopper
+periods, so the chopper ripple falls on its nulls.
+
+Test modes
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode1, mode0
+     - Mode
+     - Input to the modulator
+   * - 00
+     - normal
+     - inp and inn
+   * - 01
+     - zero
+     - both inputs at VREF/2 inside the block
+   * - 10
+     - half scale
+     - 3/4 and 1/4 of VREF from the internal ladder, ones density 0.75
+   * - 11
+     - normal
+     - inp and inn
+
+The test-mode counter (rtl/counter.sv) is a separate synthesised block that
+a tester places on dout. After start is asserted at a rising clock edge, it
+counts the ones of the next 4096 bits and compares the count with the window
+that window[1:0] held at that edge. done and pass rise at the edge that
+samples the last bit and stay until the next start or reset. start
+asserted again during a count begins a new count, and rst_n (low) clears
+done and pass at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window[1:0]
+     - Use
+     - Passing count of ones
+   * - 00
+     - zero mode
+     - 2044 to 2052 (2048 ± 4)
+   * - 01
+     - half scale
+     - 3057 to 3087 (3072 ± 15, 0.5 %)
+   * - 10
+     - tight half scale
+     - 3068 to 3076 (3072 ± 4)
+   * - 11
+     - liveness
+     - 1 to 4095
+
+Typical curves
+--------------
+
+.. figure:: spectrum.png
+
+   Output spectrum of the error model's ideal loop, 1 kHz at -3 dBFS,
+   2\ :sup:`15` samples with a Hann window (``make plots``).
+
+.. figure:: reading.png
+
+   Reading error of the whole circuit on transistors with the drawn core,
+   zero mode at tt, +0.3 FS at each corner and 0.7 FS at -40 and 125 C at
+   each corner (CI run of commit e92ea31).
+
+.. figure:: offset.png
+
+   Offset of the first-integrator core over 20 mismatch samples at each
+   corner, extracted core (CI run of commit e92ea31).
+
+.. figure:: integ1_core.png
+
+   The drawn first-integrator core, 62,024 um² (``make layout-png``).

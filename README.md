@@ -26,36 +26,41 @@ the sum crossed.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 0e3ad8f on
+The figures below come from the clean-clone CI run of commit e92ea31 on
 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`;
 tables in build/signoff/phasedchop/spec/table.md and
 build/signoff/integ1_core/spec/table.md). Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, slow RC) and ff_hot (1.98 V, 125 C, fast RC). In
 the Source column, "drawn core" means integ1_core simulated from its
-extracted layout (capacitance only) with the rest of the circuit as
-schematic (transistors with junction areas and estimated wire loads),
-and "schematic" means the schematic alone. Nothing here comes from the
-error model, which is not built yet.
+extracted layout (capacitance only, parallel fingers merged) with the
+rest of the circuit as schematic (transistors with junction areas and
+estimated wire loads), "schematic" means the schematic alone, and
+"model" means the error model fed by block simulations at the corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.105 | 0.457 | 0.142 | drawn core | met |
-| power, normal mode | ≤ 470 uW | 286.6 | | | drawn core | 286.6_ST |
-| half-scale ones density error | ≤ 0.5 % | 0.236 | 0.260 | 0.285 | drawn core | met |
-| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 86.9 | 74.5 | 119.2 | drawn core | pending at ff_hot |
-| chopped mean square offset, 20 samples | ≤ 10000 uV² | 1740 | | | drawn core | met |
-| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 160 | | | drawn core | met |
-| zero-mode offset from the bitstream | ≤ 100 uV | 219.7 | | | drawn core | pending, two steps of the reading |
+| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.105 | 0.093 | 0.178 | drawn core | met |
+| power, normal mode | ≤ 470 uW | 286.7 | | | drawn core | met |
+| half-scale ones density error | ≤ 0.5 % | 0.236 | 0.260 | 0.269 | drawn core | met |
+| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 78.8 | 63.1 | 119.6 | drawn core | pending at ff_hot (1 of 20 over) |
+| chopped mean square offset, 20 samples | ≤ 10000 uV² | 1235 | | | drawn core | met |
+| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 165 | | | drawn core | met |
+| zero-mode offset from the bitstream | ≤ 100 uV | 109.9 | | | drawn core | pending, one step of the reading |
 | integrator 1 phase margin around the drawn core (core_pm) | ≥ 55° | 65.7 | 62.7 | 61.3 | drawn core | met |
 | OTA1 phase margin, differential / common mode | ≥ 55° | 67.2 / 65.9 | 62.2 / 68.9 | 62.5 / 62.7 | schematic | met |
 | OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | schematic | met |
-| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.25 / 0.20 | 0.24 / 0.25 | 0.32 / 0.29 | drawn core | met |
-| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.46 / 0.41 | 0.50 / 0.34 | 0.31 / 0.29 | drawn core | met |
-| peak SNDR, DR, model against transistors | | | | | | pending (error model) |
-| test-mode counter rows | | | | | | pending (counter) |
+| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.26 / 0.26 | 0.22 / 0.18 | 0.31 / 0.30 | drawn core | met |
+| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.46 / 0.31 | 0.50 / 0.34 | 0.31 / 0.31 | drawn core | met |
+| peak SNDR, 1 kHz at -3 dBFS | ≥ 72 dB | 75.5 | 75.7 | 73.2 | model | met |
+| dynamic range (stretch) | ≥ 78 dB | 79.7 | 80.1 | 79.5 | model | met |
+| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | | | | | pending (no agreement bench) |
+| counter bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus | met |
+| counter after routing: violations, setup slack (slow), hold slack (fast) | 0, ≥ 0, ≥ 0 | 0, 251.8 ns, 0.10 ns | | | OpenROAD | met |
 
 The stability runs judge 300 cycles that start 64 cycles after the
-supply ramp. The loop recovered 10.5 to 15.4 us after the ramp, and the window opens 21.8 us after it.
+supply ramp. The loop recovered 10.5 to 15.4 us after the ramp, and the
+window opens 21.8 us after it. The zero-mode reading at window ends 266,
+282, 298 and 314 was -659, -440, -110 and -110 uV.
 
 Own rows from the same run:
 
@@ -76,36 +81,38 @@ scaled by 1.2. It holds no circuit error.
 
 Rows that are not met stand in signoff/pending with their figures and
 reasons, and doc/design_notes.rst records what was tried. The
-whole-circuit benches run with trtol = 1, because the default tolerance
-left a numerical charge error of several millivolts in the reading (see
-the design notes).
+whole-circuit benches run with trtol = 1, because a looser tolerance
+lets the simulator step over the retimer clock's edge (see the design
+notes).
 
 ## CPU time
 
-The same CI run took 72.9 min of wall time on 8 cores and 426.6 min of
-CPU (user time of `bash .ci/run`, apt and pip installs included). The
-table gives each bench's run time, summed over its runs from the run
-folders' file times, with one ngspice thread a run and no other load.
+The same CI run took 29.3 min of wall time on 8 cores and 197.6 min of
+user CPU (of `bash .ci/run`, apt and pip installs included). The table
+gives each bench's run time, summed over its runs from the run folders'
+file times, with one ngspice thread a run.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| stability | 6 | 200.8 |
-| halfscale | 3 | 91.7 |
-| main | 3 | 82.6 |
-| offset | 60 | 46.6 |
-| zero | 1 | 32.2 |
-| delay | 3 | 18.1 |
-| quantizer_offset | 60 | 8.2 |
-| comparator | 3 | 5.7 |
-| edge | 3 | 5.2 |
-| dac | 20 | 0.8 |
-| ota1_loop, ota2_loop, core_loop | 9 | 0.3 |
+| stability | 6 | 73.6 |
+| halfscale | 3 | 34.5 |
+| main | 3 | 34.4 |
+| offset | 60 | 17.2 |
+| zero | 1 | 11.6 |
+| delay | 3 | 6.2 |
+| quantizer_offset | 60 | 5.8 |
+| comparator | 3 | 4.4 |
+| edge | 3 | 4.3 |
+| counter_flow | 1 | 2.9 |
+| model | 3 | 1.3 |
+| dac | 20 | 0.6 |
+| counter_sim, ota1_loop, ota2_loop, core_loop | 10 | 0.2 |
 
-The total is far over the aim of 150 CPU-min that would let
-CI fit its 120-minute limit on a 2-core machine. A whole-circuit run with
-the drawn core takes 30 to 34 CPU-min, and the thirteen of them make
-most of the total. The zero bench on the schematic alone took 15 CPU-min
-with other simulations beside it (design notes).
+The total is still over the aim of 150 CPU-min. On a 2-core machine the
+run would take about 100 min against the 120-minute limit. A
+whole-circuit run with the drawn core takes 11 to 12.5 CPU-min, and the
+thirteen of them make most of the total. The agreement bench, not built,
+would add nine more.
 
 ## Drawn core
 
@@ -136,6 +143,30 @@ modulator's configuration lists the core with its layout, so the offset,
 delay and whole-circuit benches simulate the extracted netlist. The schematic of the core has no
 wire-load capacitors, and Cs is 5 um a side there because the drawn
 fold-node wiring supplies the rest of τc.
+
+## Error model
+
+phasedchop/model.py is the loop of phasedchop.loop with its circuit
+errors: both integrators with a one-pole OTA of finite DC gain and GBW,
+the resonator, the passive sum, the DAC edge delay for each edge sense,
+the comparator's offset and dead zone, DAC level errors, the chopper
+residual, the charge lost at each chopper edge, and input noise as seeded
+Gaussian samples. Between DAC and chopper edges it integrates exactly. The
+model bench (phasedchop/model_bench.py) simulates the OTAs at .ac with the
+drawn core, the input noise of integrator 1 at .noise, R1 and C1 as drawn
+and the DAC edges at the run's corner, feeds them to the model and prints
+sndr_db and dr_db. The comparator and DAC level errors and the chopper
+residual stay ideal there. The noise comes from .noise with the chopper
+held, taken around 192 kHz to stand for the chopped in-band density (design
+notes). phasedchop/spectrum.py holds the SNDR estimator and its checks.
+
+## Test-mode counter
+
+rtl/counter.sv counts the ones of DOUT over 4096 clocks after start and
+raises done with pass when the count lies in the window that window[1:0]
+selects (table in doc/datasheet.rst). benches/counter_tb.sv checks it in
+Icarus against its own reference model, and flow/counter_flow.sh takes it
+through the stock OpenROAD flow on sky130hd with slow and fast Liberty.
 
 ## Ports
 
