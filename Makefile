@@ -7,7 +7,7 @@ export OPENBLAS_NUM_THREADS = 1
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract plots
+.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract plots montecarlo
 
 all: run
 
@@ -67,3 +67,9 @@ plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[plots]"
 	@test -n "$(RUN)" || { echo "name the run that made $(VALUES): make plots RUN='...'" >&2; exit 1; }
 	$(PYTHON) -m phasedchop.plots --values $(VALUES) --run "$(RUN)"
+
+# whole circuit in zero mode over mismatch samples at tt, outside CI
+SAMPLES ?= 20
+JOBS ?= 4
+montecarlo: deps extract
+	signoff sim signoff/phasedchop.toml zero --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/montecarlo

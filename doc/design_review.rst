@@ -152,9 +152,11 @@ says so, and the item stands in ``signoff/pending``.
        (0.090 and 0.135 %), and a pair small enough to meet it raises
        the offset of row 1 (design notes).
      - Own row ``charge_loss`` on ``ota1_loop`` at every corner, pending.
-       The error model will take Cin and the GBW from the same corner's
-       block runs, apply the loss at each chopper edge, and print the
-       SNDR it costs, so the bound can be judged by its effect on row 5.
+       The model bench takes Cin and the GBW from the same corner's block
+       runs and the model applies the loss at each chopper edge. With it,
+       row ``sndr`` reads 75.5, 75.7 and 73.2 dB at tt, ss_cold and
+       ff_hot (CI run of commit e92ea31) with the loss that the bench
+       measures (0.030 to 0.074 %).
 
 Review of the first landing
 ---------------------------

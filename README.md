@@ -196,6 +196,7 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make layout` | draws the first-integrator core with Magic into build/layout/integ1_core.gds |
 | `make layout-png` | renders doc/integ1_core.png from that GDS with KLayout |
 | `make extract` | extracts the drawn core through signoff and merges its parallel fingers into build/extracted/integ1_core.merged.spice |
+| `make montecarlo` | the whole circuit in zero mode over mismatch samples at tt (SAMPLES, default 20, JOBS cores), outside CI |
 | `make plots RUN='...'` | redraws the datasheet's curves in doc/ from a finished `signoff run` of signoff/phasedchop.toml and from the error model, outside CI |
 
 Each target installs the Python packages it needs (numpy, scipy, pytest,
