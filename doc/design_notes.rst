@@ -283,8 +283,7 @@ Whole-circuit Monte Carlo in zero mode
 --------------------------------------
 
 ``make montecarlo SAMPLES=16 JOBS=8`` ran the zero bench at tt over 16
-mismatch samples with the drawn core (commit 18e4290 with the target
-added). Fifteen samples read 0 to 330 uV over the last window (0 to 3
+mismatch samples with the drawn core (the code of commit 907d210). Fifteen samples read 0 to 330 uV over the last window (0 to 3
 steps: 0 three times, 110 uV six times, 220 uV five times, 330 uV once),
 which puts the whole circuit's zero-mode offset near the core's own.
 Sample 9 read 6.59 mV, and its earlier windows moved from -3.74 mV at
