@@ -88,7 +88,9 @@ notes).
 ## CPU time
 
 The same CI run took 29.3 min of wall time on 8 cores and 197.6 min of
-user CPU (of `bash .ci/run`, apt and pip installs included). The table
+user CPU (of `bash .ci/run`, apt and pip installs included). The last
+clean-clone CI run, of commit 6e05281, printed the same figures and took
+30.2 min and 203.9 CPU-min. The table
 gives each bench's run time, summed over its runs from the run folders'
 file times, with one ngspice thread a run.
 
