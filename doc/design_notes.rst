@@ -173,6 +173,7 @@ and the run took 138 s against 75 s with the schematic core.
 - The stability bench now settles 64 cycles in place of 96. The latest
   recovery was 15.4 us after the ramp (ss_cold, 125 C) and the window now
   opens at 21.8 us; ``signoff sim ... stability`` at ff_hot and ss_cold
+  on the code of commit 95bbb8f
   read recoveries of 10.5 to 15.4 us and headrooms of 0.31 to 0.50 V.
 
 Looser tolerances were tried once more on the zero bench at tt, with the
@@ -238,7 +239,8 @@ held. The held density averaged over 1 to 20 kHz is OTA1's flicker noise
 more than anything, which the running chopper moves to 192 kHz and its
 odd harmonics. The model takes the held density around 192 kHz as the
 chopped in-band density instead. ``signoff sim signoff/phasedchop.toml
-model`` read:
+model`` on the code of commit dfa2bc6 read (the CI run of e92ea31 printed
+the same figures):
 
 .. list-table::
    :header-rows: 1
