@@ -252,13 +252,15 @@ def dac_skew(waveform, vdd):
     return float(np.mean(delays[1]) - np.mean(delays[-1]))
 
 
-def main():
-    root = Path.cwd()
+def environment():
+    """Project root, run folder, header, netlist and VDD of the run that signoff started."""
     directory = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     directory.mkdir(parents=True, exist_ok=True)
+    return Path.cwd(), directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+
+def corner_errors(root, directory, header, netlist, vdd):
+    """Errors of the loop at the run's corner from block simulations, and the figures behind them."""
 
     # integrators
     deck = AC_DECK.format(
@@ -297,9 +299,7 @@ def main():
         edge_loss=edge_loss,
         noise_density=ac["chopped_density"],
     )
-    results = {
-        "sndr_db": sndr_db(errors),
-        "dr_db": dr_db(errors),
+    measured = {
         "ota1_gain_db": ac["ota1_gain_db"],
         "ota1_gbw_mhz": ac["ota1_fu_hz"] / 1e6,
         "ota2_gain_db": ac["ota2_gain_db"],
@@ -310,6 +310,12 @@ def main():
         "rc_scale": rc,
         "dac_skew_ns": skew * 1e9,
     }
+    return errors, measured
+
+
+def main():
+    errors, measured = corner_errors(*environment())
+    results = {"sndr_db": sndr_db(errors), "dr_db": dr_db(errors), **measured}
     for name, value in results.items():
         if not math.isfinite(value):
             raise BenchError(f"model: {name} is not finite")
