@@ -15,8 +15,12 @@ xrr rdrv rramp vss sky130_fd_pr__res_high_po w=0.35 l=72 $ about 68k
 xcr rramp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 240 fF
 xm_rtn rtrip rramp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ weak pulldown sets a high trip point
 xm_rtp rtrip rramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* clkr falls with clk, so the slow trip of the falling ramp (8 to 21 ns
+* over the corners) never reaches the flop
 xm_ron clkr rtrip vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 $ flop clock load
-xm_rop clkr rtrip vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1
+xm_rcn clkr ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+xm_rcp rnm ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1 $ series pair, twice width
+xm_rop clkr rtrip rnm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1
 
 * chopper clock and bypass
 xm_ch1n chb clkch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ min size input
