@@ -5,17 +5,22 @@
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/phasedchop.spice
 
-* The default truncation-error tolerance lets the integrators gather a
-* numerical charge error, which reads as millivolts of offset that move
-* with the reading window. trtol = 1 holds the zero reading within one step.
-* With a looser one the simulator steps 1.5 to 2.7 ns at a time through the
-* trip of the retimer clock's RC ramp, so the DAC edges land up to 2.5 ns off
-* (design notes). KLU solves the same equations in less time.
-.options trtol=1 klu
+* KLU solves the same equations in less time, and the timestep guide below
+* lets the tolerance be loose
+.options trtol=3 klu
 
 .param period = {1/3.072e6}
 .param tstart = {tramp + 1u}
 .param tstop = {tstart + cycles*period}
+
+* The retimer clock rises off an RC ramp, and no source marks that edge, so
+* at a loose tolerance the simulator steps across it and the dac edges land
+* up to 2.5 ns off. vguide, loaded by its resistor alone, puts a breakpoint
+* every 1 ns from 12.5 to 18.5 ns after each rising clk edge, where the
+* retimer clock and the dac edges fall at every sign-off corner. With it,
+* trtol = 3 reads within a few steps of trtol = 0.5 (design notes).
+vguide guide 0 pwl(0 0 12.5n 0 13.5n 1 14.5n 0 15.5n 1 16.5n 0 17.5n 1 18.5n 0 {period} 0) r=0 td={tstart}
+rguide guide 0 1k
 
 * supplies ramp from zero
 vsup vdd_src 0 pwl(0 0 {max(tramp,1n)} {vdd})

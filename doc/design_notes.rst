@@ -224,6 +224,96 @@ clock, so that its edge holds more charge than the tolerance, still read
 with KLU. A retimer clock whose edge the simulator places without tight
 steps is the next step for the CI time.
 
+Retimer clock and timestep guide
+--------------------------------
+
+The retimer clock used to be the inverse of the RC ramp's trip, so it
+fell as late as the ramp let it: 7.7 ns after the falling CLK edge at
+ff_hot, 12.8 ns at tt and 20.6 ns at ss_cold (the delay bench's decks run
+by hand with one more measurement). That slow falling edge cost the
+simulator steps in every cycle, and at trtol = 3 an 80-cycle run showed
+the retimer's slave flip on it with its input steady. The clock is now
+nor(rtrip, ckb), which rises off the ramp as before and falls within a
+gate delay of CLK, where the clock source's own breakpoint keeps the
+steps short. The delay bench read 14.67 ns at tt for the rising edge and
+the edge bench a spread of 0.039 ns. At trtol = 1 the zero bench then
+took 488 s in place of 732 s.
+
+The rising edge still comes off the ramp. Three ways of making it
+regenerate were tried at trtol = 3 on the zero bench, and none held the
+reading. A 15 fF MIM capacitor from the retimer clock back to the ramp
+read 0 uV at the last window but -3.1 to -0.7 mV before it, and the
+clock still rose anywhere from 13.9 to 15.5 ns after CLK. A 40 fF
+capacitor read 6.0 mV and a weak keeper on the trip node 14.0 mV.
+
+The harness now carries a timestep guide instead. vguide drives only its
+resistor and puts a breakpoint every 1 ns from 12.5 to 18.5 ns after each
+rising CLK edge, so the simulator steps finely where the retimer clock
+and the DAC edges fall at the sign-off corners. A guide every 1 ns on the
+rising edge alone held the zero bench at trtol = 5 in 300 s. The main
+bench at ff_hot and the stability bench at tt were then run with each
+setting on the new clock (CPU time per run, readings in %FS, headroom in
+V at -40 C and 125 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - main at ff_hot
+     - stability at tt: error
+     - stability at tt: headroom
+     - CPU time per run
+   * - trtol = 0.5
+     - 0.1172
+     - 0.2368, 0.2368
+     - 0.457, 0.413
+     - 530 to 555 s
+   * - trtol = 1
+     - 0.0317
+     - 0.2368, 0.2002
+     - 0.457, 0.413
+     - 430 to 450 s
+   * - trtol = 1, reltol = 1e-4
+     - 0.1294
+     -
+     -
+     - 792 s
+   * - trtol = 2 with the guide
+     - 0.1172
+     - 0.2368, 0.2246
+     - 0.458, 0.398
+     - 365 to 405 s
+   * - trtol = 3 with the guide
+     - 0.1294
+     - 0.2490, 0.2246
+     - 0.444, 0.416
+     - 337 to 345 s
+   * - trtol = 5 with the guide
+     - 0.1294
+     - 0.2368, 0.2734
+     - 0.294, 0.251
+     - 283 to 295 s
+   * - trtol = 5 with the guide, method = gear
+     -
+     - 0.2612, 0.2124
+     - 0.461, 0.398
+     - 409 s
+
+trtol = 1 without the guide reads the main bench at ff_hot seven steps
+away from trtol = 0.5 and from trtol = 1 with reltol = 1e-4, which agree
+with each other within one step. At trtol = 5 the trapezoidal rule rings
+on the integrator outputs and the headroom reads 0.16 V low. trtol = 3
+with the guide reads within one step of trtol = 0.5 on the main bench
+and within 13 mV on the headroom, and it is the cheapest setting that
+does, so the harness uses it. The stability run at ss_cold, 125 C read
+the same figures at trtol = 1 and at trtol = 5 with the guide (headroom
+0.461 V, error 0.2368 %FS).
+
+The guide covers the sign-off corners, where the retimer clock rises 14.7
+to 15.6 ns after CLK. At the crossings it rose 9.4 to 26.4 ns after CLK
+(doc/crossings.rst, run before this change with trtol = 1), so a crossing
+run of a whole-circuit bench needs a wider guide.
+
 Error model at the corners
 --------------------------
 

@@ -81,9 +81,9 @@ scaled by 1.2. It holds no circuit error.
 
 Rows that are not met stand in signoff/pending with their figures and
 reasons, and doc/design_notes.rst records what was tried. The
-whole-circuit benches run with trtol = 1, because a looser tolerance
-lets the simulator step over the retimer clock's edge (see the design
-notes).
+whole-circuit benches run with trtol = 3 and a timestep guide, a source
+loaded by its resistor alone whose breakpoints make the simulator step
+finely where the retimer clock rises (see the design notes).
 
 ## CPU time
 
