@@ -117,7 +117,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit e92ea31
+The figures come from the clean-clone CI run of commit d1b07b1
 (``signoff run signoff/phasedchop.toml`` and ``signoff run
 signoff/integ1_core.toml``) at the sign-off corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, slow resistors and capacitors) and ff_hot
@@ -139,19 +139,19 @@ model fed by block simulations at the corner.
      - Source
    * - Input-referred offset, chopper on, 20 samples a corner
      - ≤ 100 uV
-     - 78.8 (worst)
-     - 0.5
-     - 119.6
+     - 71.9 (worst)
+     - 0.7
+     - 106.7
      - drawn core
    * - Mean square offset, chopper on, 20 samples
      - ≤ 10000 uV²
-     - 1235
+     - 683
      -
      -
      - drawn core
    * - Chopper suppression (rms bypassed over rms chopped)
      - ≥ 10
-     - 165
+     - 269
      -
      -
      - drawn core
@@ -176,30 +176,36 @@ model fed by block simulations at the corner.
    * - Reading error at +0.3 FS after a supply ramp
      - ≤ 0.5 %FS
      - 0.105
-     - 0.093
-     - 0.178
+     - 0.105
+     - 0.129
      - drawn core
    * - Reading error at 0.7 FS, -40 and 125 C
      - ≤ 0.5 %FS
-     - 0.26
-     - 0.18
-     - 0.31
+     - 0.25
+     - 0.21
+     - 0.36
      - drawn core
    * - Integrator headroom at 0.7 FS, -40 and 125 C
      - ≥ 0.2 V
-     - 0.31
-     - 0.31
+     - 0.42
+     - 0.21
      - 0.50
      - drawn core
    * - Half-scale ones density error
      - ≤ 0.5 %
-     - 0.236
-     - 0.236
+     - 0.244
+     - 0.244
      - 0.269
      - drawn core
+   * - Model against transistors at -0.5, 0 and +0.5 FS
+     - ≤ 0.1 %FS
+     - 0.024
+     - 0.022
+     - 0.061
+     - drawn core and model
    * - Power from VDD and VREF, normal mode
      - ≤ 470 uW
-     - 286.7
+     - 286.6
      -
      -
      - drawn core
@@ -216,11 +222,10 @@ model fed by block simulations at the corner.
      - 81.7
      - schematic
 
-Two rows miss. One of the 60 offset samples reads 119.6 uV at ff_hot, and
+Two rows miss. One of the 60 offset samples reads 106.7 uV at ff_hot, and
 the zero-mode reading is one step of 110 uV, which the reading cannot
-resolve below. The agreement of the model with the transistors at -0.5, 0
-and +0.5 of full scale is not yet measured. Power, the chopped mean square
-offset and the zero-mode reading are specified at tt only.
+resolve below. Power, the chopped mean square offset and the zero-mode
+reading are specified at tt only.
 
 Output format
 -------------
@@ -293,12 +298,12 @@ Typical curves
 
    Reading error of the whole circuit on transistors with the drawn core,
    zero mode at tt, +0.3 FS at each corner and 0.7 FS at -40 and 125 C at
-   each corner (CI run of commit e92ea31).
+   each corner (CI run of commit d1b07b1).
 
 .. figure:: offset.png
 
    Offset of the first-integrator core over 20 mismatch samples at each
-   corner, extracted core (CI run of commit e92ea31).
+   corner, extracted core (CI run of commit d1b07b1).
 
 .. figure:: integ1_core.png
 

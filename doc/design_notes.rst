@@ -310,7 +310,8 @@ the same figures at trtol = 1 and at trtol = 5 with the guide (headroom
 0.461 V, error 0.2368 %FS).
 
 The guide covers the sign-off corners, where the retimer clock rises 14.7
-to 15.6 ns after CLK. At the crossings it rose 9.4 to 26.4 ns after CLK
+to 15.5 ns after CLK and the DAC edges follow at 15.3 to 16.4 ns (delay
+and edge benches, CI run of commit d1b07b1). At the crossings it rose 9.4 to 26.4 ns after CLK
 (doc/crossings.rst, run before this change with trtol = 1), so a crossing
 run of a whole-circuit bench needs a wider guide.
 

@@ -196,27 +196,29 @@ were made. Each row gives the failing case and what covers it now.
        margin through 0.2 V) and the common-mode error of both
        integrators.
      - ``stable`` and ``stable_headroom`` at -40 and 125 C at every
-       corner. Worst headroom 0.31 V (ff_hot, -40 C), recovery 10.5
-       to 15.4 us against a window that starts 21.8 us after the ramp,
-       common-mode error of X1 at most 74 mV and of X2 at most 36 mV.
+       corner. Worst headroom 0.21 V (ff_hot, -40 C), recovery 10.5
+       to 15.7 us against a window that starts 21.8 us after the ramp,
+       common-mode error of X1 at most 81 mV and of X2 at most 40 mV
+       (CI run of commit d1b07b1).
    * - L3
      - The zero-mode row reads one step (110 uV) at tt.
      - moderate
      - None within the specification (DR8). The reading is printed at
-       the window ends 266, 282, 298, 314 and 330, and moves from -659
-       to -110 uV as the loop settles, then reads 220 uV at the last
-       window with the drawn core.
+       the window ends 266, 282, 298, 314 and 330. In the CI run of
+       commit d1b07b1 it read -549, -440, -220 and 0 uV as the loop
+       settled, then 110 uV at the last window.
      - ``zero`` row, pending.
    * - L4
      - CI on a 2-core machine with the extracted core, the model's
        agreement runs and the counter flow still to come, against a
        120-minute limit.
      - serious
-     - trtol = 1 stays, as the cheapest setting that holds the reading
-       (compared with reltol = 1e-4 and gear on the zero bench). The
-       offset bench holds the sampling clock low, which cut its run time
-       by three quarters. The README records the CPU time of each bench.
-     - The clean-clone CI run recorded in the README. With the drawn
-       core a whole-circuit run takes 30 to 34 CPU-min, so ``make test``
-       stays far over 150 CPU-min, and the item stands open in the
-       pending list (``ci_cpu``).
+     - The drawn core's parallel fingers are merged, KLU solves the
+       whole-circuit runs, the retimer clock falls with CLK, and a
+       timestep guide on its rising edge lets the whole-circuit benches
+       run at trtol = 3 (design notes). The offset bench holds the
+       sampling clock low. The README records the CPU time of each bench.
+     - The clean-clone CI run of commit d1b07b1 took 182.2 CPU-min with
+       the agreement bench, the model and the counter flow, about 90 min
+       on a 2-core machine. That is over the 150 CPU-min aim, so the item
+       stands open in the pending list (``ci_cpu``).

@@ -26,7 +26,7 @@ the sum crossed.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit e92ea31 on
+The figures below come from the clean-clone CI run of commit d1b07b1 on
 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`;
 tables in build/signoff/phasedchop/spec/table.md and
 build/signoff/integ1_core/spec/table.md). Corners are tt (1.8 V, 27 C),
@@ -39,28 +39,31 @@ estimated wire loads), "schematic" means the schematic alone, and
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.105 | 0.093 | 0.178 | drawn core | met |
-| power, normal mode | ≤ 470 uW | 286.7 | | | drawn core | met |
-| half-scale ones density error | ≤ 0.5 % | 0.236 | 0.260 | 0.269 | drawn core | met |
-| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 78.8 | 63.1 | 119.6 | drawn core | pending at ff_hot (1 of 20 over) |
-| chopped mean square offset, 20 samples | ≤ 10000 uV² | 1235 | | | drawn core | met |
-| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 165 | | | drawn core | met |
+| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.105 | 0.129 | 0.129 | drawn core | met |
+| power, normal mode | ≤ 470 uW | 286.6 | | | drawn core | met |
+| half-scale ones density error | ≤ 0.5 % | 0.244 | 0.269 | 0.269 | drawn core | met |
+| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 71.9 | 76.2 | 106.7 | drawn core | pending at ff_hot (1 of 20 over) |
+| chopped mean square offset, 20 samples | ≤ 10000 uV² | 683 | | | drawn core | met |
+| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 269 | | | drawn core | met |
 | zero-mode offset from the bitstream | ≤ 100 uV | 109.9 | | | drawn core | pending, one step of the reading |
 | integrator 1 phase margin around the drawn core (core_pm) | ≥ 55° | 65.7 | 62.7 | 61.3 | drawn core | met |
 | OTA1 phase margin, differential / common mode | ≥ 55° | 67.2 / 65.9 | 62.2 / 68.9 | 62.5 / 62.7 | schematic | met |
 | OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | schematic | met |
-| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.26 / 0.26 | 0.22 / 0.18 | 0.31 / 0.30 | drawn core | met |
-| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.46 / 0.31 | 0.50 / 0.34 | 0.31 / 0.31 | drawn core | met |
+| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.25 / 0.22 | 0.24 / 0.21 | 0.36 / 0.30 | drawn core | met |
+| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.44 / 0.42 | 0.50 / 0.39 | 0.21 / 0.29 | drawn core | met |
 | peak SNDR, 1 kHz at -3 dBFS | ≥ 72 dB | 75.5 | 75.7 | 73.2 | model | met |
 | dynamic range (stretch) | ≥ 78 dB | 79.7 | 80.1 | 79.5 | model | met |
-| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | | | | | pending (no agreement bench) |
+| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | 0.024 | 0.022 | 0.061 | drawn core and model | met |
 | counter bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus | met |
 | counter after routing: violations, setup slack (slow), hold slack (fast) | 0, ≥ 0, ≥ 0 | 0, 251.8 ns, 0.10 ns | | | OpenROAD | met |
 
 The stability runs judge 300 cycles that start 64 cycles after the
-supply ramp. The loop recovered 10.5 to 15.4 us after the ramp, and the
+supply ramp. The loop recovered 10.5 to 15.7 us after the ramp, and the
 window opens 21.8 us after it. The zero-mode reading at window ends 266,
-282, 298 and 314 was -659, -440, -110 and -110 uV.
+282, 298 and 314 was -549, -440, -220 and 0 uV. The agreement bench reads
+the whole circuit at -0.5, 0 and +0.5 of full scale and the model fed by
+the same corner's block simulations. At zero input the transistors read
+-0.024 to -0.061 %FS, which is the largest difference at every corner.
 
 Own rows from the same run:
 
@@ -70,7 +73,7 @@ Own rows from the same run:
 | chopper-edge charge loss, 2 Cin / (C1 2π GBW T) | ≤ 0.05 % | 0.090 | 0.052 | 0.134 | schematic (pending) |
 | demodulator delay over τc | 0.72 to 0.88 | 0.794 | 0.786 | 0.809 | drawn core |
 | comparator resolve time for 1 mV | ≤ 12 ns | 6.56 | 4.01 | 5.21 | schematic |
-| DAC edge spread, inputs 10 uV to 100 mV | ≤ 0.5 ns | 0.066 | 0.205 | 0.083 | schematic |
+| DAC edge spread, inputs 10 uV to 100 mV | ≤ 0.5 ns | 0.039 | 0.158 | 0.085 | schematic |
 | comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | 2.48 | 2.71 | schematic |
 | OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 | schematic |
 | DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.54 | | | schematic |
@@ -87,34 +90,36 @@ finely where the retimer clock rises (see the design notes).
 
 ## CPU time
 
-The same CI run took 29.3 min of wall time on 8 cores and 197.6 min of
-user CPU (of `bash .ci/run`, apt and pip installs included). The last
-clean-clone CI run, of commit 6e05281, printed the same figures and took
-30.2 min and 203.9 CPU-min. The table
-gives each bench's run time, summed over its runs from the run folders'
-file times, with one ngspice thread a run.
+The same CI run took 24.8 min of wall time on 8 cores and 182.2 min of
+user CPU (of `bash .ci/run`, apt and pip installs included), against
+203.9 CPU-min for the run of commit 6e05281 before the agreement bench
+was added. The table gives each bench's run time, summed over its runs
+from the run folders' file times, with one ngspice thread a run. Up to
+14 simulations shared the 8 cores, so these are wall times and
+overstate each bench's CPU time by about a third. The agreement bench
+runs its three whole-circuit simulations at once, and its row sums them.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| stability | 6 | 73.6 |
-| halfscale | 3 | 34.5 |
-| main | 3 | 34.4 |
-| offset | 60 | 17.2 |
-| zero | 1 | 11.6 |
-| delay | 3 | 6.2 |
-| quantizer_offset | 60 | 5.8 |
-| comparator | 3 | 4.4 |
-| edge | 3 | 4.3 |
-| counter_flow | 1 | 2.9 |
-| model | 3 | 1.3 |
-| dac | 20 | 0.6 |
-| counter_sim, ota1_loop, ota2_loop, core_loop | 10 | 0.2 |
+| agreement | 3 (9 simulations) | 99.2 |
+| stability | 6 | 50.7 |
+| main | 3 | 35.3 |
+| halfscale | 3 | 18.4 |
+| offset | 60 | 15.8 |
+| zero | 1 | 6.1 |
+| delay | 3 | 5.1 |
+| quantizer_offset | 60 | 4.4 |
+| edge | 3 | 3.1 |
+| comparator | 3 | 2.9 |
+| counter_flow | 1 | 2.5 |
+| model | 3 | 1.1 |
+| dac | 20 | 0.4 |
+| counter_sim, ota1_loop, ota2_loop, core_loop | 10 | 0.3 |
 
 The total is still over the aim of 150 CPU-min. On a 2-core machine the
-run would take about 100 min against the 120-minute limit. A
-whole-circuit run with the drawn core takes 11 to 12.5 CPU-min, and the
-thirteen of them make most of the total. The agreement bench, not built,
-would add nine more.
+run would take about 90 min against the 120-minute limit. In the trials of
+the design notes a whole-circuit run took 3 to 6 CPU-min, and the 22 of
+them make most of the total.
 
 ## Drawn core
 
