@@ -309,6 +309,14 @@ does, so the harness uses it. The stability run at ss_cold, 125 C read
 the same figures at trtol = 1 and at trtol = 5 with the guide (headroom
 0.461 V, error 0.2368 %FS).
 
+In the CI run of commit d1b07b1 the stability bench at ff_hot, -40 C read
+a headroom of 0.210 V and an error of 0.3589 %FS. ``signoff sim`` of the
+same bench on the code of commit 7dabd78, which has the new retimer clock
+at trtol = 1, read 0.312 V and 0.3101 %FS. At tt the two settings agreed
+within 13 mV, so at ff_hot, -40 C trtol = 3 reads the headroom about
+0.1 V low. The row is met either way, and the error is on the
+pessimistic side.
+
 The guide covers the sign-off corners, where the retimer clock rises 14.7
 to 15.5 ns after CLK and the DAC edges follow at 15.3 to 16.4 ns (delay
 and edge benches, CI run of commit d1b07b1). At the crossings it rose 9.4 to 26.4 ns after CLK
@@ -381,8 +389,17 @@ steps: 0 three times, 110 uV six times, 220 uV five times, 330 uV once),
 which puts the whole circuit's zero-mode offset near the core's own.
 Sample 9 read 6.59 mV, and its earlier windows moved from -3.74 mV at
 cycle 266 to -5.71 mV at cycle 314, so that sample had not settled by the
-end of the run. Its cause was not looked for yet, and it stands in
-signoff/pending.
+end of the run. Its cause was not found.
+
+The same target was run again on the code of commit 0350ce0, with the
+retimer clock that falls with CLK and the harness at trtol = 3 with the
+timestep guide. All 16 samples read 0 to 220 uV over the last window (0
+five times, 110 uV four times, 220 uV seven times), and sample 9 read
+110 uV, with earlier windows of -659, -549, 110 and 0 uV. The old
+falling retimer clock, which flipped the retimer's slave at a loose
+tolerance, is a likely cause of the earlier miss, but that was not
+shown. The clock generator gained devices, so sample 9 may not draw
+the same mismatch as it did before.
 
 Zero-mode reading
 -----------------
