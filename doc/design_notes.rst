@@ -242,15 +242,16 @@ took 488 s in place of 732 s.
 The rising edge still comes off the ramp. Three ways of making it
 regenerate were tried at trtol = 3 on the zero bench, and none held the
 reading. A 15 fF MIM capacitor from the retimer clock back to the ramp
-read 0 uV at the last window but -3.1 to -0.7 mV before it, and the
+read 0 uV at the last window but -3.6 to -0.7 mV before it, and the
 clock still rose anywhere from 13.9 to 15.5 ns after CLK. A 40 fF
 capacitor read 6.0 mV and a weak keeper on the trip node 14.0 mV.
 
 The harness now carries a timestep guide instead. vguide drives only its
 resistor and puts a breakpoint every 1 ns from 12.5 to 18.5 ns after each
 rising CLK edge, so the simulator steps finely where the retimer clock
-and the DAC edges fall at the sign-off corners. A guide every 1 ns on the
-rising edge alone held the zero bench at trtol = 5 in 300 s. The main
+and the DAC edges fall at the sign-off corners. With the new clock, a guide
+every 1 ns on the rising edge alone held the zero bench at trtol = 5 in
+268 s. The main
 bench at ff_hot and the stability bench at tt were then run with each
 setting on the new clock (CPU time per run, readings in %FS, headroom in
 V at -40 C and 125 C):
@@ -292,7 +293,7 @@ V at -40 C and 125 C):
      - 0.1294
      - 0.2368, 0.2734
      - 0.294, 0.251
-     - 283 to 295 s
+     - 282 to 295 s
    * - trtol = 5 with the guide, method = gear
      -
      - 0.2612, 0.2124
@@ -314,7 +315,8 @@ a headroom of 0.210 V and an error of 0.3589 %FS. ``signoff sim`` of the
 same bench on the code of commit 7dabd78, which has the new retimer clock
 at trtol = 1, read 0.312 V and 0.3101 %FS. At tt the two settings agreed
 within 13 mV, so at ff_hot, -40 C trtol = 3 reads the headroom about
-0.1 V low. The row is met either way, and the error is on the
+0.1 V low. At ss_cold, 125 C it read 0.387 V in the same CI run against
+0.461 V at trtol = 1. The row is met either way, and the error is on the
 pessimistic side.
 
 The guide covers the sign-off corners, where the retimer clock rises 14.7

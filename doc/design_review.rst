@@ -218,7 +218,8 @@ were made. Each row gives the failing case and what covers it now.
        timestep guide on its rising edge lets the whole-circuit benches
        run at trtol = 3 (design notes). The offset bench holds the
        sampling clock low. The README records the CPU time of each bench.
-     - The clean-clone CI run of commit d1b07b1 took 182.2 CPU-min with
-       the agreement bench, the model and the counter flow, about 90 min
-       on a 2-core machine. That is over the 150 CPU-min aim, so the item
-       stands open in the pending list (``ci_cpu``).
+     - The clean-clone CI runs of commits d1b07b1 and 58e038e took 182.2
+       and 246.7 CPU-min with the agreement bench, the model and the
+       counter flow, about 90 to 125 min on a 2-core machine. That is
+       over the 150 CPU-min aim, so the item stands open in the pending
+       list (``ci_cpu``).

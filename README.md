@@ -93,7 +93,11 @@ finely where the retimer clock rises (see the design notes).
 The same CI run took 24.8 min of wall time on 8 cores and 182.2 min of
 user CPU (of `bash .ci/run`, apt and pip installs included), against
 203.9 CPU-min for the run of commit 6e05281 before the agreement bench
-was added. The table gives each bench's run time, summed over its runs
+was added. A second clean-clone run, of commit 58e038e, which differs
+only in documents and in the texts of pending rows, printed the same
+figures and took 33.4 min and 246.7 CPU-min, with every bench about a
+third slower, so the CPU time of this machine varies by that much from
+run to run. The table gives each bench's run time, summed over its runs
 from the run folders' file times, with one ngspice thread a run. Up to
 14 simulations shared the 8 cores, so these are wall times and
 overstate each bench's CPU time by about a third. The agreement bench
@@ -117,7 +121,7 @@ runs its three whole-circuit simulations at once, and its row sums them.
 | counter_sim, ota1_loop, ota2_loop, core_loop | 10 | 0.3 |
 
 The total is still over the aim of 150 CPU-min. On a 2-core machine the
-run would take about 90 min against the 120-minute limit. In the trials of
+run would take about 90 to 125 min against the 120-minute limit. In the trials of
 the design notes a whole-circuit run took 3 to 6 CPU-min, and the 22 of
 them make most of the total.
 
