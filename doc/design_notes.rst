@@ -227,6 +227,11 @@ steps is the next step for the CI time.
 Retimer clock and timestep guide
 --------------------------------
 
+Every trial figure in this section comes from ``signoff sim`` of one bench
+at one corner, on a copy of the code of commit 8ad781a (old retimer clock)
+or of commit 7dabd78 (new retimer clock) with the harness's tolerance and
+guide set as stated, unless it says otherwise.
+
 The retimer clock used to be the inverse of the RC ramp's trip, so it
 fell as late as the ramp let it: 7.7 ns after the falling CLK edge at
 ff_hot, 12.8 ns at tt and 20.6 ns at ss_cold (the delay bench's decks run

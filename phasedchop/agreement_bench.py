@@ -4,18 +4,16 @@ Run by signoff as the command of bench agreement, from the project's root, with 
 header, netlist, corner and VREF in SIGNOFF_* variables. Only figure lines go to stdout.
 """
 
-import math
 import os
 import re
 import subprocess
-import sys
 import time
 from dataclasses import replace
 from pathlib import Path
 
 from .loop import PERIOD, VREF
 from .model import average_reading
-from .model_bench import BenchError, corner_errors, environment, includes, subcircuits
+from .model_bench import BenchError, corner_errors, environment, includes, print_figures, run, subcircuits
 from .readout import WINDOW, BitstreamError, density_to_volts, read_bits, sinc2_mean, window_means, worst
 
 INPUTS = {"m05": -0.5, "zero": 0.0, "p05": 0.5}
@@ -175,17 +173,8 @@ def main():
     for label in INPUTS:
         for end, reading in zip(EARLIER, earlier[label]):
             results[f"transistor_{label}_end_{end}_pct_fs"] = 100 * reading
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise BenchError(f"agreement: {name} is not finite")
-
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    print_figures("agreement", results, ".4f")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, KeyError, OSError, ValueError) as error:
-        print(f"agreement_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "agreement_bench")

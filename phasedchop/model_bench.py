@@ -313,21 +313,30 @@ def corner_errors(root, directory, header, netlist, vdd):
     return errors, measured
 
 
-def main():
-    errors, measured = corner_errors(*environment())
-    results = {"sndr_db": sndr_db(errors), "dr_db": dr_db(errors), **measured}
+def print_figures(bench, results, form):
+    """Print each figure as signoff reads it, after checking that every one is finite."""
     for name, value in results.items():
         if not math.isfinite(value):
-            raise BenchError(f"model: {name} is not finite")
-
-    print("# left at the model's ideal values: " + ", ".join(IDEAL))
+            raise BenchError(f"{bench}: {name} is not finite")
     for name, value in results.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:{form}}")
 
 
-if __name__ == "__main__":
+def run(main, program):
+    """Run a command bench's main, and exit 1 with its message on any failure."""
     try:
         main()
     except (BenchError, KeyError, OSError, ValueError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main():
+    errors, measured = corner_errors(*environment())
+    results = {"sndr_db": sndr_db(errors), "dr_db": dr_db(errors), **measured}
+    print("# left at the model's ideal values: " + ", ".join(IDEAL))
+    print_figures("model", results, ".4g")
+
+
+if __name__ == "__main__":
+    run(main, "model_bench")
