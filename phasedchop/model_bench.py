@@ -47,8 +47,7 @@ vid d 0 dc 0 ac 1
 ep inp cm45 d 0 0.5
 en inn cm45 d 0 -0.5
 vdac dac 0 0.45
-vx2 x2s 0 0.8
-xi1 inp inn cm45 cm45 dac dac x2s x2s sm st cm45 x1p x1n m1 m1b m2 m2b ib1 cmo1 vdd vss integ1
+xi1 inp inn cm45 cm45 dac dac sm st x1p x1n m1 m1b m2 m2b ib1 cmo1 vdd vss integ1
 
 * integrator 2 on the outputs of integrator 1
 iib2 ib2 vss 5u
@@ -59,7 +58,7 @@ xi2 x1p x1n x2p x2n ib2 cmo2 vdd vss integ2
 vrt rt 0 1
 xrt rt 0 0 sky130_fd_pr__res_high_po w=1.41 l=1733
 vct ct 0 dc 0 ac 1
-xct ct 0 sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
+xct ct 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * sum and comparator load
 cs1p x1p 0 0.25p

@@ -1,4 +1,4 @@
-.subckt integ1 inp inn ladp ladn dacp dacn x2p x2n sm st cm45 x1p x1n m1 m1b m2 m2b ib cmo vdd vss
+.subckt integ1 inp inn ladp ladn dacp dacn sm st x1p x1n m1 m1b m2 m2b ib cmo vdd vss
 xcore xp xn x1p x1n m1 m1b m2 m2b ib cmo vdd vss integ1_core
 
 * input resistors, 400 kohm
@@ -9,8 +9,10 @@ xsmp ap sm xp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xsmn an sm xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * test-mode input from the ladder
-xr1tp ladp bp vss sky130_fd_pr__res_high_po w=1.41 l=1733
-xr1tn ladn bn vss sky130_fd_pr__res_high_po w=1.41 l=1733
+* 2.7 kohm short of R1: the ladder tap, its gate and St make up the rest, so
+* the half-scale path has the gain of RDAC with its driver
+xr1tp ladp bp vss sky130_fd_pr__res_high_po w=1.41 l=1721.3
+xr1tn ladn bn vss sky130_fd_pr__res_high_po w=1.41 l=1721.3
 xstp bp st xp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xstn bn st xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
@@ -18,19 +20,10 @@ xstn bn st xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xrdp dacn xp vss sky130_fd_pr__res_high_po w=1.41 l=1733
 xrdn dacp xn vss sky130_fd_pr__res_high_po w=1.41 l=1733
 
-* integrating capacitors, 3.26 pf, k1 = 0.25
-xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
-xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
-
-* resonator, a T network of 2 Mohm and 1 Mohm with 33.6 kohm legs, 63 Mohm in all
-* The legs go to cm45 rather than across, so the 0.35 V between X2 and X
-* drops on the outer resistors and carries almost no common-mode current into X.
-xrap x2n tp vss sky130_fd_pr__res_high_po w=0.35 l=2009
-xrbp tp xp vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrcp tp cm45 vss sky130_fd_pr__res_high_po w=0.69 l=70.8
-xran x2p tn vss sky130_fd_pr__res_high_po w=0.35 l=2009
-xrbn tn xn vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrcn tn cm45 vss sky130_fd_pr__res_high_po w=0.69 l=70.8
+* integrating capacitors, 3.91 pf, k1 = 0.21
+* 20 % above the nominal loop so that it keeps its noise shaping at both RC extremes
+xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * wire estimate, summing nodes
 cwxp xp vss 15f

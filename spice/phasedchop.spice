@@ -1,11 +1,11 @@
 .subckt phasedchop vdd vss inp inn vref ibias clk clkch mode0 mode1 chopbyp dout
 xbias ibias ib1 ib2 vdd vss bias
-xcmref vref cm45 cm65 cm80 vss cmref
+xcmref vref cm65 cm80 vss cmref
 xclock clk clkch chopbyp clks clkr m1 m1b m2 m2b vdd vss clockgen
 xmux mode0 mode1 vref ladp ladn sm st vdd vss testmux
 
 * loop filter
-xint1 inp inn ladp ladn dacp dacn x2p x2n sm st cm45 x1p x1n m1 m1b m2 m2b ib1 cm65 vdd vss integ1
+xint1 inp inn ladp ladn dacp dacn sm st x1p x1n m1 m1b m2 m2b ib1 cm65 vdd vss integ1
 xint2 x1p x1n x2p x2n ib2 cm80 vdd vss integ2
 
 * passive feedforward sum, 0.36 : 0.45 pf for X1 : X2
