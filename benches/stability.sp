@@ -31,6 +31,14 @@ echo "headroom_v = $&headroom"
 echo "recovery_us = $&recovery_us"
 echo "window_start_us = $&window_start_us"
 
+* peak differential swing of each integrator in the judged cycles
+let swing_1 = abs(v(xdut.x1p) - v(xdut.x1n))
+let swing_2 = abs(v(xdut.x2p) - v(xdut.x2n))
+meas tran x1_peak_v max swing_1 from=$&tfrom to=$&tend > /dev/null
+meas tran x2_peak_v max swing_2 from=$&tfrom to=$&tend > /dev/null
+echo "x1_peak_v = $&x1_peak_v"
+echo "x2_peak_v = $&x2_peak_v"
+
 * integrator common modes against their references
 let cm_1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let cm_2 = (v(xdut.x2p) + v(xdut.x2n))/2
