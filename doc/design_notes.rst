@@ -643,3 +643,56 @@ Tap-select device size
 The first testmux drew its tap-select PMOS as pfet_01v8_lvt at
 L = 0.15 um, for which the kit has no model bin, so the whole-circuit
 deck stopped at parse time. They are regular pfet_01v8 now.
+
+Resonator removed
+-----------------
+
+The resonator from X2 to the first summing node (a 63 MΩ T network)
+closed a DC loop around both integrators with a gain of only
+a2·Rres/R1, about 87. The loop then had a dead zone around zero input.
+The error model with it read DC inputs of 0, 10, 30 and 60 uV as 0.1,
+0.3, 0.8 and 17.2 uV over a long window, and the whole circuit at ff_hot
+read exactly 0 in every 256-cycle window for inputs of 0, +100 and
++200 uV. The resonator, its legs and the 0.45 V cmref tap that only they
+used are gone, so the loop filter is two plain integrators whose DC gain
+is limited only by the OTAs.
+
+The plain loop loses the 1.7 dB that the NTF zeros bought, and its SQNR
+falls at fast RC. C1 and C2 were raised by 20 % (3.91 pF and 2.80 pF,
+k1 = 0.21 and k2 = 0.29), which centres the loop for the RC spread. The
+sum weights are unchanged.
+
+On transistors the plain loop settles and holds at every corner
+(``signoff sim signoff/phasedchop.toml main`` and ``stability``, commit
+d0463e0, the ff_hot stability run with the peak swings of commit b849c09):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - main, error at +0.3 FS
+     - 0.068 %FS
+     - 0.093 %FS
+     - 0.093 %FS
+   * - stability at -40 C, error / headroom
+     -
+     - 0.188 %FS / 0.513 V
+     - 0.200 %FS / 0.368 V
+   * - stability at 125 C, error / headroom
+     -
+     - 0.188 %FS / 0.358 V
+     - 0.188 %FS / 0.347 V
+   * - stability, recovery after the ramp
+     -
+     - 13.5 and 17.3 us
+     - 12.5 and 13.6 us
+   * - peak differential X1 / X2 at ff_hot
+     -
+     -
+     - 0.45 / 0.51 V (-40 C), 0.34 / 0.26 V (125 C)
+
+The worst headroom rose from 0.21 V (ff_hot, -40 C, with the resonator)
+to 0.35 V.
