@@ -1,8 +1,8 @@
-"""Ideal continuous-time loop of phasedchop: integrators, resonator, passive sum.
+"""Ideal continuous-time loop of phasedchop: two integrators and the passive sum.
 
 The loop is written in the positive-integrator convention:
 
-    C1 dX1/dt = (u - v) / R1 - X2 / Rres
+    C1 dX1/dt = (u - v) / R1
     C2 dX2/dt = X1 / R2
     Ct dY/dt  = Cf1 dX1/dt + Cf2 dX2/dt + (X1 - Y) / Rf1 + (X2 - Y) / Rf2
 
@@ -28,10 +28,9 @@ BAND = 20e3
 @dataclass(frozen=True)
 class Loop:
     r1: float = 400e3
-    c1: float = 3.26e-12
+    c1: float = 3.91e-12
     r2: float = 400e3
-    c2: float = 2.33e-12
-    rres: float = 63e6
+    c2: float = 2.80e-12
     cf1: float = 0.36e-12
     cf2: float = 0.45e-12
     cpar: float = 0.30e-12
@@ -43,24 +42,19 @@ class Loop:
     def scaled(self, rc):
         """Every resistor and capacitor time constant scaled by rc."""
         return replace(
-            self, r1=self.r1 * rc, r2=self.r2 * rc, rres=self.rres * rc, rf1=self.rf1 * rc, rf2=self.rf2 * rc
+            self, r1=self.r1 * rc, r2=self.r2 * rc, rf1=self.rf1 * rc, rf2=self.rf2 * rc
         )
-
-    def zero_hz(self):
-        """Resonator zero of the noise transfer function."""
-        return 1.0 / (2 * np.pi * np.sqrt(self.rres * self.c1 * self.r2 * self.c2))
 
     def matrices(self):
         ct = self.cf1 + self.cf2 + self.cpar
         a1 = 1.0 / (self.r1 * self.c1)
         a2 = 1.0 / (self.r2 * self.c2)
-        g = 1.0 / (self.rres * self.c1)
         rate1 = 1.0 / (self.rf1 * ct)
         rate2 = 1.0 / (self.rf2 * ct)
         state = np.array([
-            [0.0, -g, 0.0],
+            [0.0, 0.0, 0.0],
             [a2, 0.0, 0.0],
-            [self.cf2 * a2 / ct + rate1, -self.cf1 * g / ct + rate2, -rate1 - rate2],
+            [self.cf2 * a2 / ct + rate1, rate2, -rate1 - rate2],
         ])
         drive = np.array([a1, 0.0, self.cf1 * a1 / ct])
         step = PERIOD / self.substeps
@@ -111,8 +105,8 @@ def sqnr_db(bits, frequency):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phasedchop.loop")
     parser.add_argument("--samples", type=int, default=1 << 15)
-    parser.add_argument("--rc", type=float, nargs="+", default=[1 / 1.2, 1.0, 1.2])
-    parser.add_argument("--no-resonator", action="store_true")
+    # fast, typical and slow RC, as the model bench finds R1 C1 at ff_hot, tt and ss_cold
+    parser.add_argument("--rc", type=float, nargs="+", default=[0.81, 1.0, 1.23])
     args = parser.parse_args(argv)
 
     amplitude = VREF * 10 ** (-3 / 20)
@@ -120,8 +114,6 @@ def main(argv=None):
     print(f"{'rc':>6} {'sqnr_db':>8} {'x1_pk_v':>8} {'x2_pk_v':>8}")
     for rc in args.rc:
         loop = Loop().scaled(rc)
-        if args.no_resonator:
-            loop = replace(loop, rres=np.inf)
         bits, swings = simulate(loop, args.samples, amplitude, frequency)
         peaks = np.abs(swings).max(axis=0)
         print(f"{rc:6.3f} {sqnr_db(bits, frequency):8.2f} {peaks[0]:8.3f} {peaks[1]:8.3f}")

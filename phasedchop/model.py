@@ -13,8 +13,8 @@ The input is generated inside the state (a sine oscillator and a constant), so
 every interval between DAC edges and chopper edges is integrated exactly with a
 matrix exponential.
 
-The input-referred noise density is a parameter. It is meant to come from a
-.noise simulation of the first integrator, and until then it is set by hand.
+The input-referred noise density is a parameter, which the model bench takes from a
+.noise simulation of the first integrator.
 """
 
 import argparse
@@ -32,6 +32,10 @@ CHOPPER_CLOCKS = 8
 SAMPLES = 1 << 15
 SMALL_DBFS = -40.0
 SETTLE = 1024
+# one record scatters by about 1.5 dB, so SNDR is read from the noise power of several
+RECORDS = 32
+# a sinc-squared window of 16399 clocks after settling
+TRANSFER_SAMPLES = SETTLE + 16400
 
 
 @dataclass(frozen=True)
@@ -40,7 +44,8 @@ class Errors:
 
     The comparator offset and dead zone are referred to Y. A decision closer to the
     offset than dead_zone gives a still cycle. dac_high and dac_low are the relative
-    errors of the two DAC levels, and skew is the rising edge's delay less the
+    errors of the two DAC levels and input_gain that of the input path (R1 and its mode
+    switch), each against VREF through a bare RDAC, and skew is the rising edge's delay less the
     falling edge's. edge_loss is the fraction of one clock's stage-1 charge lost at
     each chopper edge, 2 Cin / (C1 2π GBW T). noise_density is the input-referred
     white noise in V/sqrt(Hz), to be taken from a .noise simulation.
@@ -55,6 +60,7 @@ class Errors:
     dead_zone: float = 0.0
     dac_high: float = 0.0
     dac_low: float = 0.0
+    input_gain: float = 0.0
     skew: float = 0.0
     chopper_offset: float = 0.0
     edge_loss: float = 0.0
@@ -80,7 +86,7 @@ class Errors:
     def expected_reading(self, level):
         """DC reading of an ideal loop with these DAC levels, input offsets included."""
         high, low = self.levels()
-        source = level + self.chopper_offset
+        source = level * (1 + self.input_gain) + self.chopper_offset
         return VREF * (2 * source - high - low) / (high - low)
 
 
@@ -121,12 +127,13 @@ def continuous(errors, amplitude=0.0, frequency=1e3, dc=0.0):
         return line
 
     # input source u
-    source = row({"sine": amplitude, "one": dc + errors.chopper_offset}, (0.0, 1.0))
+    gain = 1 + errors.input_gain
+    source = row({"sine": amplitude * gain, "one": dc * gain + errors.chopper_offset}, (0.0, 1.0))
     omega = 2 * np.pi * frequency
 
     # ideal currents into each summing node
-    conductance1 = 2 / loop.r1 + 1 / loop.rres
-    current1 = source / loop.r1 + row({"x2": -1 / loop.rres}, (-1 / loop.r1, 0.0))
+    conductance1 = 2 / loop.r1
+    current1 = source / loop.r1 + row(inputs=(-1 / loop.r1, 0.0))
     current2 = row({"x1": 1 / loop.r2})
     conductance2 = 1 / loop.r2
 
@@ -219,12 +226,14 @@ def clock_maps(errors, state, drive, layout, chopper):
     return unit[:size, :size], offsets, unit[:size, size + 1]
 
 
-def simulate(errors, samples, amplitude=0.0, frequency=1e3, dc=0.0, swings=False, phase=0.0):
-    """Bits (±1) for dc plus amplitude sin(2π frequency t + phase), from reset.
+def simulate(errors, samples, amplitude=0.0, frequency=1e3, dc=0.0, swings=False, phase=0.0, initial=None, system=None):
+    """Bits (±1) for dc plus amplitude sin(2π frequency t + phase), from reset or from initial.
 
     With swings, X1, X2 and the comparator input Y at each clock edge come back as well.
+    initial maps state names (x1, x2, y) to their values at the first edge. system is a
+    (state, drive, layout) of continuous() to run in place of the one that errors gives.
     """
-    state, drive, layout = continuous(errors, amplitude, frequency, dc)
+    state, drive, layout = system if system is not None else continuous(errors, amplitude, frequency, dc)
     plain = clock_maps(errors, state, drive, layout, chopper=False)
     chopped = clock_maps(errors, state, drive, layout, chopper=True)
     noise = np.zeros(samples)
@@ -235,42 +244,66 @@ def simulate(errors, samples, amplitude=0.0, frequency=1e3, dc=0.0, swings=False
     z[layout["sine"]] = np.sin(phase)
     z[layout["cosine"]] = np.cos(phase)
     z[layout["one"]] = 1.0
-    y = layout["y"]
+    for name, value in (initial or {}).items():
+        z[layout[name]] = value
+    y, x1, x2 = layout["y"], layout["x1"], layout["x2"]
     offset = errors.comparator_offset
     dead_zone = errors.dead_zone
+
+    # noise rows and per-clock maps are laid out ahead, because the loop below runs for every clock
+    chopper_clock = np.arange(samples) % CHOPPER_CLOCKS == 0
+    kicks = np.where(chopper_clock[:, None], chopped[2], plain[2]) * noise[:, None]
+    maps = [(chopped if n == 0 else plain)[:2] for n in range(CHOPPER_CLOCKS)]
+    maps = [(transition, [[offsets[0, 0], offsets[0, 1]], [offsets[1, 0], offsets[1, 1]]]) for transition, offsets in maps]
+
     bits = np.empty(samples)
-    outputs = np.empty((samples, 3))
+    outputs = np.empty((samples, 3)) if swings else None
     previous = 1
     for n in range(samples):
-        outputs[n] = z[layout["x1"]], z[layout["x2"]], z[y]
-        decision = z[y] - offset
+        level = z[y]
+        if swings:
+            outputs[n] = z[x1], z[x2], level
+        decision = level - offset
         # an undecided comparator leaves the retimer, and so the DAC and DOUT, where they were
         if abs(decision) < dead_zone:
             bit = previous
         else:
             bit = 1 if decision >= 0 else 0
-        transition, offsets, noise_gain = chopped if n % CHOPPER_CLOCKS == 0 else plain
-        z = transition @ z + offsets[previous, bit] + noise_gain * noise[n]
+        transition, offsets = maps[n % CHOPPER_CLOCKS]
+        z = transition.dot(z) + offsets[previous][bit] + kicks[n]
         bits[n] = 2 * bit - 1
         previous = bit
     return (bits, outputs) if swings else bits
 
 
-def sndr_db(errors, samples=SAMPLES, level_dbfs=-3.0):
-    """SNDR in the band for a 1 kHz sine at level_dbfs of VREF."""
+def record_sndr_db(errors, samples=SAMPLES, level_dbfs=-3.0, phase=0.0):
+    """SNDR in the band of one record, a 1 kHz sine at level_dbfs of VREF."""
     amplitude, frequency = tone(samples, level_dbfs, vref=VREF)
-    bits = simulate(errors, samples, amplitude, frequency)
-    return spectrum_sndr_db(bits, frequency, samples)
+    bits = simulate(errors, samples, amplitude, frequency, phase=phase)
+    return spectrum_sndr_db(bits, frequency, samples, phase=phase)
 
 
-def dr_db(errors, samples=SAMPLES, level_dbfs=SMALL_DBFS):
+def sndr_db(errors, samples=SAMPLES, level_dbfs=-3.0, records=RECORDS):
+    """SNDR from the in-band noise power averaged over records.
+
+    Record k runs with noise seed errors.seed + k and the tone's phase at k π / records,
+    so a noiseless loop is averaged over its quantization patterns as well.
+    """
+    ratios = [
+        10 ** (-record_sndr_db(replace(errors, seed=errors.seed + k), samples, level_dbfs, np.pi * k / records) / 10)
+        for k in range(records)
+    ]
+    return float(-10 * np.log10(np.mean(ratios)))
+
+
+def dr_db(errors, samples=SAMPLES, level_dbfs=SMALL_DBFS, records=RECORDS):
     """Dynamic range extrapolated from the noise floor under a small sine.
 
     The SNDR at level_dbfs is taken to fall one for one with the level, so the
     input that would read 0 dB lies SNDR below level_dbfs. Idle tones near zero
     input are not caught by this.
     """
-    return sndr_db(errors, samples, level_dbfs) - level_dbfs
+    return sndr_db(errors, samples, level_dbfs, records) - level_dbfs
 
 
 def dc_reading(errors, level, samples=SETTLE):
@@ -279,24 +312,36 @@ def dc_reading(errors, level, samples=SETTLE):
     return density_to_volts(sinc2_mean((bits + 1) / 2), VREF)
 
 
-def average_reading(errors, level, samples=8 * SETTLE):
-    """Reading in volts with the two boxcars stretched over every bit after SETTLE clocks.
+def long_reading(bits):
+    """Reading in volts with the two boxcars stretched over every bit after SETTLE clocks."""
+    length = (len(bits) - SETTLE) // 2
+    if length < 1:
+        raise ValueError(f"{len(bits)} bits leave nothing after {SETTLE} clocks of settling")
+    weights = np.convolve(np.ones(length), np.ones(length))
+    density = np.dot(weights, (bits[-len(weights):] + 1) / 2) / weights.sum()
+    return density_to_volts(density, VREF)
+
+
+def average_reading(errors, level, samples=8 * SETTLE, system=None):
+    """Long reading (see long_reading) of a DC input of level volts.
 
     The long window leaves no visible pattern error, so the result is the loop's own DC
     transfer rather than one reading of the product.
     """
-    bits = simulate(errors, samples, dc=level)
-    length = (samples - SETTLE) // 2
-    weights = np.convolve(np.ones(length), np.ones(length))
-    density = np.dot(weights, (bits[-len(weights):] + 1) / 2) / weights.sum()
-    return density_to_volts(density, VREF)
+    return long_reading(simulate(errors, samples, dc=level, system=system))
+
+
+def dc_transfer(errors, levels, samples=TRANSFER_SAMPLES):
+    """Noiseless long reading at zero input, and each level's reading less it less the level."""
+    quiet = replace(errors, noise_density=0.0)
+    zero = average_reading(quiet, 0.0, samples)
+    return zero, {level: average_reading(quiet, level, samples) - zero - level for level in levels}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phasedchop.model")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--rc", type=float, default=1.0)
-    parser.add_argument("--no-resonator", action="store_true")
     parser.add_argument("--gain", type=float, default=np.inf, help="DC gain of both OTAs")
     parser.add_argument("--gbw1", type=float, default=np.inf, help="OTA1 unity-gain frequency, Hz")
     parser.add_argument("--gbw2", type=float, default=np.inf, help="OTA2 unity-gain frequency, Hz")
@@ -308,8 +353,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     loop = Loop().scaled(args.rc)
-    if args.no_resonator:
-        loop = replace(loop, rres=np.inf)
     errors = Errors(
         loop=loop,
         gain1=args.gain,

@@ -1,9 +1,11 @@
-"""Error model at one corner, with its OTA, noise, edge-loss, RC and DAC figures simulated first.
+"""Error model at one corner, with every block figure it takes simulated at that corner first.
 
 Run by signoff as the command of bench model, from the project's root, with the run's
-header, netlist, corner and VREF in SIGNOFF_* variables. Only figures lines go to stdout.
+header, netlist, corner and VREF in SIGNOFF_* variables. Only figure lines go to stdout.
 The input noise is an estimate from .noise of integrator 1 with its resistors, taken with
-the chopper held, because ngspice's .noise cannot follow a running chopper.
+the chopper held, because ngspice's .noise cannot follow a running chopper. The blocks are
+simulated without a mismatch draw, so the comparator offset and the chopper residual are
+their systematic parts.
 """
 
 import math
@@ -11,16 +13,42 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from .loop import PERIOD, Loop
-from .model import Errors, dr_db, sndr_db
+from .loop import PERIOD, VREF, Loop
+from .model import Errors, dc_transfer, dr_db, sndr_db
 
-IDEAL = ["comparator_offset", "dead_zone", "dac_high", "dac_low", "chopper_offset", "delay"]
 CORE_PAIR_GATES = ("ginp", "ginn")
 NGSPICE_MINUTES = 5
+
+# comparator inputs past the offset whose resolve times give the regeneration time constant
+LARGE = 1e-3
+SMALL = 10e-6
+SECOND_CLOCK_NS = 700
+SENSES = ("rise", "fall")
+
+CHOPPER_HZ = 192e3
+CHOPPER_SETTLE = 2
+CHOPPER_PERIODS = 4
+
+# budgets of the DC transfer: DAC skew, charge loss, and the edge density near zero
+BUDGET_SKEW = 3e-12
+BUDGET_LOSS = 0.015e-2
+EDGE_DENSITY = 0.72
+TRANSFER_INPUTS = {
+    **{f"{sign}{size}uv": factor * size * 1e-6 for size in (10, 30, 100, 300) for sign, factor in (("p", 1), ("m", -1))},
+    "p05fs": 0.5 * VREF,
+    "m05fs": -0.5 * VREF,
+}
+
+FIGURES = [
+    "rc_scale", "ota1_gain_db", "ota1_gbw_mhz", "ota2_gain_db", "ota2_gbw_mhz", "noise_nv_rthz", "edge_loss_pct",
+    "comparator_offset_uv", "dead_zone_uv", "dac_high_ppm", "dac_low_ppm", "input_gain_ppm", "dac_delay_ns", "dac_skew_ns",
+    "chopper_offset_uv",
+]
 
 AC_DECK = """\
 model bench: integrators 1 and 2 at ac, noise of integrator 1
@@ -109,7 +137,7 @@ echo "chopped_density = $&density"
 """
 
 DAC_DECK = """\
-model bench: dac edge delays after the retimer clock
+model bench: dac edge delays after CLK through the retimer clock
 .include {header}
 {includes}
 .param tclk = {period}
@@ -118,12 +146,25 @@ vdd vdd 0 {{vdd}}
 vref vref 0 {{vref}}
 vcm cm 0 0.45
 
-* data changes a quarter period after each clock rise, away from either clock edge
+* CLK with real edges, the chopper clock and its bypass held low
 vclk clksrc 0 pulse(0 {{vdd}} 20n 0.5n 0.5n {{tclk/2 - 0.5n}} {{tclk}})
 rclk clksrc clk 200
+xclock clk 0 0 clks clkr m1 m1b m2 m2b vdd 0 clockgen
+cm1 m1 0 20f
+cm1b m1b 0 20f
+cm2 m2 0 80f
+cm2b m2b 0 80f
+
+* comparator and latch on clks, as in the loop
+vqp qp 0 0.8005
+vqn qn 0 0.7995
+xsa qp qn clks sb rb vdd 0 strongarm
+xsr sb rb q qb vdd 0 srlatch
+
+* data changes a quarter period after each clock rise, away from either clock edge
 vdat dsrc 0 pulse(0 {{vdd}} {{20n + tclk/4}} 0.5n 0.5n {{tclk - 0.5n}} {{2*tclk}})
 rdat dsrc d 1k
-xret d clk bit bitb vdd 0 retimer
+xret d clkr bit bitb vdd 0 retimer
 cbit bit 0 150f
 cbitb bitb 0 100f
 xdut bit bitb vref dacp dacn vdd 0 dac
@@ -134,12 +175,213 @@ xrn dacn sn 0 sky130_fd_pr__res_high_po w=1.41 l=1733
 vsp sp cm 0
 vsn sn cm 0
 
+.save clk clks clkr dacp dacn
+
 .control
 set num_threads=1
 tran 0.05n {stop}
-wrdata {waveform} v(clk) v(dacp)-v(dacn)
+wrdata {waveform} v(clk) v(clks) v(clkr) v(dacp)-v(dacn)
 .endc
 .end
+"""
+
+LEVELS_DECK = """\
+model bench: dac levels and the input path against vref through a bare rdac
+.include {header}
+{includes}
+.param high = 1
+
+vdd vdd 0 {{vdd}}
+vref vref 0 {{vref}}
+vcm cm 0 0.45
+
+* the retimer's outputs sit at the rails between edges
+vbit bit 0 {{high * vdd}}
+vbitb bitb 0 {{(1 - high) * vdd}}
+xdut bit bitb vref dacp dacn vdd 0 dac
+xrp dacp sp 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+xrn dacn sn 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+vsp sp cm 0
+vsn sn cm 0
+
+* R1 and its mode switch, driven from vref and ground
+xr1h vref ah 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+xsmh ah vdd sh 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+vsh sh cm 0
+xr1l 0 al 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+xsml al vdd sl 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+vsl sl cm 0
+
+* the same resistors driven from vref and ground alone
+xrh vref rh 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+vrh rh cm 0
+xrl 0 rl 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+vrl rl cm 0
+
+* levels are read to a fraction of a ppm
+.options reltol=1e-9 vntol=1e-12 abstol=1e-18
+
+.control
+set num_threads=1
+op
+let reference = i(vrh) - i(vrl)
+let high = (i(vsp) - i(vsn)) / reference - 1
+let input = (i(vsh) - i(vsl)) / reference - 1
+echo "high = $&high"
+echo "input = $&input"
+alterparam high = 0
+reset
+op
+let reference = i(vrh) - i(vrl)
+let low = -(i(vsp) - i(vsn)) / reference - 1
+echo "low = $&low"
+.endc
+.end
+"""
+
+COMPARATOR_DECK = """\
+model bench: comparator offset and resolve time, no mismatch draw
+.include {header}
+{includes}
+.param vpre = -1m vin = 0
+.csparam vsup = {{vdd}}
+
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+
+* two clock rises: the first sets the latch from vpre, the second decides vin
+vck ck 0 pwl(0 0 20n 0 20.3n {{vdd}} 182n {{vdd}} 182.3n 0 {second}n 0 {second_top}n {{vdd}})
+rck ck clk 200
+
+* the input moves to vin after the first decision and settles for ten time constants
+vd d 0 pwl(0 {{vpre}} 200n {{vpre}} 201n {{vin}})
+vcm cm 0 0.8
+ep sp cm d 0 0.5
+en sn cm d 0 -0.5
+rsp sp inp 100k
+rsn sn inn 100k
+cip inp 0 0.5p
+cin inn 0 0.5p
+xsa inp inn clk sb rb vdd vss strongarm
+xsr sb rb q qb vdd vss srlatch
+* retimer input, open while its clock is low as it is during a decision
+xret q vss bit bitb vdd vss retimer
+cbit bit 0 150f
+cbitb bitb 0 100f
+
+.control
+set num_threads=1
+let half = vsup/2
+set hv = "$&half"
+
+* 16 halvings of +-10 mV, 0.3 uV resolution
+set lo = "-0.01"
+set hi = 0.01
+set step = 0
+while $step < 16
+  let mid = ($lo + $hi)/2
+  set midv = "$&mid"
+  alterparam vin = $midv
+  alterparam vpre = -1m
+  reset
+  tran 0.5n {stop}n
+  meas tran qend find v(q) at={read}n > /dev/null
+  if qend > $hv
+    set hi = $midv
+  else
+    set lo = $midv
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+* each transient opens a new plot, so the offset is kept in a shell variable as well
+let offset = ($lo + $hi)/2
+set offsetv = "$&offset"
+echo "offset_v = $offsetv"
+
+* after the second clock rise, the time at which the strongarm outputs part by half the
+* supply and the time at which q crosses it, both signs
+{resolve}.endc
+.end
+"""
+
+CHOPPER_DECK = """\
+model bench: integ1_core chopped offset in resistive feedback, no mismatch draw
+.include {header}
+.include {netlist}
+{includes}
+.param tch = {{1 / 192e3}}
+.param tclk = {period}
+
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+iib ib vss 5u
+vcmo cmo0 0 0.65
+rcmo cmo0 cmo 10k
+
+* chopper phases from clockgen, sampling clock held low
+vclk clk_src 0 0
+rclk clk_src clk 50
+vch ch_src 0 pulse({{vdd}} 0 {{tch/2 + 20n + tclk/2}} 0.5n 0.5n {{tch/2 - 0.5n}} {{tch}})
+rch ch_src clkch 50
+* bypass held for the operating point, released at the start of the transient
+vbyp byp_src 0 pwl(0 {{vdd}} 1n 0)
+rbyp byp_src byp 1k
+xclock clk clkch byp clks clkr m1 m1b m2 m2b vdd vss clockgen
+cclks clks 0 20f
+cclkr clkr 0 10f
+
+* input legs and feedback through 0.2 V level shifts, as on the offset bench
+vin in0 0 0.45
+rsrcp in0 inp 1k
+rsrcn in0 inn 1k
+xr1p inp xp vss sky130_fd_pr__res_high_po w=5.73 l=7230
+xr1n inn xn vss sky130_fd_pr__res_high_po w=5.73 l=7230
+vshp x1p fbp 0.2
+vshn x1n fbn 0.2
+xrfp fbp xp vss sky130_fd_pr__res_high_po w=5.73 l=7230
+xrfn fbn xn vss sky130_fd_pr__res_high_po w=5.73 l=7230
+xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+xdut xp xn x1p x1n m1 m1b m2 m2b ib cmo vdd vss integ1_core
+
+* integrator 2 input and sum load
+vx2 x2s 0 0.65
+xr2p x1p x2s vss sky130_fd_pr__res_high_po w=1.41 l=1775
+xr2n x1n x2s vss sky130_fd_pr__res_high_po w=1.41 l=1775
+csump x1p 0 0.25p
+csumn x1n 0 0.25p
+
+.save x1p x1n
+.options klu
+
+.control
+set num_threads=1
+tran 2n {stop} 0 20n
+let vdiff = v(x1p) - v(x1n)
+meas tran vmean avg vdiff from = {start} to = {stop} > /dev/null
+let offset = vmean * 401 / 400
+echo "core_offset_v = $&offset"
+.endc
+.end
+"""
+
+RESOLVE = """\
+let vtest = $offsetv + {delta}
+set vtestv = "$&vtest"
+alterparam vin = $vtestv
+alterparam vpre = {start}
+reset
+tran 20p {stop}n 0 20p
+meas tran tclock when v(clk) = $hv rise = 2
+meas tran tq when v(q) = $hv {sense} = 1 td = {settled}n
+let split = abs(v(sb) - v(rb))
+meas tran tsplit when split = $hv rise = 1 td = {settled}n
+let resolve = tq - tclock
+let regenerate = tsplit - tclock
+echo "resolve_{label}_s = $&resolve"
+echo "split_{label}_s = $&regenerate"
 """
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -229,26 +471,67 @@ def crossings(time, signal):
     return time[index] + share * (time[index + 1] - time[index]), np.sign(signal[index + 1])
 
 
-def dac_skew(waveform, vdd):
-    """Rising less falling delay of the differential dac output after the clock rise, seconds."""
-    data = np.loadtxt(waveform)
-    time, clock, dac = data[:, 0], data[:, 1], data[:, 3]
-    clock_times, clock_sense = crossings(time, clock - vdd / 2)
-    rises = clock_times[clock_sense > 0]
-    edges, sense = crossings(time, dac)
-    # the first edge follows the reset state of the retimer
-    edges, sense = edges[1:], sense[1:]
+def edge_delays(times, edges, senses):
+    """Delay of each edge after the last clock time before it, split by the edge's sense."""
     delays = {1: [], -1: []}
-    for edge, direction in zip(edges, sense):
-        earlier = rises[rises < edge]
+    for edge, direction in zip(edges, senses):
+        earlier = times[times < edge]
         if len(earlier):
             delays[direction].append(edge - earlier[-1])
+    return delays
+
+
+def dac_edges(waveform, vdd):
+    """DAC edge delays after CLK, and the retimer clock's lead over the comparator clock."""
+    data = np.loadtxt(waveform)
+    if data.ndim != 2 or data.shape[1] != 8:
+        raise BenchError(f"dac: {waveform} holds {data.shape} values, 4 vectors expected")
+    time, clock, comparator_clock, retimer_clock, dac = (data[:, 0], *data[:, 1::2].T)
+    clock_times, clock_sense = crossings(time, clock - vdd / 2)
+    rises = clock_times[clock_sense > 0]
+
+    # the first dac edge follows the reset state of the retimer
+    edges, sense = crossings(time, dac)
+    delays = edge_delays(rises, edges[1:], sense[1:])
     if len(delays[1]) < 3 or len(delays[-1]) < 3:
         raise BenchError(f"dac: {len(delays[1])} rising and {len(delays[-1])} falling edges, 3 of each needed")
-    for direction, values in delays.items():
+    for values in delays.values():
         if np.ptp(values) > 1e-9:
             raise BenchError(f"dac: edge delays of one sense spread by {np.ptp(values) * 1e9:.2f} ns")
-    return float(np.mean(delays[1]) - np.mean(delays[-1]))
+
+    # retimer clock against comparator clock, both rising through half supply
+    leads = []
+    for signal in (comparator_clock, retimer_clock):
+        times, senses = crossings(time, signal - vdd / 2)
+        leads.append(times[senses > 0])
+    count = min(len(leads[0]), len(leads[1]))
+    if count < 3:
+        raise BenchError(f"dac: {count} clock rises of clks and clkr, 3 needed")
+    decision_time = float(np.mean(leads[1][:count] - leads[0][:count]))
+    if not 0 < decision_time < PERIOD / 2:
+        raise BenchError(f"dac: clkr rises {decision_time * 1e9:.2f} ns after clks")
+
+    rise, fall = np.mean(delays[1]), np.mean(delays[-1])
+    return {"delay": float((rise + fall) / 2), "skew": float(rise - fall), "decision_time": decision_time}
+
+
+def dead_zone(comparator, decision_time):
+    """Input below which q is not settled when the retimer clock rises, and the regeneration time constant.
+
+    The strongarm's outputs part exponentially, so their split times at LARGE and SMALL
+    give tau. The latch's own delay, q's crossing less the split at SMALL, is taken from
+    the slower sense. At LARGE it says little, because q leans toward one side while both
+    strongarm outputs fall together and waits for the losing output to recover.
+    """
+    latch = max(comparator[f"resolve_small_{sense}_s"] - comparator[f"split_small_{sense}_s"] for sense in SENSES)
+    zones = []
+    for sense in SENSES:
+        large, small = comparator[f"split_large_{sense}_s"], comparator[f"split_small_{sense}_s"]
+        tau = (small - large) / np.log(LARGE / SMALL)
+        if not tau > 0:
+            raise BenchError(f"comparator: {SMALL * 1e6:.0f} uV parts the outputs before {LARGE * 1e3:.0f} mV does")
+        zones.append((LARGE * np.exp(-(decision_time - latch - large) / tau), tau))
+    return max(zones)
 
 
 def environment():
@@ -258,8 +541,8 @@ def environment():
     return Path.cwd(), directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
 
 
-def corner_errors(root, directory, header, netlist, vdd):
-    """Errors of the loop at the run's corner from block simulations, and the figures behind them."""
+def corner_figures(root, directory, header, netlist, vdd):
+    """Block figures at the run's corner, in the units that the bench prints."""
 
     # integrators
     deck = AC_DECK.format(
@@ -272,33 +555,59 @@ def corner_errors(root, directory, header, netlist, vdd):
     names = ["cin_f", "r1_ohm", "c1_f", "ota1_gain_db", "ota1_fu_hz", "ota2_gain_db", "ota2_fu_hz", "held_density", "chopped_density"]
     ac = figures(ngspice(deck, "integrators", directory), names, "integrators")
 
-    # dac edges
+    # dac edges behind the retimer clock, then the levels
     waveform = directory / "dac_edges.txt"
     deck = DAC_DECK.format(
         header=header,
-        includes=includes(root, netlist, ["retimer", "dac"]),
+        includes=includes(root, netlist, ["clockgen", "delay_cell", "strongarm", "srlatch", "retimer", "dac"]),
         period=f"{PERIOD:.6e}",
         stop=f"{20e-9 + 10 * PERIOD:.6e}",
         waveform=waveform,
     )
     ngspice(deck, "dac_edges", directory)
-    skew = dac_skew(waveform, vdd)
+    dac = dac_edges(waveform, vdd)
+    deck = LEVELS_DECK.format(header=header, includes=includes(root, netlist, ["dac"]))
+    levels = figures(ngspice(deck, "dac_levels", directory), ["high", "low", "input"], "dac_levels")
 
-    # error model, every RC of the loop scaled as R1 C1 is at this corner
-    rc = ac["r1_ohm"] * ac["c1_f"] / (Loop().r1 * Loop().c1)
-    loop = Loop().scaled(rc)
-    edge_loss = 2 * ac["cin_f"] / (loop.c1 * 2 * np.pi * ac["ota1_fu_hz"] * PERIOD)
-    errors = Errors(
-        loop=loop,
-        gain1=10 ** (ac["ota1_gain_db"] / 20),
-        gbw1=ac["ota1_fu_hz"],
-        gain2=10 ** (ac["ota2_gain_db"] / 20),
-        gbw2=ac["ota2_fu_hz"],
-        skew=skew / PERIOD,
-        edge_loss=edge_loss,
-        noise_density=ac["chopped_density"],
+    # comparator offset, then resolve times at 1 mV and 10 uV past it
+    cases = {
+        "large_rise": (LARGE, "-1m", "rise"),
+        "small_rise": (SMALL, "-1m", "rise"),
+        "large_fall": (-LARGE, "1m", "fall"),
+        "small_fall": (-SMALL, "1m", "fall"),
+    }
+    timing = {"stop": SECOND_CLOCK_NS + 40, "settled": SECOND_CLOCK_NS - 10}
+    resolve = "".join(
+        RESOLVE.format(label=label, delta=delta, start=start, sense=sense, **timing)
+        for label, (delta, start, sense) in cases.items()
     )
-    measured = {
+    deck = COMPARATOR_DECK.format(
+        header=header,
+        includes=includes(root, netlist, ["strongarm", "srlatch", "retimer"]),
+        second=SECOND_CLOCK_NS,
+        second_top=SECOND_CLOCK_NS + 0.3,
+        read=SECOND_CLOCK_NS + 30,
+        resolve=resolve,
+        **timing,
+    )
+    names = ["offset_v"] + [f"{kind}_{label}_s" for label in cases for kind in ("resolve", "split")]
+    comparator = figures(ngspice(deck, "comparator", directory), names, "comparator")
+    zone, tau = dead_zone(comparator, dac["decision_time"])
+
+    # chopper residual of the drawn core
+    deck = CHOPPER_DECK.format(
+        header=header,
+        netlist=netlist,
+        includes=includes(root, netlist, ["ota1", "chopper", "integ1_core", "delay_cell", "clockgen"]),
+        period=f"{PERIOD:.6e}",
+        start=f"{CHOPPER_SETTLE / CHOPPER_HZ:.7e}",
+        stop=f"{(CHOPPER_SETTLE + CHOPPER_PERIODS) / CHOPPER_HZ:.7e}",
+    )
+    core = figures(ngspice(deck, "chopper", directory), ["core_offset_v"], "chopper")
+
+    rc = ac["r1_ohm"] * ac["c1_f"] / (Loop().r1 * Loop().c1)
+    edge_loss = 2 * ac["cin_f"] / (Loop().scaled(rc).c1 * 2 * np.pi * ac["ota1_fu_hz"] * PERIOD)
+    return {
         "ota1_gain_db": ac["ota1_gain_db"],
         "ota1_gbw_mhz": ac["ota1_fu_hz"] / 1e6,
         "ota2_gain_db": ac["ota2_gain_db"],
@@ -307,9 +616,71 @@ def corner_errors(root, directory, header, netlist, vdd):
         "held_noise_nv_rthz": ac["held_density"] * 1e9,
         "edge_loss_pct": 100 * edge_loss,
         "rc_scale": rc,
-        "dac_skew_ns": skew * 1e9,
+        "comparator_offset_uv": comparator["offset_v"] * 1e6,
+        "comparator_tau_ps": tau * 1e12,
+        "decision_time_ns": dac["decision_time"] * 1e9,
+        "dead_zone_uv": zone * 1e6,
+        "dac_high_ppm": levels["high"] * 1e6,
+        "dac_low_ppm": levels["low"] * 1e6,
+        "input_gain_ppm": levels["input"] * 1e6,
+        "dac_delay_ns": dac["delay"] * 1e9,
+        "dac_skew_ns": dac["skew"] * 1e9,
+        # the loop reads u less the input that nulls the core's output
+        "chopper_offset_uv": -core["core_offset_v"] * 1e6,
     }
-    return errors, measured
+
+
+def errors_from_figures(figures):
+    """Errors of the loop from the model bench's figures, keyed as printed or as BENCH.NAME in values.csv."""
+    values = {name.removeprefix("model."): float(value) for name, value in figures.items()}
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise BenchError(f"no model figure {', '.join(missing)}")
+    for name in FIGURES:
+        if not math.isfinite(values[name]):
+            raise BenchError(f"model figure {name} is {values[name]}")
+
+    # every RC of the loop scaled as R1 C1 is at the corner
+    loop = replace(Loop().scaled(values["rc_scale"]), delay=values["dac_delay_ns"] * 1e-9 / PERIOD)
+    return Errors(
+        loop=loop,
+        gain1=10 ** (values["ota1_gain_db"] / 20),
+        gbw1=values["ota1_gbw_mhz"] * 1e6,
+        gain2=10 ** (values["ota2_gain_db"] / 20),
+        gbw2=values["ota2_gbw_mhz"] * 1e6,
+        comparator_offset=values["comparator_offset_uv"] * 1e-6,
+        dead_zone=values["dead_zone_uv"] * 1e-6,
+        dac_high=values["dac_high_ppm"] * 1e-6,
+        dac_low=values["dac_low_ppm"] * 1e-6,
+        input_gain=values["input_gain_ppm"] * 1e-6,
+        skew=values["dac_skew_ns"] * 1e-9 / PERIOD,
+        chopper_offset=values["chopper_offset_uv"] * 1e-6,
+        edge_loss=values["edge_loss_pct"] / 100,
+        noise_density=values["noise_nv_rthz"] * 1e-9,
+    )
+
+
+def corner_errors(root, directory, header, netlist, vdd):
+    """Errors of the loop at the run's corner from block simulations, and the figures behind them."""
+    measured = corner_figures(root, directory, header, netlist, vdd)
+    return errors_from_figures(measured), measured
+
+
+def transfer_limit(level):
+    """Budgeted DC-transfer error at an input of level volts: DAC skew, charge loss, 2 uV and 0.01 %."""
+    return VREF * BUDGET_SKEW * EDGE_DENSITY / PERIOD + BUDGET_LOSS * (VREF + abs(level)) / 8 + 2e-6 + 1e-4 * abs(level)
+
+
+def transfer_figures(errors):
+    """Zero-input reading and DC-transfer errors of the noiseless model, in uV, and the worst ratio to the limit."""
+    zero, deviations = dc_transfer(errors, list(TRANSFER_INPUTS.values()))
+    results = {"model_offset_uv": abs(zero) * 1e6}
+    ratios = []
+    for label, level in TRANSFER_INPUTS.items():
+        results[f"transfer_{label}_uv"] = deviations[level] * 1e6
+        ratios.append(abs(deviations[level]) / transfer_limit(level))
+    results["model_transfer_ratio"] = max(ratios)
+    return results
 
 
 def print_figures(bench, results, form):
@@ -332,8 +703,7 @@ def run(main, program):
 
 def main():
     errors, measured = corner_errors(*environment())
-    results = {"sndr_db": sndr_db(errors), "dr_db": dr_db(errors), **measured}
-    print("# left at the model's ideal values: " + ", ".join(IDEAL))
+    results = {"sndr_db": sndr_db(errors), "dr_db": dr_db(errors), **transfer_figures(errors), **measured}
     print_figures("model", results, ".4g")
 
 

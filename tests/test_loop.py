@@ -4,8 +4,10 @@ import pytest
 from phasedchop.loop import VREF, Loop, coherent_frequency, simulate, sqnr_db
 
 
-def test_resonator_zero_is_at_band_over_root_three():
-    assert Loop().zero_hz() == pytest.approx(20e3 / np.sqrt(3), rel=0.03)
+def test_integrating_capacitors_give_the_loop_coefficients():
+    # k = T / (R C) of each integrator
+    assert 1 / (3.072e6 * Loop().r1 * Loop().c1) == pytest.approx(0.21, abs=0.005)
+    assert 1 / (3.072e6 * Loop().r2 * Loop().c2) == pytest.approx(0.29, abs=0.005)
 
 
 @pytest.mark.parametrize("level", [0.3, -0.5])

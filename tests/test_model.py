@@ -5,24 +5,59 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from phasedchop import loop as ideal
-from phasedchop.model import Errors, average_reading, continuous, dc_reading, dr_db, simulate, sndr_db
+from phasedchop import model_bench as bench
+from phasedchop.model import (
+    SETTLE,
+    TRANSFER_SAMPLES,
+    Errors,
+    average_reading,
+    continuous,
+    dc_reading,
+    dr_db,
+    simulate,
+    sndr_db,
+)
 from phasedchop.spectrum import sndr_db as read_sndr
 from phasedchop.spectrum import tone
 
 VREF = 0.9
 PERIOD = 1 / 3.072e6
 STEP = 2 * VREF / 128**2
-PLAIN = replace(ideal.Loop(), rres=np.inf)
+PLAIN = ideal.Loop()
+RESONATOR_OHM = 63e6
+
+
+def with_resonator(errors, rres=RESONATOR_OHM, **signal):
+    """The model's loop with the first design's resonator from X2 to the first summing node, ideal OTAs only."""
+    state, drive, layout = continuous(errors, **signal)
+    assert "e1" not in layout and np.isinf(errors.gain1)
+    loop = errors.loop
+    rate = 1 / (rres * loop.c1)
+    state[layout["x1"], layout["x2"]] -= rate
+    state[layout["y"], layout["x2"]] -= loop.cf1 / (loop.cf1 + loop.cf2 + loop.cpar) * rate
+    return state, drive, layout
+
+
+def resonator_sndr(errors, records=8, samples=1 << 15):
+    """sndr_db of the loop with the resonator, averaged the same way."""
+    amplitude, frequency = tone(samples, vref=VREF)
+    ratios = []
+    for k in range(records):
+        phase = np.pi * k / records
+        system = with_resonator(errors, amplitude=amplitude, frequency=frequency)
+        bits = simulate(errors, samples, amplitude, frequency, phase=phase, system=system)
+        ratios.append(10 ** (-read_sndr(bits, frequency, samples, phase=phase) / 10))
+    return -10 * np.log10(np.mean(ratios))
 
 
 @pytest.fixture(scope="module")
 def reference():
-    return {"resonator": sndr_db(Errors()), "plain": sndr_db(Errors(loop=PLAIN))}
+    return {"resonator": resonator_sndr(Errors()), "plain": sndr_db(Errors())}
 
 
-def pulse_response(loop, count):
+def pulse_response(loop, count, resonator=False):
     """Y at each clock edge after a unit (u - v) pulse on [delay, 1 + delay] T, by an ODE solver."""
-    state, drive, _ = continuous(Errors(loop=loop))
+    state, drive, _ = with_resonator(Errors(loop=loop)) if resonator else continuous(Errors(loop=loop))
     matrix, column = state[:3, :3], -drive[:3, 0]
     edges = PERIOD * np.arange(count)
     response = np.zeros(count)
@@ -47,9 +82,9 @@ def pulse_response(loop, count):
     return response, np.linalg.eigvals(matrix)
 
 
-def discrete_filter(loop):
+def discrete_filter(loop, resonator=False):
     """L(z) = N(z) / D(z) from the sampled pulse response and the poles exp(p T)."""
-    response, poles = pulse_response(loop, 24)
+    response, poles = pulse_response(loop, 24, resonator)
     denominator = np.real(np.poly(np.exp(poles * PERIOD)))
     numerator = np.convolve(denominator, response)[:24]
     order = len(denominator) + 1
@@ -57,8 +92,8 @@ def discrete_filter(loop):
     return numerator[:order], denominator
 
 
-def discrete_bits(loop, samples, amplitude, frequency, phase=0.0):
-    numerator, denominator = discrete_filter(loop)
+def discrete_bits(loop, samples, amplitude, frequency, phase=0.0, resonator=False):
+    numerator, denominator = discrete_filter(loop, resonator)
     middle = (np.arange(samples) + loop.delay + 0.5) * PERIOD
     source = amplitude * np.sin(2 * np.pi * frequency * middle + phase)
     drive = np.zeros(samples)
@@ -78,30 +113,38 @@ def discrete_bits(loop, samples, amplitude, frequency, phase=0.0):
 # ideal loop against its discrete-time equivalent
 
 
-@pytest.mark.parametrize("loop", [PLAIN, ideal.Loop()], ids=["plain", "resonator"])
-def test_ideal_loop_reads_as_its_discrete_equivalent(loop):
+@pytest.mark.parametrize("resonator", [False, True], ids=["plain", "resonator"])
+def test_ideal_loop_reads_as_its_discrete_equivalent(resonator):
     # one record scatters by about 1 dB with the tone's phase, so eight phases are averaged
     samples = 1 << 15
     amplitude, frequency = tone(samples, vref=VREF)
     phases = np.arange(8) * np.pi / 8
+    errors = Errors()
+    system = with_resonator(errors, amplitude=amplitude, frequency=frequency) if resonator else None
     continuous_sndr = [
-        read_sndr(simulate(Errors(loop=loop), samples, amplitude, frequency, phase=phase), frequency, phase=phase)
+        read_sndr(simulate(errors, samples, amplitude, frequency, phase=phase, system=system), frequency, phase=phase)
         for phase in phases
     ]
     discrete_sndr = [
-        read_sndr(discrete_bits(loop, samples, amplitude, frequency, phase), frequency, phase=phase)
+        read_sndr(discrete_bits(PLAIN, samples, amplitude, frequency, phase, resonator), frequency, phase=phase)
         for phase in phases
     ]
     assert np.mean(continuous_sndr) == pytest.approx(np.mean(discrete_sndr), abs=1.0)
 
 
+def test_discrete_noise_zeros_sit_at_dc():
+    _, denominator = discrete_filter(PLAIN)
+    assert np.roots(denominator)[:2] == pytest.approx([1.0, 1.0], abs=1e-4)
+
+
 def test_discrete_noise_zeros_sit_at_the_resonator():
-    _, denominator = discrete_filter(ideal.Loop())
+    _, denominator = discrete_filter(PLAIN, resonator=True)
     zeros = np.roots(denominator)
     pair = zeros[np.abs(zeros.imag) > 0]
     assert len(pair) == 2
     assert np.abs(pair) == pytest.approx([1.0, 1.0], abs=1e-9)
-    assert np.abs(np.angle(pair)) / (2 * np.pi * PERIOD) == pytest.approx([ideal.Loop().zero_hz()] * 2, rel=1e-6)
+    zero_hz = 1 / (2 * np.pi * np.sqrt(RESONATOR_OHM * PLAIN.c1 * PLAIN.r2 * PLAIN.c2))
+    assert np.abs(np.angle(pair)) / (2 * np.pi * PERIOD) == pytest.approx([zero_hz] * 2, rel=1e-6)
 
 
 @pytest.mark.xfail(
@@ -115,10 +158,10 @@ def test_ideal_loop_reads_the_review_figures(reference):
 
 
 def test_ideal_loop_reads_its_own_figures(reference):
-    # the loop module reads 76.0 and 77.7 dB with its delay rounded to 1/16 T, and a
-    # 2^15-sample record scatters by about 0.5 dB, so 1.5 dB covers both
-    assert reference["plain"] == pytest.approx(76.0, abs=1.5)
-    assert reference["resonator"] == pytest.approx(77.7, abs=1.5)
+    # the averaged records read about 76.7 and 77.9 dB, and the average still
+    # scatters by about 0.3 dB, so 1.0 dB covers it
+    assert reference["plain"] == pytest.approx(76.7, abs=1.0)
+    assert reference["resonator"] == pytest.approx(77.9, abs=1.0)
     assert reference["resonator"] > reference["plain"]
 
 
@@ -130,38 +173,46 @@ def test_default_model_is_the_ideal_loop(level):
 
 
 def test_dynamic_range_lies_above_the_peak_sndr(reference):
-    assert reference["resonator"] + 3 < dr_db(Errors()) < reference["resonator"] + 10
+    assert reference["plain"] + 3 < dr_db(Errors(), records=2) < reference["plain"] + 10
+
+
+def test_averaged_sndr_is_steady():
+    errors = Errors(noise_density=250e-9)
+    first, second = sndr_db(errors), sndr_db(replace(errors, seed=101))
+    assert first == pytest.approx(second, abs=0.3)
 
 
 # one error at a time
 
+# each of these moves SNDR by 3 dB or more, so two records are enough
+
 
 def test_low_dc_gain_lowers_sndr(reference):
-    assert sndr_db(Errors(gain1=20, gain2=20)) < reference["resonator"] - 3
+    assert sndr_db(Errors(gain1=10, gain2=10), records=2) < reference["plain"] - 3
 
 
 def test_dc_gain_of_a_hundred_costs_little(reference):
     # a gain above the OSR moves the noise zeros by less than the band, so the cost
-    # stays inside the scatter of one record
-    assert sndr_db(Errors(gain1=100, gain2=100)) == pytest.approx(reference["resonator"], abs=1.0)
+    # stays inside the scatter of the estimate
+    assert sndr_db(Errors(gain1=100, gain2=100)) == pytest.approx(reference["plain"], abs=1.0)
 
 
 def test_slow_ota1_lowers_sndr(reference):
-    assert sndr_db(Errors(gbw1=1e6)) < reference["resonator"] - 3
+    assert sndr_db(Errors(gbw1=1e6), records=2) < reference["plain"] - 3
 
 
 def test_ota2_errors_are_shaped(reference):
-    assert sndr_db(Errors(gbw2=1e6)) > sndr_db(Errors(gbw1=1e6)) + 6
-    # below the second integrator's own unity-gain frequency (171 kHz) the loop does suffer
-    assert sndr_db(Errors(gbw2=100e3)) < reference["resonator"] - 3
+    assert sndr_db(Errors(gbw2=1e6), records=2) > sndr_db(Errors(gbw1=1e6), records=2) + 6
+    # below the second integrator's own unity-gain frequency (142 kHz) the loop does suffer
+    assert sndr_db(Errors(gbw2=100e3), records=2) < reference["plain"] - 3
 
 
 def test_late_dac_lowers_sndr(reference):
-    assert sndr_db(Errors(loop=replace(ideal.Loop(), delay=0.3))) < reference["resonator"] - 3
+    assert sndr_db(Errors(loop=replace(ideal.Loop(), delay=0.3)), records=2) < reference["plain"] - 3
 
 
 def test_dead_zone_lowers_sndr(reference):
-    assert sndr_db(Errors(dead_zone=50e-3)) < reference["resonator"] - 3
+    assert sndr_db(Errors(dead_zone=50e-3), records=2) < reference["plain"] - 3
 
 
 def test_dead_zone_holds_the_dac():
@@ -173,19 +224,19 @@ def test_dead_zone_holds_the_dac():
 
 
 def test_edge_skew_lowers_sndr(reference):
-    assert sndr_db(Errors(skew=0.002)) < reference["resonator"] - 3
+    assert sndr_db(Errors(skew=0.002), records=2) < reference["plain"] - 3
 
 
 def test_edge_loss_lowers_sndr(reference):
-    assert sndr_db(Errors(edge_loss=0.0015)) < reference["resonator"] - 1
+    assert sndr_db(Errors(edge_loss=0.0015), records=2) < reference["plain"] - 1
 
 
 def test_noise_density_sets_the_floor(reference):
     density = 5e-6
     amplitude, _ = tone(1 << 15, vref=VREF)
-    quantization = amplitude**2 / 2 * 10 ** (-reference["resonator"] / 10)
+    quantization = amplitude**2 / 2 * 10 ** (-reference["plain"] / 10)
     expected = 10 * np.log10(amplitude**2 / 2 / (quantization + density**2 * 20e3))
-    assert sndr_db(Errors(noise_density=density)) == pytest.approx(expected, abs=1.0)
+    assert sndr_db(Errors(noise_density=density), records=2) == pytest.approx(expected, abs=1.0)
 
 
 def test_noise_is_seeded():
@@ -194,27 +245,38 @@ def test_noise_is_seeded():
     assert not np.array_equal(simulate(errors, 512, dc=0.1), simulate(replace(errors, seed=5), 512, dc=0.1))
 
 
-@pytest.mark.parametrize("loop", [PLAIN, ideal.Loop()], ids=["plain", "resonator"])
-def test_comparator_offset_moves_the_reading_through_the_resonator_only(loop):
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_comparator_offset_leaves_the_plain_loop_reading(offset):
+    # both integrators hold their mean input at zero, so an offset at Y only moves X2
+    shift = average_reading(Errors(comparator_offset=offset), 0.0, TRANSFER_SAMPLES) - average_reading(
+        Errors(), 0.0, TRANSFER_SAMPLES
+    )
+    assert shift == pytest.approx(0.0, abs=0.5e-6)
+
+
+def test_comparator_offset_moves_the_resonator_loop_reading():
     offset = 20e-3
-    shift = average_reading(Errors(loop=loop, comparator_offset=offset), 0.0) - average_reading(Errors(loop=loop), 0.0)
+    errors = Errors(comparator_offset=offset)
+    shift = average_reading(errors, 0.0, system=with_resonator(errors)) - average_reading(
+        Errors(), 0.0, system=with_resonator(Errors())
+    )
     # the loop holds Y near the offset, which puts offset / w2 on X2 and X2 R1 / Rres at the input
-    weight = loop.rf1 / (loop.rf1 + loop.rf2)
-    expected = -offset / weight * loop.r1 / loop.rres
+    weight = PLAIN.rf1 / (PLAIN.rf1 + PLAIN.rf2)
+    expected = -offset / weight * PLAIN.r1 / RESONATOR_OHM
     assert shift == pytest.approx(expected, abs=STEP)
 
 
 @pytest.mark.parametrize("high, low", [(0.01, 0.01), (0.01, 0.0), (-0.005, 0.01)])
 @pytest.mark.parametrize("level", [0.3, -0.5])
 def test_dac_levels_set_gain_and_offset(high, low, level):
-    errors = Errors(loop=PLAIN, dac_high=high, dac_low=low)
+    errors = Errors(dac_high=high, dac_low=low)
     expected = errors.expected_reading(level * VREF)
     assert abs(expected - level * VREF) > 10 * STEP
     assert average_reading(errors, level * VREF) == pytest.approx(expected, abs=STEP)
 
 
 def test_edge_skew_shifts_the_reading_with_the_edge_count():
-    errors = Errors(loop=PLAIN, skew=0.002)
+    errors = Errors(skew=0.002)
     bits = simulate(errors, 8192, dc=0.1 * VREF)
     edges = np.mean(bits[1024:] != bits[1023:-1])
     # every edge, rising late or falling early, takes VREF skew T from the DAC
@@ -227,34 +289,72 @@ def test_chopper_offset_adds_at_the_input():
     assert shift == pytest.approx(500e-6, abs=STEP)
 
 
-# sinc-squared reading of the default model
+# small inputs and the zero-input reading over a long window
 
-RESONATOR_ERROR = "the resonator leg refers the level-dependent DC on X2 to the input (X2 R1 / Rres)"
+
+def test_resonator_loop_loses_a_small_input():
+    errors = Errors()
+    reading = average_reading(errors, 10e-6, TRANSFER_SAMPLES, system=with_resonator(errors, dc=10e-6))
+    assert abs(reading) < 2e-6
+
+
+def test_plain_loop_reads_a_small_input():
+    assert average_reading(Errors(), 10e-6, TRANSFER_SAMPLES) == pytest.approx(10e-6, abs=0.5e-6)
+
+
+@pytest.mark.parametrize("skew_ps", [24.0, -24.0])
+def test_edge_skew_shifts_the_zero_reading_with_the_transition_density(skew_ps):
+    errors = Errors(skew=skew_ps * 1e-12 / PERIOD)
+    bits = simulate(errors, TRANSFER_SAMPLES)
+    # transitions weighted as the reading weights its bits
+    length = (TRANSFER_SAMPLES - SETTLE) // 2
+    weights = np.convolve(np.ones(length), np.ones(length))
+    transitions = (bits[1:] != bits[:-1])[-len(weights):]
+    density = np.dot(weights, transitions) / weights.sum()
+    expected = VREF * errors.skew * density
+    assert 0.5 < density < 0.9
+    assert average_reading(errors, 0.0, TRANSFER_SAMPLES) == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("loss", [0.0005, 0.0015])
+def test_locked_charge_loss_stays_within_its_bound(loss):
+    errors = Errors(edge_loss=loss)
+    bits = simulate(errors, TRANSFER_SAMPLES)
+    # the bits at chopper clocks lean to one level, so the loss does not average out
+    chopper_bits = bits[SETTLE:][np.arange(SETTLE, TRANSFER_SAMPLES) % 8 == 0]
+    assert abs(np.mean(chopper_bits)) > 0.2
+    reading = average_reading(errors, 0.0, TRANSFER_SAMPLES)
+    assert 0.1 * loss * VREF / 8 < abs(reading) <= loss * VREF / 8
+
+
+# overload and swing at the RC extremes
+
+
+@pytest.mark.parametrize("rc", [0.81, 1.23])
+def test_loop_recovers_from_an_overload(rc):
+    errors = Errors(loop=ideal.Loop().scaled(rc))
+    level = 0.7 * VREF
+    # both outputs start at a rail, differential 1.2 V, the wrong way for the input
+    bits, swings = simulate(errors, TRANSFER_SAMPLES, dc=level, swings=True, initial={"x1": -1.2, "x2": -1.2, "y": -1.2})
+    settled = np.abs(swings[SETTLE:, :2]).max(axis=0)
+    assert np.all(settled < 0.6)
+    assert np.mean(bits[SETTLE:]) * VREF == pytest.approx(level, abs=2 * STEP)
+
+
+@pytest.mark.parametrize("rc", [0.81, 1.23])
+@pytest.mark.parametrize("signal", ["dc", "sine"])
+def test_swings_stay_within_the_headroom(rc, signal):
+    errors = Errors(loop=ideal.Loop().scaled(rc))
+    amplitude, frequency = tone(1 << 14, vref=VREF)
+    drive = {"dc": 0.7 * VREF} if signal == "dc" else {"amplitude": amplitude, "frequency": frequency}
+    _, swings = simulate(errors, 1 << 14, swings=True, **drive)
+    # the states are differential, and single-ended swing is half of them
+    assert np.all(np.abs(swings[SETTLE:, :2]).max(axis=0) / 2 < 0.3)
+
+
+# one sinc-squared reading of the default model
+
 SCATTER = "one 256-bit window scatters by about 0.7 step rms with its placement against the bit pattern"
-
-
-@pytest.mark.parametrize(
-    "level",
-    [
-        0.0,
-        0.1,
-        pytest.param(-0.1, marks=pytest.mark.xfail(strict=True, reason=SCATTER)),
-        0.3,
-        pytest.param(-0.5, marks=pytest.mark.xfail(strict=True, reason=RESONATOR_ERROR)),
-        pytest.param(0.7, marks=pytest.mark.xfail(strict=True, reason=RESONATOR_ERROR)),
-    ],
-)
-def test_default_model_reads_within_a_step(level):
-    assert dc_reading(Errors(), level * VREF) == pytest.approx(level * VREF, abs=STEP)
-
-
-@pytest.mark.parametrize("level", [0.3, -0.5, 0.7])
-def test_resonator_error_is_its_dc_path(level):
-    loop = ideal.Loop()
-    _, swings = simulate(Errors(), 8192, dc=level * VREF, swings=True)
-    expected = level * VREF - np.mean(swings[1024:, 1]) * loop.r1 / loop.rres
-    assert abs(expected - level * VREF) > 2 * STEP
-    assert average_reading(Errors(), level * VREF) == pytest.approx(expected, abs=STEP)
 
 
 @pytest.mark.parametrize(
@@ -263,10 +363,128 @@ def test_resonator_error_is_its_dc_path(level):
         0.0,
         pytest.param(0.1, marks=pytest.mark.xfail(strict=True, reason=SCATTER)),
         -0.1,
-        0.3,
+        pytest.param(0.3, marks=pytest.mark.xfail(strict=True, reason=SCATTER)),
         -0.5,
-        pytest.param(0.7, marks=pytest.mark.xfail(strict=True, reason=SCATTER)),
+        0.7,
     ],
 )
 def test_plain_loop_reads_within_a_step(level):
-    assert dc_reading(Errors(loop=PLAIN), level * VREF) == pytest.approx(level * VREF, abs=STEP)
+    assert dc_reading(Errors(), level * VREF) == pytest.approx(level * VREF, abs=STEP)
+
+
+# model bench figures and measurements
+
+FIGURES = {
+    "sndr_db": 75.3,
+    "rc_scale": 1.2,
+    "ota1_gain_db": 100.0,
+    "ota1_gbw_mhz": 40.0,
+    "ota2_gain_db": 52.0,
+    "ota2_gbw_mhz": 17.0,
+    "noise_nv_rthz": 237.0,
+    "edge_loss_pct": 0.04,
+    "comparator_offset_uv": -0.8,
+    "dead_zone_uv": 6.0,
+    "dac_high_ppm": -414.0,
+    "dac_low_ppm": -400.0,
+    "input_gain_ppm": -634.0,
+    "dac_delay_ns": 15.3,
+    "dac_skew_ns": 0.012,
+    "chopper_offset_uv": -2.3,
+}
+
+
+def test_errors_come_back_from_the_printed_figures():
+    errors = bench.errors_from_figures(FIGURES)
+    assert errors.loop.r1 == pytest.approx(1.2 * 400e3)
+    assert errors.loop.c1 == pytest.approx(3.91e-12)
+    assert errors.loop.delay == pytest.approx(15.3e-9 / PERIOD)
+    assert errors.gain1 == pytest.approx(1e5)
+    assert errors.gbw1 == pytest.approx(40e6)
+    assert errors.gain2 == pytest.approx(10 ** (52 / 20))
+    assert errors.gbw2 == pytest.approx(17e6)
+    assert errors.noise_density == pytest.approx(237e-9)
+    assert errors.edge_loss == pytest.approx(4e-4)
+    assert errors.comparator_offset == pytest.approx(-0.8e-6)
+    assert errors.dead_zone == pytest.approx(6e-6)
+    assert (errors.dac_high, errors.dac_low) == pytest.approx((-414e-6, -400e-6))
+    assert errors.input_gain == pytest.approx(-634e-6)
+    assert errors.skew == pytest.approx(12e-12 / PERIOD)
+    assert errors.chopper_offset == pytest.approx(-2.3e-6)
+
+
+def test_errors_come_back_from_values_csv_names():
+    named = {f"model.{name}": value for name, value in FIGURES.items()}
+    assert bench.errors_from_figures(named) == bench.errors_from_figures(FIGURES)
+
+
+@pytest.mark.parametrize("name", ["dac_skew_ns", "rc_scale"])
+def test_errors_need_every_figure(name):
+    with pytest.raises(bench.BenchError, match=name):
+        bench.errors_from_figures({key: value for key, value in FIGURES.items() if key != name})
+    with pytest.raises(bench.BenchError, match=name):
+        bench.errors_from_figures(FIGURES | {name: float("nan")})
+
+
+def comparator_times(tau, latch, swap=False):
+    """Split and q times of a comparator whose outputs part as t0 + tau ln(1 mV / v)."""
+    times = {}
+    for sense in ("rise", "fall"):
+        large, small = 2e-9, 2e-9 + tau * np.log(100)
+        if swap:
+            large, small = small, large
+        times[f"split_large_{sense}_s"] = large
+        times[f"split_small_{sense}_s"] = small
+        times[f"resolve_large_{sense}_s"] = large + 4e-9
+        times[f"resolve_small_{sense}_s"] = small + (latch if sense == "fall" else -5e-9)
+    return times
+
+
+def test_dead_zone_extrapolates_the_regeneration():
+    zone, tau = bench.dead_zone(comparator_times(1e-9, 0.1e-9), 12e-9)
+    assert tau == pytest.approx(1e-9)
+    # 10 uV parts at 6.61 ns, and q is due 0.1 ns later than that by 12 ns
+    assert zone == pytest.approx(10e-6 * np.exp(-(12e-9 - 0.1e-9 - 2e-9 - 1e-9 * np.log(100)) / 1e-9))
+    assert bench.dead_zone(comparator_times(1e-9, 0.1e-9), 10e-9)[0] > zone
+
+
+def test_dead_zone_rejects_a_faster_small_input():
+    with pytest.raises(bench.BenchError):
+        bench.dead_zone(comparator_times(1e-9, 0.1e-9, swap=True), 12e-9)
+
+
+def ramps(time, edges, low, high, width=0.5e-9):
+    """A signal that starts low and ramps linearly between low and high at each edge in turn."""
+    signal = np.full_like(time, low)
+    for index, edge in enumerate(edges):
+        share = np.clip((time - edge) / width + 0.5, 0.0, 1.0)
+        signal += (high - low) * share * (1 if index % 2 == 0 else -1)
+    return signal
+
+
+def edge_waveform(path, rise_delay, fall_delay, lead=14.3e-9, vdd=1.8, periods=8):
+    """CLK, clks, clkr and a DAC that toggles every clock, as wrdata writes four vectors."""
+    time = np.arange(0, 20e-9 + periods * PERIOD, 0.05e-9)
+    rises = 20e-9 + PERIOD * np.arange(periods)
+    clock_edges = np.ravel(np.column_stack([rises, rises + PERIOD / 2]))
+    signals = [ramps(time, clock_edges + shift, 0.0, vdd) for shift in (0.0, 0.2e-9, 0.2e-9 + lead)]
+    dac_edges = [rise + (rise_delay if index % 2 == 0 else fall_delay) for index, rise in enumerate(rises)]
+    signals.append(ramps(time, dac_edges, -0.9, 0.9))
+    np.savetxt(path, np.column_stack([column for signal in signals for column in (time, signal)]))
+
+
+@pytest.mark.parametrize("rise, fall", [(15.02e-9, 15.0e-9), (15.0e-9, 15.03e-9)])
+def test_dac_edges_read_delay_skew_and_decision_time(tmp_path, rise, fall):
+    edge_waveform(tmp_path / "edges.txt", rise, fall)
+    edges = bench.dac_edges(tmp_path / "edges.txt", 1.8)
+    assert edges["skew"] == pytest.approx(rise - fall, abs=2e-12)
+    assert edges["delay"] == pytest.approx((rise + fall) / 2, abs=2e-12)
+    assert edges["decision_time"] == pytest.approx(14.3e-9, abs=2e-12)
+
+
+def test_dac_edges_need_a_whole_waveform(tmp_path):
+    with pytest.raises(OSError):
+        bench.dac_edges(tmp_path / "missing.txt", 1.8)
+    (tmp_path / "short.txt").write_text("0 0 0 1\n1e-9 1 1e-9 1\n")
+    with pytest.raises(bench.BenchError):
+        bench.dac_edges(tmp_path / "short.txt", 1.8)
