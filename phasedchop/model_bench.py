@@ -24,11 +24,10 @@ from .model import Errors, dc_transfer, dr_db, sndr_db
 CORE_PAIR_GATES = ("ginp", "ginn")
 NGSPICE_MINUTES = 5
 
-# comparator inputs past the offset whose resolve times give the regeneration time constant
-LARGE = 1e-3
-SMALL = 10e-6
+# the dead zone is searched from 0.1 uV to 10 mV, to 3 % after 12 halvings of its logarithm
+ZONE_RANGE = (1e-7, 1e-2)
+ZONE_HALVINGS = 12
 SECOND_CLOCK_NS = 700
-SENSES = ("rise", "fall")
 
 CHOPPER_HZ = 192e3
 CHOPPER_SETTLE = 2
@@ -274,7 +273,7 @@ set num_threads=1
 let half = vsup/2
 set hv = "$&half"
 
-* 16 halvings of +-10 mV, 0.3 uV resolution
+* 16 halvings of +-10 mV, 0.3 uV resolution, with q read 100 ns after the clock
 set lo = "-0.01"
 set hi = 0.01
 set step = 0
@@ -284,7 +283,7 @@ while $step < 16
   alterparam vin = $midv
   alterparam vpre = -1m
   reset
-  tran 0.5n {stop}n
+  tran 0.5n {search_stop}n
   meas tran qend find v(q) at={read}n > /dev/null
   if qend > $hv
     set hi = $midv
@@ -299,8 +298,8 @@ let offset = ($lo + $hi)/2
 set offsetv = "$&offset"
 echo "offset_v = $offsetv"
 
-* after the second clock rise, the time at which the strongarm outputs part by half the
-* supply and the time at which q crosses it, both signs
+* smallest input past the offset for which q has left its earlier state when the
+* retimer clock rises, found for each sign by halving its logarithm
 {resolve}.endc
 .end
 """
@@ -368,20 +367,32 @@ echo "core_offset_v = $&offset"
 """
 
 RESOLVE = """\
-let vtest = $offsetv + {delta}
-set vtestv = "$&vtest"
-alterparam vin = $vtestv
-alterparam vpre = {start}
-reset
-tran 20p {stop}n 0 20p
-meas tran tclock when v(clk) = $hv rise = 2
-meas tran tq when v(q) = $hv {sense} = 1 td = {settled}n
-let split = abs(v(sb) - v(rb))
-meas tran tsplit when split = $hv rise = 1 td = {settled}n
-let resolve = tq - tclock
-let regenerate = tsplit - tclock
-echo "resolve_{label}_s = $&resolve"
-echo "split_{label}_s = $&regenerate"
+set lo = {smallest}
+set hi = {largest}
+set step = 0
+while $step < {halvings}
+  let mid = ($lo + $hi)/2
+  let vtest = $offsetv + {sign} * 10^mid
+  set midv = "$&mid"
+  set vtestv = "$&vtest"
+  alterparam vin = $vtestv
+  alterparam vpre = {start}
+  reset
+  tran 0.2n {stop}n
+  meas tran tclock when v(clk) = $hv rise = 2 > /dev/null
+  let tread = tclock + {decision}
+  meas tran qread find v(q) at = $&tread > /dev/null
+  let correct = {sign} * (qread - $hv)
+  if correct > 0
+    set hi = $midv
+  else
+    set lo = $midv
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+let zone = 10^($hi)
+echo "dead_zone_{label}_v = $&zone"
 """
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -515,25 +526,6 @@ def dac_edges(waveform, vdd):
     return {"delay": float((rise + fall) / 2), "skew": float(rise - fall), "decision_time": decision_time}
 
 
-def dead_zone(comparator, decision_time):
-    """Input below which q is not settled when the retimer clock rises, and the regeneration time constant.
-
-    The strongarm's outputs part exponentially, so their split times at LARGE and SMALL
-    give tau. The latch's own delay, q's crossing less the split at SMALL, is taken from
-    the slower sense. At LARGE it says little, because q leans toward one side while both
-    strongarm outputs fall together and waits for the losing output to recover.
-    """
-    latch = max(comparator[f"resolve_small_{sense}_s"] - comparator[f"split_small_{sense}_s"] for sense in SENSES)
-    zones = []
-    for sense in SENSES:
-        large, small = comparator[f"split_large_{sense}_s"], comparator[f"split_small_{sense}_s"]
-        tau = (small - large) / np.log(LARGE / SMALL)
-        if not tau > 0:
-            raise BenchError(f"comparator: {SMALL * 1e6:.0f} uV parts the outputs before {LARGE * 1e3:.0f} mV does")
-        zones.append((LARGE * np.exp(-(decision_time - latch - large) / tau), tau))
-    return max(zones)
-
-
 def environment():
     """Project root, run folder, header, netlist and VDD of the run that signoff started."""
     directory = Path(os.environ["SIGNOFF_DIR"])
@@ -569,30 +561,36 @@ def corner_figures(root, directory, header, netlist, vdd):
     deck = LEVELS_DECK.format(header=header, includes=includes(root, netlist, ["dac"]))
     levels = figures(ngspice(deck, "dac_levels", directory), ["high", "low", "input"], "dac_levels")
 
-    # comparator offset, then resolve times at 1 mV and 10 uV past it
-    cases = {
-        "large_rise": (LARGE, "-1m", "rise"),
-        "small_rise": (SMALL, "-1m", "rise"),
-        "large_fall": (-LARGE, "1m", "fall"),
-        "small_fall": (-SMALL, "1m", "fall"),
-    }
-    timing = {"stop": SECOND_CLOCK_NS + 40, "settled": SECOND_CLOCK_NS - 10}
+    # comparator offset, then the dead zone on each side of it at the retimer clock
+    decision = dac["decision_time"]
     resolve = "".join(
-        RESOLVE.format(label=label, delta=delta, start=start, sense=sense, **timing)
-        for label, (delta, start, sense) in cases.items()
+        RESOLVE.format(
+            label=label,
+            sign=sign,
+            start=start,
+            smallest=np.log10(ZONE_RANGE[0]),
+            largest=np.log10(ZONE_RANGE[1]),
+            halvings=ZONE_HALVINGS,
+            stop=f"{SECOND_CLOCK_NS + decision * 1e9 + 2:.3f}",
+            decision=f"{decision:.4e}",
+        )
+        for label, sign, start in (("rise", 1, "-1m"), ("fall", -1, "1m"))
     )
     deck = COMPARATOR_DECK.format(
         header=header,
         includes=includes(root, netlist, ["strongarm", "srlatch", "retimer"]),
         second=SECOND_CLOCK_NS,
         second_top=SECOND_CLOCK_NS + 0.3,
-        read=SECOND_CLOCK_NS + 30,
+        search_stop=SECOND_CLOCK_NS + 110,
+        read=SECOND_CLOCK_NS + 100,
         resolve=resolve,
-        **timing,
     )
-    names = ["offset_v"] + [f"{kind}_{label}_s" for label in cases for kind in ("resolve", "split")]
+    names = ["offset_v", "dead_zone_rise_v", "dead_zone_fall_v"]
     comparator = figures(ngspice(deck, "comparator", directory), names, "comparator")
-    zone, tau = dead_zone(comparator, dac["decision_time"])
+    zones = {sense: comparator[f"dead_zone_{sense}_v"] for sense in ("rise", "fall")}
+    for sense, zone in zones.items():
+        if zone >= 0.99 * ZONE_RANGE[1]:
+            raise BenchError(f"comparator: {ZONE_RANGE[1] * 1e3:.0f} mV of {sense} input is not decided when the retimer clocks")
 
     # chopper residual of the drawn core
     deck = CHOPPER_DECK.format(
@@ -617,9 +615,10 @@ def corner_figures(root, directory, header, netlist, vdd):
         "edge_loss_pct": 100 * edge_loss,
         "rc_scale": rc,
         "comparator_offset_uv": comparator["offset_v"] * 1e6,
-        "comparator_tau_ps": tau * 1e12,
-        "decision_time_ns": dac["decision_time"] * 1e9,
-        "dead_zone_uv": zone * 1e6,
+        "decision_time_ns": decision * 1e9,
+        "dead_zone_rise_uv": zones["rise"] * 1e6,
+        "dead_zone_fall_uv": zones["fall"] * 1e6,
+        "dead_zone_uv": max(zones.values()) * 1e6,
         "dac_high_ppm": levels["high"] * 1e6,
         "dac_low_ppm": levels["low"] * 1e6,
         "input_gain_ppm": levels["input"] * 1e6,

@@ -426,33 +426,6 @@ def test_errors_need_every_figure(name):
         bench.errors_from_figures(FIGURES | {name: float("nan")})
 
 
-def comparator_times(tau, latch, swap=False):
-    """Split and q times of a comparator whose outputs part as t0 + tau ln(1 mV / v)."""
-    times = {}
-    for sense in ("rise", "fall"):
-        large, small = 2e-9, 2e-9 + tau * np.log(100)
-        if swap:
-            large, small = small, large
-        times[f"split_large_{sense}_s"] = large
-        times[f"split_small_{sense}_s"] = small
-        times[f"resolve_large_{sense}_s"] = large + 4e-9
-        times[f"resolve_small_{sense}_s"] = small + (latch if sense == "fall" else -5e-9)
-    return times
-
-
-def test_dead_zone_extrapolates_the_regeneration():
-    zone, tau = bench.dead_zone(comparator_times(1e-9, 0.1e-9), 12e-9)
-    assert tau == pytest.approx(1e-9)
-    # 10 uV parts at 6.61 ns, and q is due 0.1 ns later than that by 12 ns
-    assert zone == pytest.approx(10e-6 * np.exp(-(12e-9 - 0.1e-9 - 2e-9 - 1e-9 * np.log(100)) / 1e-9))
-    assert bench.dead_zone(comparator_times(1e-9, 0.1e-9), 10e-9)[0] > zone
-
-
-def test_dead_zone_rejects_a_faster_small_input():
-    with pytest.raises(bench.BenchError):
-        bench.dead_zone(comparator_times(1e-9, 0.1e-9, swap=True), 12e-9)
-
-
 def ramps(time, edges, low, high, width=0.5e-9):
     """A signal that starts low and ramps linearly between low and high at each edge in turn."""
     signal = np.full_like(time, low)
