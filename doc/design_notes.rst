@@ -333,12 +333,14 @@ run of a whole-circuit bench needs a wider guide.
 Error model at the corners
 --------------------------
 
-The model bench (phasedchop/model_bench.py) simulates, at the run's
-corner, both integrators at .ac with the drawn core, the input noise of
-integrator 1 with its resistors at .noise, R1 and C1 as drawn, and the
-retimer and DAC edges, and then runs the error model. The comparator
-offset and dead zone, the DAC level errors, the chopper residual and the
-absolute DAC delay stay at their ideal values, and the bench says so.
+Up to commit c83217e's parent the model bench (phasedchop/model_bench.py)
+simulated, at the run's corner, both integrators at .ac with the drawn
+core, the input noise of integrator 1 with its resistors at .noise, R1
+and C1 as drawn, and the retimer and DAC edges, and then ran the error
+model with the resonator. The comparator offset and dead zone, the DAC
+level errors, the chopper residual and the absolute DAC delay stayed at
+their ideal values. The loop without the resonator is described under
+"Error model without the resonator".
 
 .noise cannot follow a running chopper, so it is taken with the chopper
 held. The held density averaged over 1 to 20 kHz is OTA1's flicker noise
@@ -386,6 +388,199 @@ of ff_hot and the noise estimate set the row's margin. The bench's OTA1 GBW is
 measured from the summing node with the loop closed, which is the
 model's definition, so it reads higher than ota1_loop's, and the edge
 loss lower than the charge_loss row.
+
+Error model without the resonator
+---------------------------------
+
+The loop is two plain integrators (C1 = 3.91 pF, C2 = 2.80 pF). The
+model bench now simulates, without a mismatch draw, every block figure
+that the model takes, so the comparator offset and the chopper residual
+are their systematic parts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Circuit simulated
+   * - OTA gains and GBW, input noise, edge loss, RC scale
+     - integrators 1 and 2 at .ac and .noise, R1 and C1 as drawn
+   * - DAC delay after CLK and rise-minus-fall skew
+     - CLK with real edges into clockgen, whose clkr clocks the retimer into the DAC and RDAC at 0.45 V
+   * - DAC levels (dac_high, dac_low) and input path gain
+     - .op of the DAC into RDAC, and of R1 with its mode switch, each against VREF through a bare RDAC
+   * - comparator offset and dead zone
+     - StrongARM and SR latch from the sum's source network, q read 100 ns after the clock, and q read when the retimer clock rises
+   * - chopper residual
+     - the drawn core in the offset bench's circuit, two chopper periods after the operating point, then four averaged
+
+``signoff sim signoff/phasedchop.toml model`` on commit c83217e read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR (dB), row at least 72
+     - 75.59
+     - 74.77
+     - 75.18
+   * - DR (dB), stretch at least 78
+     - 78.48
+     - 77.88
+     - 77.05
+   * - zero-input reading (uV), row at most 100
+     - 41.4
+     - 61.0
+     - 71.7
+   * - DC-transfer error over its budget, row at most 1
+     - 1.725
+     - 1.864
+     - 2.073
+   * - noise fed (nV/√Hz)
+     - 237
+     - 224
+     - 256
+   * - edge loss (%)
+     - 0.038
+     - 0.025
+     - 0.061
+   * - RC scale
+     - 0.996
+     - 1.223
+     - 0.804
+   * - comparator offset (uV)
+     - 0.76
+     - -1.07
+     - 0.46
+   * - dead zone, falling and rising decision (uV)
+     - 5.7, 0.1
+     - 268, 0.1
+     - 0.99, 0.1
+   * - DAC levels, high and low (ppm)
+     - -414, -414
+     - -456, -456
+     - -471, -471
+   * - input path gain (ppm)
+     - -635
+     - -690
+     - -690
+   * - DAC delay after CLK, skew (ns)
+     - 15.34, 0.013
+     - 16.44, -0.022
+     - 16.05, 0.025
+   * - chopper residual as the loop reads it (uV)
+     - -2.3
+     - -2.1
+     - -5.9
+
+The rising decisions resolve at the floor of the search (0.1 uV). The
+DC-transfer errors are the model's reading less its zero-input reading
+less the input, over 16399 clocks without noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt (uV)
+     - ss_cold (uV)
+     - ff_hot (uV)
+     - budget (uV)
+   * - +10 uV, -10 uV
+     - 9.4, -23.3
+     - -6.3, 5.7
+     - -7.9, 5.4
+     - 24.9
+   * - +30 uV, -30 uV
+     - 1.6, -41.1
+     - 3.6, 15.5
+     - -23.7, -51.5
+     - 24.9
+   * - +100 uV, -100 uV
+     - -29.9, -17.6
+     - 27.8, 18.9
+     - -42.7, -39.9
+     - 24.9
+   * - +300 uV, -300 uV
+     - -21.1, -15.1
+     - 12.8, 16.8
+     - -35.5, -26.7
+     - 24.9
+   * - +0.5 FS, -0.5 FS
+     - -135.0, 72.8
+     - -72.0, 145.9
+     - -162.1, 46.2
+     - 78.3
+
+Two circuit terms exceed what the budget allows. The charge loss is 1.7
+to 4 times its 0.015 % and the DAC skew 4 to 8 times its 3 ps, and both
+follow the bit pattern, which moves with the input near zero. At half
+scale the gain error takes over (see "Input path against the DAC"). The
+row stays missed until the circuit changes. The bench takes 97 to
+103 s of user CPU a corner (``/usr/bin/time`` around ``signoff sim``,
+with one BLAS thread as the Makefile sets it), against 19.6 s for the
+bench of commit d0463e0 at tt. By the file times of the ff_hot run
+folder, the DAC edge run takes 38 s, the comparator's 40 transients
+30 s, the chopper run 4 s and the model itself (64 SNDR records and 11
+long readings) 16 s.
+
+The ideal plain loop, averaged over 32 records, reads 76.7, 76.7 and
+75.2 dB at RC scales of 0.81, 1.0 and 1.23. Its peak differential states
+are 0.36 V (X1) and 0.35 V (X2) with the -3 dBFS sine and 0.28 and
+0.30 V at 0.7 FS for fast RC, and 0.21 and 0.14 V, and 0.18 and 0.13 V
+for slow RC, so the single-ended swing stays under 0.19 V. Started with
+both outputs 1.2 V the wrong way at 0.7 FS, the loop is back on its
+steady swing within 200 clocks at both RC extremes. The model does not
+clip, so X2 reaches several volts on the way.
+
+Steady SNDR
+-----------
+
+One 2^15-sample record of the tt model scatters by 0.48 dB rms (74.7 to
+76.6 dB over seeds 1 to 16). SNDR and DR are now read from the in-band
+noise power averaged over 32 records, record k with noise seed k + 1 and
+the tone's phase at kπ/32. Four sets of 32 (seeds from 1, 101, 201 and
+301) read 75.39, 75.59, 75.56 and 75.64 dB, a spread of 0.26 dB. Sets of
+8 spread by 0.31 dB and of 16 by 0.38 dB. These were run with the model
+alone, on the block figures that a scratch version of the bench printed
+at tt before commit 2d44332 (dead zone 5.2 uV), not through ``signoff``.
+
+Comparator decision at the retimer clock
+----------------------------------------
+
+The first version of the bench took the dead zone from two resolve
+times, q crossing half the supply after 1 mV and 10 uV, extrapolated
+exponentially to the retimer clock. q leans toward one side while both
+StrongARM outputs fall together, so at tt a rising q crossed after 2.8
+and 2.9 ns for the two inputs. At ss_cold a falling q crossed 23.7 ns after the outputs had
+parted for 10 uV, the extrapolated dead zone grew without bound, and the
+model's bitstream stuck at +1. The bench now searches, on each side of
+the offset, for the smallest input whose q has left its earlier state
+when the retimer clock rises (12 halvings of its logarithm from 0.1 uV
+to 10 mV). The offset search reads q 100 ns after the clock, because
+at 30 ns an undecided ss_cold comparator read as a one and put the
+offset at -60 uV.
+
+A falling decision under 268 uV is not done at ss_cold when the
+retimer clocks. The circuit then reads a one (see "Comparator
+metastability"), while the model holds the last bit for any decision
+inside the dead zone. Both are rare at the loop's swing at Y, and the
+model's SNDR with the ss_cold figures reads 74.72 dB with the dead zone
+and 74.57 dB without it, inside its scatter.
+
+Input path against the DAC
+--------------------------
+
+R1 reaches the summing node through the mode switch Sm, and RDAC through
+the DAC's on-resistance. With the DAC levels alone (-414 ppm at tt) the
+model read +0.5 FS 162 uV high, and a scratch version of the bench that
+fed only the levels (not kept) read the DC-transfer ratio as 2.64 at tt.
+Sm has more resistance than the DAC's switches (-635 to -690 ppm of R1
+against -414 to -471 ppm of RDAC), so the loop reads a gain error of -220 to
+-234 ppm, 99 to 105 uV at half scale, against a budget of 78 uV there.
+The fix is in the circuit: Sm wider or R1 shorter by about 90 Ω, so the
+two paths match within 50 ppm.
 
 Whole-circuit Monte Carlo in zero mode
 --------------------------------------
