@@ -45,7 +45,7 @@ TRANSFER_INPUTS = {
 
 FIGURES = [
     "rc_scale", "ota1_gain_db", "ota1_gbw_mhz", "ota2_gain_db", "ota2_gbw_mhz", "noise_nv_rthz", "edge_loss_pct",
-    "comparator_offset_uv", "dead_zone_uv", "dac_high_ppm", "dac_low_ppm", "input_gain_ppm", "dac_delay_ns", "dac_skew_ns",
+    "comparator_offset_uv", "dead_zone_rise_uv", "dead_zone_fall_uv", "dac_high_ppm", "dac_low_ppm", "input_gain_ppm", "dac_delay_ns", "dac_skew_ns",
     "chopper_offset_uv",
 ]
 
@@ -618,7 +618,7 @@ def corner_figures(root, directory, header, netlist, vdd):
         "decision_time_ns": decision * 1e9,
         "dead_zone_rise_uv": zones["rise"] * 1e6,
         "dead_zone_fall_uv": zones["fall"] * 1e6,
-        "dead_zone_uv": max(zones.values()) * 1e6,
+        "dead_zone_uv": min(zones.values()) * 1e6,
         "dac_high_ppm": levels["high"] * 1e6,
         "dac_low_ppm": levels["low"] * 1e6,
         "input_gain_ppm": levels["input"] * 1e6,
@@ -630,7 +630,14 @@ def corner_figures(root, directory, header, netlist, vdd):
 
 
 def errors_from_figures(figures):
-    """Errors of the loop from the model bench's figures, keyed as printed or as BENCH.NAME in values.csv."""
+    """Errors of the loop from the model bench's figures, keyed as printed or as BENCH.NAME in values.csv.
+
+    The comparator's two dead zones are the inputs past its offset that leave q where it
+    was at the retimer clock, after a falling and after a rising decision. Where they
+    differ, the undecided comparator reads one level rather than holding the last, so
+    the model holds the last bit only inside the smaller zone (printed as dead_zone_uv)
+    and moves its offset by the difference: an undecided falling decision reads a one.
+    """
     values = {name.removeprefix("model."): float(value) for name, value in figures.items()}
     missing = [name for name in FIGURES if name not in values]
     if missing:
@@ -641,14 +648,15 @@ def errors_from_figures(figures):
 
     # every RC of the loop scaled as R1 C1 is at the corner
     loop = replace(Loop().scaled(values["rc_scale"]), delay=values["dac_delay_ns"] * 1e-9 / PERIOD)
+    rise, fall = values["dead_zone_rise_uv"] * 1e-6, values["dead_zone_fall_uv"] * 1e-6
     return Errors(
         loop=loop,
         gain1=10 ** (values["ota1_gain_db"] / 20),
         gbw1=values["ota1_gbw_mhz"] * 1e6,
         gain2=10 ** (values["ota2_gain_db"] / 20),
         gbw2=values["ota2_gbw_mhz"] * 1e6,
-        comparator_offset=values["comparator_offset_uv"] * 1e-6,
-        dead_zone=values["dead_zone_uv"] * 1e-6,
+        comparator_offset=values["comparator_offset_uv"] * 1e-6 - fall + rise,
+        dead_zone=min(rise, fall),
         dac_high=values["dac_high_ppm"] * 1e-6,
         dac_low=values["dac_low_ppm"] * 1e-6,
         input_gain=values["input_gain_ppm"] * 1e-6,

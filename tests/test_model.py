@@ -384,7 +384,8 @@ FIGURES = {
     "noise_nv_rthz": 237.0,
     "edge_loss_pct": 0.04,
     "comparator_offset_uv": -0.8,
-    "dead_zone_uv": 6.0,
+    "dead_zone_rise_uv": 0.5,
+    "dead_zone_fall_uv": 6.0,
     "dac_high_ppm": -414.0,
     "dac_low_ppm": -400.0,
     "input_gain_ppm": -634.0,
@@ -405,8 +406,9 @@ def test_errors_come_back_from_the_printed_figures():
     assert errors.gbw2 == pytest.approx(17e6)
     assert errors.noise_density == pytest.approx(237e-9)
     assert errors.edge_loss == pytest.approx(4e-4)
-    assert errors.comparator_offset == pytest.approx(-0.8e-6)
-    assert errors.dead_zone == pytest.approx(6e-6)
+    # an undecided falling decision reads a one, so 5.5 uV under the offset reads high
+    assert errors.comparator_offset == pytest.approx(-6.3e-6)
+    assert errors.dead_zone == pytest.approx(0.5e-6)
     assert (errors.dac_high, errors.dac_low) == pytest.approx((-414e-6, -400e-6))
     assert errors.input_gain == pytest.approx(-634e-6)
     assert errors.skew == pytest.approx(12e-12 / PERIOD)
@@ -416,6 +418,12 @@ def test_errors_come_back_from_the_printed_figures():
 def test_errors_come_back_from_values_csv_names():
     named = {f"model.{name}": value for name, value in FIGURES.items()}
     assert bench.errors_from_figures(named) == bench.errors_from_figures(FIGURES)
+
+
+def test_a_rising_dead_zone_moves_the_offset_up():
+    errors = bench.errors_from_figures(FIGURES | {"dead_zone_rise_uv": 8.0, "dead_zone_fall_uv": 0.5})
+    assert errors.comparator_offset == pytest.approx(6.7e-6)
+    assert errors.dead_zone == pytest.approx(0.5e-6)
 
 
 @pytest.mark.parametrize("name", ["dac_skew_ns", "rc_scale"])
