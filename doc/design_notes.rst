@@ -413,7 +413,7 @@ are their systematic parts:
    * - chopper residual
      - the drawn core in the offset bench's circuit, two chopper periods after the operating point, then four averaged
 
-``signoff sim signoff/phasedchop.toml model`` on commit c83217e read:
+``signoff sim signoff/phasedchop.toml model`` on commit f26261c read:
 
 .. list-table::
    :header-rows: 1
@@ -423,20 +423,20 @@ are their systematic parts:
      - ss_cold
      - ff_hot
    * - SNDR (dB), row at least 72
-     - 75.59
+     - 75.55
      - 74.77
-     - 75.18
+     - 75.19
    * - DR (dB), stretch at least 78
-     - 78.48
-     - 77.88
-     - 77.05
+     - 78.50
+     - 77.72
+     - 77.02
    * - zero-input reading (uV), row at most 100
-     - 41.4
-     - 61.0
+     - 41.9
+     - 60.9
      - 71.7
    * - DC-transfer error over its budget, row at most 1
-     - 1.725
-     - 1.864
+     - 1.732
+     - 1.862
      - 2.073
    * - noise fed (nV/√Hz)
      - 237
@@ -488,28 +488,28 @@ less the input, over 16399 clocks without noise:
      - ff_hot (uV)
      - budget (uV)
    * - +10 uV, -10 uV
-     - 9.4, -23.3
-     - -6.3, 5.7
+     - 8.9, -24.0
+     - -6.2, 6.2
      - -7.9, 5.4
      - 24.9
    * - +30 uV, -30 uV
-     - 1.6, -41.1
+     - 1.1, -41.6
      - 3.6, 15.5
      - -23.7, -51.5
      - 24.9
    * - +100 uV, -100 uV
-     - -29.9, -17.6
-     - 27.8, 18.9
+     - -30.4, -18.1
+     - 26.5, 18.1
      - -42.7, -39.9
      - 24.9
    * - +300 uV, -300 uV
-     - -21.1, -15.1
-     - 12.8, 16.8
+     - -20.8, -15.6
+     - 13.0, 15.8
      - -35.5, -26.7
      - 24.9
    * - +0.5 FS, -0.5 FS
-     - -135.0, 72.8
-     - -72.0, 145.9
+     - -135.6, 73.3
+     - -72.0, 145.8
      - -162.1, 46.2
      - 78.3
 
@@ -517,13 +517,13 @@ Two circuit terms exceed what the budget allows. The charge loss is 1.7
 to 4 times its 0.015 % and the DAC skew 4 to 8 times its 3 ps, and both
 follow the bit pattern, which moves with the input near zero. At half
 scale the gain error takes over (see "Input path against the DAC"). The
-row stays missed until the circuit changes. The bench takes 97 to
-103 s of user CPU a corner (``/usr/bin/time`` around ``signoff sim``,
-with one BLAS thread as the Makefile sets it), against 19.6 s for the
-bench of commit d0463e0 at tt. By the file times of the ff_hot run
-folder, the DAC edge run takes 38 s, the comparator's 40 transients
-30 s, the chopper run 4 s and the model itself (64 SNDR records and 11
-long readings) 16 s.
+row stays missed until the circuit changes. The bench takes 78, 85 and
+96 s of user CPU at tt, ss_cold and ff_hot (``/usr/bin/time`` around
+``signoff sim``, with one BLAS thread as the Makefile sets it), against
+19.6 s for the bench of commit d0463e0 at tt. By the file times of the
+ff_hot run folder, the DAC edge run takes 36 s, the comparator's 40
+transients 32 s, the chopper run 4 s and the model itself (64 SNDR
+records and 11 long readings) 17 s.
 
 The ideal plain loop, averaged over 32 records, reads 76.7, 76.7 and
 75.2 dB at RC scales of 0.81, 1.0 and 1.23. Its peak differential states
@@ -563,11 +563,13 @@ at 30 ns an undecided ss_cold comparator read as a one and put the
 offset at -60 uV.
 
 A falling decision under 268 uV is not done at ss_cold when the
-retimer clocks. The circuit then reads a one (see "Comparator
-metastability"), while the model holds the last bit for any decision
-inside the dead zone. Both are rare at the loop's swing at Y, and the
-model's SNDR with the ss_cold figures reads 74.72 dB with the dead zone
-and 74.57 dB without it, inside its scatter.
+retimer clocks (5.7 uV at tt, 0.99 uV at ff_hot), while every rising
+decision is done at the floor of the search. The undecided circuit reads
+a one (see "Comparator metastability"), so the model takes the
+difference of the two zones as an offset toward a one and holds the last
+bit only inside the smaller zone. At ss_cold that moves the threshold to
+-269 uV. Commit c83217e held the last bit inside the larger zone, and its
+figures differ from those above by at most 0.16 dB and 1.3 uV.
 
 Input path against the DAC
 --------------------------
