@@ -333,7 +333,7 @@ run of a whole-circuit bench needs a wider guide.
 Error model at the corners
 --------------------------
 
-Up to commit c83217e's parent the model bench (phasedchop/model_bench.py)
+Up to commit d0463e0 the model bench (phasedchop/model_bench.py)
 simulated, at the run's corner, both integrators at .ac with the drawn
 core, the input noise of integrator 1 with its resistors at .noise, R1
 and C1 as drawn, and the retimer and DAC edges, and then ran the error
@@ -525,32 +525,27 @@ ff_hot run folder, the DAC edge run takes 36 s, the comparator's 40
 transients 32 s, the chopper run 4 s and the model itself (64 SNDR
 records and 11 long readings) 17 s.
 
-The ideal plain loop, averaged over 32 records, reads 76.7, 76.7 and
-75.2 dB at RC scales of 0.81, 1.0 and 1.23. Its peak differential states
-are 0.36 V (X1) and 0.35 V (X2) with the -3 dBFS sine and 0.28 and
-0.30 V at 0.7 FS for fast RC, and 0.21 and 0.14 V, and 0.18 and 0.13 V
-for slow RC, so the single-ended swing stays under 0.19 V. Started with
-both outputs 1.2 V the wrong way at 0.7 FS, the loop is back on its
-steady swing within 200 clocks at both RC extremes. The model does not
-clip, so X2 reaches several volts on the way.
+The model's tests hold the ideal loop's swing under 0.3 V single-ended
+(half the differential state) with the -3 dBFS sine and at 0.7 FS, and
+its recovery at 0.7 FS from both outputs started 1.2 V the wrong way, at
+RC scales of 0.81 and 1.23. The model does not clip, so it says nothing
+of how OTA2 leaves its rail.
 
 Steady SNDR
 -----------
 
-One 2^15-sample record of the tt model scatters by 0.48 dB rms (74.7 to
-76.6 dB over seeds 1 to 16). SNDR and DR are now read from the in-band
-noise power averaged over 32 records, record k with noise seed k + 1 and
-the tone's phase at kπ/32. Four sets of 32 (seeds from 1, 101, 201 and
-301) read 75.39, 75.59, 75.56 and 75.64 dB, a spread of 0.26 dB. Sets of
-8 spread by 0.31 dB and of 16 by 0.38 dB. These were run with the model
-alone, on the block figures that a scratch version of the bench printed
-at tt before commit 2d44332 (dead zone 5.2 uV), not through ``signoff``.
+One 2^15-sample record of the noisy model scatters by about 0.5 dB rms
+from seed to seed, more than the margin that a row can spare. SNDR and
+DR are read from the in-band noise power averaged over 32 records,
+record k with noise seed k + 1 and the tone's phase at kπ/32, so that
+the figure moves by less than 0.3 dB from one set of seeds to another
+(test_averaged_sndr_is_steady).
 
 Comparator decision at the retimer clock
 ----------------------------------------
 
-The first version of the bench took the dead zone from two resolve
-times, q crossing half the supply after 1 mV and 10 uV, extrapolated
+A first version of the bench, run with ``signoff sim`` and not kept,
+took the dead zone from two resolve times, q crossing half the supply after 1 mV and 10 uV, extrapolated
 exponentially to the retimer clock. q leans toward one side while both
 StrongARM outputs fall together, so at tt a rising q crossed after 2.8
 and 2.9 ns for the two inputs. At ss_cold a falling q crossed 23.7 ns after the outputs had
@@ -575,10 +570,9 @@ Input path against the DAC
 --------------------------
 
 R1 reaches the summing node through the mode switch Sm, and RDAC through
-the DAC's on-resistance. With the DAC levels alone (-414 ppm at tt) the
-model read +0.5 FS 162 uV high, and a scratch version of the bench that
-fed only the levels (not kept) read the DC-transfer ratio as 2.64 at tt.
-Sm has more resistance than the DAC's switches (-635 to -690 ppm of R1
+the DAC's on-resistance. A first version of the bench fed the DAC levels
+alone, which read half scale about 0.04 % high. The bench now feeds the
+input path's gain as well. Sm has more resistance than the DAC's switches (-635 to -690 ppm of R1
 against -414 to -471 ppm of RDAC), so the loop reads a gain error of -220 to
 -234 ppm, 99 to 105 uV at half scale, against a budget of 78 uV there.
 The fix is in the circuit: Sm wider or R1 shorter by about 90 Ω, so the
