@@ -2,9 +2,9 @@
 xcore xp xn x1p x1n m1 m1b m2 m2b ib cmo vdd vss integ1_core
 
 * input resistors, 400 kohm
-xr1p inp ap vss sky130_fd_pr__res_high_po w=1.41 l=1733
-xr1n inn an vss sky130_fd_pr__res_high_po w=1.41 l=1733
-* sm: 150 ohm against 400 kohm, 0.04 % gain
+* 90 ohm short of RDAC, because Sm has that much more on-resistance than the dac switches
+xr1p inp ap vss sky130_fd_pr__res_high_po w=1.41 l=1732.6
+xr1n inn an vss sky130_fd_pr__res_high_po w=1.41 l=1732.6
 xsmp ap sm xp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xsmn an sm xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
