@@ -203,11 +203,11 @@ xrn dacn sn 0 sky130_fd_pr__res_high_po w=1.41 l=1733
 vsp sp cm 0
 vsn sn cm 0
 
-* R1 and its mode switch, driven from vref and ground
-xr1h vref ah 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+* R1 as drawn in integ1 and its mode switch, driven from vref and ground
+xr1h vref ah 0 sky130_fd_pr__res_high_po w=1.41 l=1732.6
 xsmh ah vdd sh 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 vsh sh cm 0
-xr1l 0 al 0 sky130_fd_pr__res_high_po w=1.41 l=1733
+xr1l 0 al 0 sky130_fd_pr__res_high_po w=1.41 l=1732.6
 xsml al vdd sl 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 vsl sl cm 0
 
