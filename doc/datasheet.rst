@@ -289,10 +289,48 @@ done and pass at once.
 Typical curves
 --------------
 
+``make plots RUN='...'`` draws the curves from a finished ``signoff run`` of
+signoff/phasedchop.toml, whose values.csv it reads, and names that run on
+every curve. The model curves are taken at the corner whose model bench read
+the lowest SNDR, with every error of the model rebuilt from that bench's
+figures at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Curve
+     - Source
+   * - spectrum.png
+     - output spectrum, 1 kHz at -3 dBFS, 2\ :sup:`15` samples, Hann window, seed 1
+     - model
+   * - sndr_level.png
+     - SNDR in 20 kHz against the level of a 1 kHz input, -80 to 0 dBFS in 5 dB steps and at -3 dBFS, noise power averaged over seeds 1 to 3
+     - model
+   * - transfer.png
+     - DC reading less input, for zero and ±10 uV to ±0.7 FS, noiseless, sinc² over 16384 clocks after 1024
+     - model, with transistor points from ``make dcsweep``
+   * - reading.png
+     - reading error of the whole circuit at zero, +0.3 and 0.7 FS
+     - drawn core
+   * - offset.png
+     - core offset over 20 mismatch samples at each corner
+     - drawn core
+
+The transistor points come from build/dcsweep/results.csv where that file
+exists. Its first line is a comment that names the generator and its run,
+the second is the header ``corner,input_v,reading_v``, and every further
+line holds one point, the differential input and the reading in volts. A
+file that departs from this form stops the plots.
+
+The committed spectrum.png is still that of the ideal loop, and
+sndr_level.png and transfer.png have not been drawn, because no run has yet
+printed the model bench's figures as rows of values.csv.
+
 .. figure:: spectrum.png
 
    Output spectrum of the error model's ideal loop, 1 kHz at -3 dBFS,
-   2\ :sup:`15` samples with a Hann window (``make plots``).
+   2\ :sup:`15` samples with a Hann window.
 
 .. figure:: reading.png
 

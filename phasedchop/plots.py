@@ -6,24 +6,37 @@
 import argparse
 import csv
 import re
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
-from . import model
+from . import model, model_bench, spectrum
 from .loop import BAND, FS
-from .spectrum import tone, windowed_spectrum
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 INPUTS = {"zero": 0.0, "function": 0.3, "stable": 0.7}
+SAMPLES = 1 << 15
+SEEDS = (1, 2, 3)
+LEVELS = np.union1d(np.arange(-80.0, 0.1, 5.0), [-3.0])
+TRANSFER_TICKS = [-0.1, -1e-3, -1e-5, 0.0, 1e-5, 1e-3, 0.1]
+TRANSFER_POINTS = 12
+TRANSFER_SAMPLES = model.SETTLE + 16384
 
 
 class ValuesError(ValueError):
     pass
+
+
+def pyplot():
+    # imported on first use, so the readers run where only the test packages are installed
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
 
 
 def read_values(path):
@@ -66,6 +79,7 @@ def reading_errors(rows):
 
 
 def plot_offsets(found, run, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for position, corner in enumerate(CORNERS):
         values = found[corner]
@@ -81,6 +95,7 @@ def plot_offsets(found, run, path):
 
 
 def plot_readings(points, run, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2))
     markers = {"tt": "o", "ss_cold": "s", "ff_hot": "^"}
     for corner in CORNERS:
@@ -98,38 +113,183 @@ def plot_readings(points, run, path):
     plt.close(figure)
 
 
-def plot_spectrum(path, samples=1 << 15):
-    amplitude, frequency = tone(samples, vref=model.VREF)
-    errors = model.Errors()
+def load_config(path):
+    """A signoff configuration with the files it includes, whose paths start at the project's root."""
+    path = Path(path)
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    root = path.resolve().parent.parent
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        part = load_config(root / name)
+        for key, value in part.items():
+            if isinstance(value, list) and isinstance(config.get(key), list):
+                config[key] = config[key] + value
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def bench_figures(rows, config, bench):
+    """Figures of one bench in a run's values, by corner, through the rows that hold them."""
+    figure_of = {spec["name"]: spec["figure"] for spec in config.get("spec", []) if "figure" in spec}
+    found = {}
+    for row in rows:
+        figure = figure_of.get(row["row"], "")
+        if not figure.startswith(bench + "."):
+            continue
+        corner = row["where"].split()[0]
+        try:
+            found.setdefault(corner, {})[figure.split(".", 1)[1]] = float(row["value"])
+        except ValueError:
+            raise ValuesError(f"row {row['row']} at {row['where']} reads {row['value']!r}") from None
+    if not found:
+        raise ValuesError(f"the run holds no figure of the {bench} bench")
+    return found
+
+
+def worst_corner(figures, name="sndr_db"):
+    """The corner whose model reads the lowest figure of that name."""
+    readings = {corner: values[name] for corner, values in figures.items() if name in values}
+    if not readings:
+        raise ValuesError(f"no corner has a {name} figure")
+    return spectrum.lowest(readings)[0]
+
+
+def corner_errors(figures, corner):
+    """The model's Errors at a corner, rebuilt from the model bench's figures there."""
+    try:
+        return model_bench.errors_from_figures(figures[corner])
+    except (KeyError, ValueError) as error:
+        raise ValuesError(f"the model figures at {corner} do not rebuild the model's errors: {error}") from None
+
+
+def read_dcsweep(path):
+    """Transistor DC points, by corner, from a `make dcsweep` results file.
+
+    The first line is a comment naming the generator and its run, the second the
+    header corner,input_v,reading_v, and every further line one point with the
+    differential input and the reading in volts.
+    """
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if len(lines) < 3 or not lines[0].startswith("#"):
+        raise ValuesError(f"{path}: needs a comment naming its run, a header and at least one point")
+    if lines[1].replace(" ", "") != "corner,input_v,reading_v":
+        raise ValuesError(f"{path}: header {lines[1]!r} is not corner,input_v,reading_v")
+    points = {}
+    for number, line in enumerate(lines[2:], 3):
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != 3:
+            raise ValuesError(f"{path}:{number}: expected three fields")
+        try:
+            level, reading = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise ValuesError(f"{path}:{number}: not a number: {line!r}") from None
+        if not (np.isfinite(level) and np.isfinite(reading)):
+            raise ValuesError(f"{path}:{number}: not finite")
+        points.setdefault(fields[0], []).append((level, reading))
+    return lines[0].lstrip("# "), points
+
+
+def mean_sndr_db(errors, level_dbfs, samples, seeds):
+    """SNDR with the noise power averaged over seeded records."""
+    powers = [10 ** (-model.sndr_db(replace(errors, seed=seed), samples, level_dbfs) / 10) for seed in seeds]
+    return -10 * np.log10(np.mean(powers))
+
+
+def plot_spectrum(errors, label, path, samples=SAMPLES):
+    amplitude, frequency = spectrum.tone(samples, vref=model.VREF)
     bits = model.simulate(errors, samples, amplitude, frequency)
-    spectrum = np.abs(windowed_spectrum(bits)) ** 2
+    power = np.abs(spectrum.windowed_spectrum(bits)) ** 2
     full_scale = (samples / 4) ** 2
-    frequencies = np.arange(len(spectrum)) * FS / samples
-    sndr = model.sndr_db(errors, samples)
+    frequencies = np.arange(len(power)) * FS / samples
+    sndr = spectrum.sndr_db(bits, frequency)
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.semilogx(frequencies[1:], 10 * np.log10(spectrum[1:] / full_scale + 1e-30), linewidth=0.6)
+    axes.semilogx(frequencies[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), linewidth=0.6)
     axes.axvline(BAND, color="k", linestyle="--", linewidth=1)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("dBFS (Hann)")
     axes.set_ylim(-160, 5)
-    axes.set_title(f"Error model, ideal loop, 1 kHz at -3 dBFS, SNDR {sndr:.1f} dB", fontsize=9)
+    axes.set_title(f"Error model, {label}\n1 kHz at -3 dBFS, seed {errors.seed}, SNDR {sndr:.1f} dB", fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=100)
     plt.close(figure)
+
+
+def plot_sndr_levels(errors, label, path, levels=LEVELS, samples=SAMPLES, seeds=SEEDS):
+    sndr = [mean_sndr_db(errors, level, samples, seeds) for level in levels]
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(levels, sndr, "o-", markersize=3)
+    axes.set_xlabel("Input level (dBFS), 1 kHz")
+    axes.set_ylabel("SNDR in 20 kHz (dB)")
+    axes.grid(True, linewidth=0.3)
+    axes.set_title(f"Error model, {label}\nnoise power averaged over seeds {seeds[0]} to {seeds[-1]}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return sndr
+
+
+def transfer_levels(count=TRANSFER_POINTS, smallest=10e-6, largest=0.7 * model.VREF):
+    magnitudes = np.geomspace(smallest, largest, count)
+    return np.concatenate([-magnitudes[::-1], [0.0], magnitudes])
+
+
+def plot_transfer(errors, label, path, sweep=None, levels=None, samples=TRANSFER_SAMPLES):
+    """DC reading less input against input, noiseless model, transistor points on top."""
+    quiet = replace(errors, noise_density=0.0)
+    levels = transfer_levels() if levels is None else levels
+    error_uv = [1e6 * (model.average_reading(quiet, level, samples) - level) for level in levels]
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(levels, error_uv, "-", linewidth=1, label="model, noiseless")
+    run = None
+    if sweep is not None:
+        run, points = sweep
+        markers = iter("osv^D")
+        for corner in sorted(points):
+            level, reading = np.array(points[corner]).T
+            axes.plot(level, 1e6 * (reading - level), next(markers, "x"), markersize=4, label=f"transistors, {corner}")
+    axes.set_xscale("symlog", linthresh=1e-5)
+    axes.set_xticks(TRANSFER_TICKS, ["-100m", "-1m", "-10u", "0", "10u", "1m", "100m"])
+    axes.set_xlabel("Differential DC input (V)")
+    axes.set_ylabel("Reading less input (uV)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, title=run, title_fontsize=6)
+    window = (samples - model.SETTLE) // 2 * 2
+    axes.set_title(f"Error model, {label}\nsinc² over {window} clocks after {model.SETTLE}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return error_uv
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phasedchop.plots")
     parser.add_argument("--values", required=True, help="values.csv of a signoff run of signoff/phasedchop.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, printed on each plot")
+    parser.add_argument("--config", default="signoff/phasedchop.toml", help="the configuration that the run used")
+    parser.add_argument("--dcsweep", default="build/dcsweep/results.csv", help="transistor points of make dcsweep, if any")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
     rows = read_values(args.values)
+    figures = bench_figures(rows, load_config(args.config), "model")
+    corner = worst_corner(figures)
+    errors = corner_errors(figures, corner)
+    label = f"{corner} (lowest SNDR), errors from {args.run}"
+    sweep = read_dcsweep(args.dcsweep) if Path(args.dcsweep).exists() else None
+
     plot_offsets(offsets(rows), args.run, out / "offset.png")
     plot_readings(reading_errors(rows), args.run, out / "reading.png")
-    plot_spectrum(out / "spectrum.png")
+    plot_spectrum(errors, label, out / "spectrum.png")
+    plot_sndr_levels(errors, label, out / "sndr_level.png")
+    plot_transfer(errors, label, out / "transfer.png", sweep)
+    print(f"curves at {corner} from {args.values}" + ("" if sweep else f"; no {args.dcsweep}, transfer drawn without transistor points"))
 
 
 if __name__ == "__main__":
