@@ -643,3 +643,192 @@ Tap-select device size
 The first testmux drew its tap-select PMOS as pfet_01v8_lvt at
 L = 0.15 um, for which the kit has no model bin, so the whole-circuit
 deck stopped at parse time. They are regular pfet_01v8 now.
+
+Half-scale count
+----------------
+
+The counter's tight half-scale window (3072 ± 4 ones in 4096 clocks)
+holds the density within 0.13 % of 0.75, four times tighter than row 3.
+With R1t at the full 400 kΩ, the ladder tap (1.88 kΩ), its transmission
+gate and St added about 2 kΩ to the half-scale path, and the density read
+0.244 to 0.269 % low, near 3064 ones. R1t is now 2.7 kΩ shorter
+(l = 1721.3 um). The halfscale bench prints the count that its density
+implies (the 256-cycle sinc² density times 4096, with a step of 0.25), and
+the own row halfscale_count holds it to the tight window.
+``signoff sim signoff/phasedchop.toml halfscale`` on the code of commit
+d4c2d62 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Density
+     - Error (%)
+     - Count over 4096
+   * - tt
+     - 0.75012
+     - 0.0163
+     - 3072.5
+   * - ss_cold
+     - 0.74957
+     - 0.057
+     - 3070.2
+   * - ff_hot
+     - 0.74976
+     - 0.0326
+     - 3071.0
+
+R1t needed no further change.
+
+Zero-mode figure
+----------------
+
+The plain loop's zero-input pattern slips, so one sinc² reading moves by
+a step of 110 uV with the end of its window. The zero bench now reads the
+mean of six readings whose windows end 128 clocks apart, the last at the
+end of the run. Because neighbouring windows overlap by half, their
+triangular weights add up to a flat weight over 768 clocks with a
+128-clock ramp at each end. The noiseless model (phasedchop.model.simulate,
+run from a scratch script that was not kept) gave this scatter of the
+figure over every window position from clock 64 to 6000, as rms and
+largest magnitude in uV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Readings
+     - Default Errors, zero input
+     - Plain loop, zero input
+     - Plain loop, 0 to 110 uV
+   * - 1
+     - 85.0, 220
+     - 69.5, 110
+     - 77.4, 210
+   * - 2, 128 apart
+     - 38.1, 110
+     - 34.7, 55
+     - 32.2, 100
+   * - 4, 128 apart
+     - 21.6, 55
+     - 17.4, 27
+     - 16.1, 50
+   * - 6, 128 apart
+     - 12.7, 37
+     - 11.6, 18
+     - 10.6, 34
+   * - 8, 128 apart
+     - 9.8, 27
+     - 8.7, 14
+     - 8.0, 24
+   * - 6, 256 apart
+     - 27.2, 92
+     - 11.6, 18
+     - 35.1, 110
+
+The model's default loop still held the resonator and the earlier
+capacitors, so the plain loop (no resonator, C1 3.91 pF, C2 2.80 pF) was
+run beside it, at zero and at inputs from 0 to 110 uV in 10 uV steps
+against the reading over 16384 clocks. Windows 256 clocks apart scatter
+about three times as much for the same count, because their weights do
+not add up flat. Six readings hold the scatter near 12 uV rms and under
+37 uV, and eight would cost 256 more clocks for about 3 uV.
+
+The run is 970 clocks long, and the first window opens at clock 75, 25 us
+after the supply ramp. A 1226-clock run of the same bench showed no drift
+from there (windows ending at clocks 330 to 1226 in 128-clock steps read
+-220, -110, -110, -220, -110, 0, -220 and -110 uV). At tt the zero bench
+took 7.2 CPU-min (user time of ``signoff sim``), against 2.2 CPU-min for
+the 330-clock halfscale bench at the same corner. The waveform is written
+with 15 digits of time, so the time column keeps increasing over the long
+run.
+
+``signoff sim signoff/phasedchop.toml zero --corner tt`` on the code of
+commit 3ec6b98 read -128.2 uV, from readings of -220, -110, -110, -220,
+-110 and 0 uV. The run has no mismatch, so this is a systematic offset of
+the whole modulator at tt, which the last single reading (0 uV) had
+hidden. The row misses. Its cause was not found. The noiseless plain-loop
+model over 16384 clocks reads +19 uV at zero input with a DAC skew of
+11 ps and -58 uV with an edge loss of 0.090 %, the tt figures of those
+rows, so neither term alone accounts for it.
+
+Offset attribution
+------------------
+
+Row 1's worst sample is sample 13 at every corner. Scratch copies of the
+offset bench, run by hand outside the repository with the run folder's
+ngspice init file and not kept, gave each device of the drawn core, of the
+clock generator and of both delay cells in turn a threshold step of 2 mV
+(a source in series with its gate), and each resistor segment a body 1 %
+longer. Each read the change of the chopped offset over four chopper
+periods after two, and the change per unit step was multiplied by that
+device's one-sigma draw from the kit's matching coefficients
+(sw_mm_vth0 / sqrt(l w mult), times the size factor by which nfet_01v8
+scales its whole threshold shift, and 2.06 % / sqrt(w l) for the body of
+res_high_po). The nominal circuit read 2.3 uV at tt and 5.9 uV at ff_hot
+(1.98 V, 125 C). The full 16-period bench gave the same sensitivity within
+1 % for the three largest terms, and a step of -0.5 mV gave it for the two
+largest. ff_hot was run for the 31 devices with the largest terms at tt.
+One-sigma terms in uV, root sum of squares within each group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - tt
+     - ff_hot
+   * - NMOS cascodes xmcp, xmcn (4 × 10/2 um)
+     - 34.3
+     - 47.6
+   * - PMOS cascodes xmkp, xmkn
+     - 12.3
+     - 17.2
+   * - Rs, 8 segments
+     - 11.0
+     - 14.3
+   * - clock generator, 41 devices
+     - 11.7
+     - 
+   * - input pair (chopped)
+     - 8.0
+     - 6.1
+   * - PMOS loads (chopped)
+     - 4.2
+     - 3.0
+   * - CMFB sinks (chopped)
+     - 3.5
+     - 3.1
+   * - stage 2 NMOS
+     - 3.5
+     - 7.0
+   * - CH1
+     - 2.6
+     - 1.5
+   * - fixed sinks, CH2n, stage 2 PMOS, CH2p
+     - 1.2 or less each
+     - 
+   * - CMFB amplifier, bias, delay cells, Miller resistors, sense resistors
+     - 0.2 or less each
+     - 
+   * - all
+     - 41.3
+     - 
+
+Nearly all of the clock generator's term is the chopper clock's input
+inverter (xm_ch1n, 0.42/0.15 um, 55 mV sigma with the size factor), and
+its 2 mV step moved the offset by 0.4 uV, near the simulator's noise. Steps
+of +56 and -56 mV moved the offset by -1.5 and +7.1 uV, so its term is a
+few uV. Each NMOS cascode is 24 uV sigma at tt and 34 uV at ff_hot (64 and
+88 uV of offset per mV of threshold). The offset budget allows 5 uV for
+the cascodes and stage 2 together.
+
+Each device's own draw in sample 13 (delvto of every MOS and the value of
+every resistor, read from the sample's deck) times its sensitivity gives
+-76.7 uV at tt and about -108 uV at ff_hot, against -71.75 and -106.55 uV
+measured. Its NMOS cascode xmcn (X15 in the extracted netlist) drew
+-0.94 mV (-2.5 sigma), which alone moves the offset by -60 uV at tt and
+-83 uV at ff_hot. Over the 20 samples at tt the core's terms alone track
+the measured magnitudes within about 15 uV. The largest term lies inside
+the drawn core, which was left as drawn, so no fix was made. A larger
+cascode area (the term falls as 1/sqrt(W L)), a higher fold-node
+resistance, or chopping the cascodes would each reduce it, and none of
+them was tried here.
