@@ -648,7 +648,8 @@ Half-scale count
 ----------------
 
 The counter's tight half-scale window (3072 ± 4 ones in 4096 clocks)
-holds the density within 0.13 % of 0.75, four times tighter than row 3.
+holds the density within 0.13 % of 0.75, about four times tighter than
+row 3.
 With R1t at the full 400 kΩ, the ladder tap (1.88 kΩ), its transmission
 gate and St added about 2 kΩ to the half-scale path, and the density read
 0.244 to 0.269 % low, near 3064 ones. R1t is now 2.7 kΩ shorter
@@ -729,8 +730,8 @@ The model's default loop still held the resonator and the earlier
 capacitors, so the plain loop (no resonator, C1 3.91 pF, C2 2.80 pF) was
 run beside it, at zero and at inputs from 0 to 110 uV in 10 uV steps
 against the reading over 16384 clocks. Windows 256 clocks apart scatter
-about three times as much for the same count, because their weights do
-not add up flat. Six readings hold the scatter near 12 uV rms and under
+two to three times as much for the same count, except at exactly zero in
+the plain loop, because their weights do not add up flat. Six readings hold the scatter near 12 uV rms and under
 37 uV, and eight would cost 256 more clocks for about 3 uV.
 
 The run is 970 clocks long, and the first window opens at clock 75, 25 us
@@ -767,7 +768,8 @@ scales its whole threshold shift, and 2.06 % / sqrt(w l) for the body of
 res_high_po). The nominal circuit read 2.3 uV at tt and 5.9 uV at ff_hot
 (1.98 V, 125 C). The full 16-period bench gave the same sensitivity within
 1 % for the three largest terms, and a step of -0.5 mV gave it for the two
-largest. ff_hot was run for the 31 devices with the largest terms at tt.
+largest. ff_hot was run for 31 devices: the cascodes, pair, loads, sinks,
+stage 2 and Rs of the core, four switches, two CMFB devices and xm_ch1n.
 One-sigma terms in uV, root sum of squares within each group:
 
 .. list-table::
@@ -827,7 +829,7 @@ every resistor, read from the sample's deck) times its sensitivity gives
 measured. Its NMOS cascode xmcn (X15 in the extracted netlist) drew
 -0.94 mV (-2.5 sigma), which alone moves the offset by -60 uV at tt and
 -83 uV at ff_hot. Over the 20 samples at tt the core's terms alone track
-the measured magnitudes within about 15 uV. The largest term lies inside
+the measured magnitudes within 22 uV. The largest term lies inside
 the drawn core, which was left as drawn, so no fix was made. A larger
 cascode area (the term falls as 1/sqrt(W L)), a higher fold-node
 resistance, or chopping the cascodes would each reduce it, and none of
