@@ -245,7 +245,7 @@ def plot_transfer(errors, label, path, sweep=None, levels=None, samples=TRANSFER
     error_uv = [1e6 * (model.average_reading(quiet, level, samples) - level) for level in levels]
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(levels, error_uv, "-", linewidth=1, label="model, noiseless")
+    axes.plot(levels, error_uv, "-o", linewidth=1, markersize=2, label="model, noiseless")
     run = None
     if sweep is not None:
         run, points = sweep
