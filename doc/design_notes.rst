@@ -747,10 +747,19 @@ run.
 commit 3ec6b98 read -128.2 uV, from readings of -220, -110, -110, -220,
 -110 and 0 uV. The run has no mismatch, so this is a systematic offset of
 the whole modulator at tt, which the last single reading (0 uV) had
-hidden. The row misses. Its cause was not found. The noiseless plain-loop
-model over 16384 clocks reads +19 uV at zero input with a DAC skew of
-11 ps and -58 uV with an edge loss of 0.090 %, the tt figures of those
-rows, so neither term alone accounts for it.
+hidden. The row misses. Two variants of the bench were run once at tt
+with ``signoff sim`` through a scratch configuration outside the
+repository (decks not kept). At trtol = 1 it read -128.2 uV again, from
+readings of -110, -220, 0, -220, -110 and -110 uV (9.6 CPU-min), so the
+loose tolerance does not cause it, and the mean held where single
+readings moved. With the chopper bypassed it read 0.0 uV (readings 0, 0,
+0, 0, -110 and +110 uV). The offset therefore comes with the chopper in
+the loop, while the core bench reads only 1.4 uV without mismatch. The
+charge lost at the chopper edges, which locks to the bit pattern near
+zero, is the likely term, but it was not shown. The noiseless plain-loop
+model over 16384 clocks reads -58 uV at zero input with an edge loss of
+0.090 % (the charge_loss row at tt) and +19 uV with a DAC skew of 11 ps,
+so the model's loss term alone falls short of the transistors.
 
 Offset attribution
 ------------------
