@@ -34,8 +34,8 @@ xrdp dac syp vss sky130_fd_pr__res_high_po w=1.41 l=1775
 xrdn dac syn vss sky130_fd_pr__res_high_po w=1.41 l=1775
 
 * integrating capacitors
-xc1p x1p syp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xc1n x1n syn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xc1p x1p syp sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+xc1n x1n syn sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
 
 * integrator 2 input and sum load
 vx2 x2s 0 0.65

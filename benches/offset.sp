@@ -39,8 +39,8 @@ vshp x1p fbp 0.2
 vshn x1n fbn 0.2
 xrfp fbp xp vss sky130_fd_pr__res_high_po w=5.73 l=7230
 xrfn fbn xn vss sky130_fd_pr__res_high_po w=5.73 l=7230
-xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
 
 xdut xp xn x1p x1n m1 m1b m2 m2b ib cmo vdd vss integ1_core
 

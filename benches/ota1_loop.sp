@@ -49,8 +49,8 @@ xrdp dac xp vss sky130_fd_pr__res_high_po w=1.41 l=1775
 xrdn dac xn vss sky130_fd_pr__res_high_po w=1.41 l=1775
 
 * integrating capacitors
-xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
 
 * integrator 2 input and sum load
 vx2 x2s 0 0.65
@@ -123,7 +123,7 @@ echo "cm_phase_margin_deg = $&cmpm"
 echo "gbw_mhz = $&gbw"
 
 * charge lost at a chopper edge as a share of one clock's charge, 2 Cin / (C1 2 pi GBW T)
-let loss = 100 * 2 * op1.cin / (3.91e-12 * 2 * pi * fu * 325.52e-9)
+let loss = 100 * 2 * op1.cin / (9.78e-12 * 2 * pi * fu * 325.52e-9)
 echo "charge_loss_pct = $&loss"
 .endc
 .end

@@ -28,7 +28,7 @@ BAND = 20e3
 @dataclass(frozen=True)
 class Loop:
     r1: float = 400e3
-    c1: float = 3.91e-12
+    c1: float = 9.78e-12
     r2: float = 400e3
     c2: float = 2.80e-12
     cf1: float = 0.36e-12

@@ -21,7 +21,6 @@ import numpy as np
 from .loop import PERIOD, VREF, Loop
 from .model import Errors, dc_transfer, dr_db, sndr_db
 
-CORE_PAIR_GATES = ("ginp", "ginn")
 NGSPICE_MINUTES = 5
 
 # the dead zone is searched from 0.1 uV to 10 mV, to 3 % after 12 halvings of its logarithm
@@ -32,6 +31,12 @@ SECOND_CLOCK_NS = 700
 CHOPPER_HZ = 192e3
 CHOPPER_SETTLE = 2
 CHOPPER_PERIODS = 4
+
+# edge charge: 80 clocks of a fixed pattern, read from clock 16 on
+EDGE_START = 2e-6
+EDGE_CLOCKS = 80
+EDGE_FIRST = 16
+EDGE_LEAK_OHM = 100e6
 
 # budgets of the DC transfer: DAC skew, charge loss, and the edge density near zero
 BUDGET_SKEW = 3e-12
@@ -85,7 +90,7 @@ xi2 x1p x1n x2p x2n ib2 cmo2 vdd vss integ2
 vrt rt 0 1
 xrt rt 0 0 sky130_fd_pr__res_high_po w=1.41 l=1733
 vct ct 0 dc 0 ac 1
-xct ct 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xct ct 0 sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
 
 * sum and comparator load
 cs1p x1p 0 0.25p
@@ -96,8 +101,6 @@ cs2n x2n 0 0.2p
 .control
 set num_threads=1
 op
-let cin = {cin}
-echo "cin_f = $&cin"
 let r1 = 1 / abs(i(vrt))
 echo "r1_ohm = $&r1"
 
@@ -107,8 +110,13 @@ let a1 = db((v(x1p) - v(x1n)) / (v(xi1.xp) - v(xi1.xn)))
 let a2 = db((v(x2p) - v(x2n)) / (v(xi2.sn) - v(xi2.sp)))
 let gain1 = a1[0]
 let gain2 = a2[0]
-meas ac fu1 when a1 = 0 fall = last
-meas ac fu2 when a2 = 0 fall = last
+* Gain times frequency at 1 MHz, on the one-pole slope. OTA1's nulling zero
+* lifts its unity crossing well above this, but the integrator's virtual-ground
+* error in the band and at the chopper edges follows the one-pole figure.
+meas ac a1m find a1 at = 1e6
+meas ac a2m find a2 at = 1e6
+let fu1 = 1e6 * 10 ^ (a1m / 20)
+let fu2 = 1e6 * 10 ^ (a2m / 20)
 echo "ota1_gain_db = $&gain1"
 echo "ota1_fu_hz = $&fu1"
 echo "ota2_gain_db = $&gain2"
@@ -124,13 +132,14 @@ setplot noise1
 let density = sqrt(mean(inoise_spectrum * inoise_spectrum))
 echo "held_density = $&density"
 
-* The running chopper moves OTA1's flicker noise to 192 kHz and its odd
-* harmonics, and brings the noise found there into the band. The held
-* circuit's density around 192 kHz stands for the chopped in-band density.
-noise v(x1p, x1n) vid lin 21 172k 212k
+* The running chopper moves OTA1's flicker noise out of the band and brings
+* its white noise in, with the noise gain that the band sees. Above the band
+* the held density squared is written out, and the bench fits it as
+* white + flicker / f + C1's rise in f^2, whose white part stands for the chopped
+* in-band density.
+noise v(x1p, x1n) vid dec 20 50k 500k
 setplot noise3
-let density = sqrt(mean(inoise_spectrum * inoise_spectrum))
-echo "chopped_density = $&density"
+wrdata {spectrum} inoise_spectrum
 .endc
 .end
 """
@@ -340,8 +349,8 @@ vshp x1p fbp 0.2
 vshn x1n fbn 0.2
 xrfp fbp xp vss sky130_fd_pr__res_high_po w=5.73 l=7230
 xrfn fbn xn vss sky130_fd_pr__res_high_po w=5.73 l=7230
-xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
 
 xdut xp xn x1p x1n m1 m1b m2 m2b ib cmo vdd vss integ1_core
 
@@ -362,6 +371,67 @@ let vdiff = v(x1p) - v(x1n)
 meas tran vmean avg vdiff from = {start} to = {stop} > /dev/null
 let offset = vmean * 401 / 400
 echo "core_offset_v = $&offset"
+.endc
+.end
+"""
+
+EDGE_DECK = """\
+model bench: charge that integrator 1 loses at each chopper edge, bit pattern fixed
+.include {header}
+.include {netlist}
+{includes}
+.param tclk = {period}
+.param tstart = {start}
+
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vref vref 0 {{vref}}
+iib ib vss 5u
+vcmo cmo0 0 0.65
+rcmo cmo0 cmo 10k
+
+* clocks with chopper edges on clk falling edges
+vclk clk_src 0 pulse(0 {{vdd}} {{tstart}} 0.5n 0.5n {{tclk/2 - 0.5n}} {{tclk}})
+rclk clk_src clk 50
+vch ch_src 0 pulse(0 {{vdd}} {{tstart + tclk/2}} 0.5n 0.5n {{8*tclk - 0.5n}} {{16*tclk}})
+rch ch_src clkch 50
+vbyp byp_src 0 0
+rbyp byp_src byp 1k
+xclock clk clkch byp clks clkr m1 m1b m2 m2b vdd vss clockgen
+cclks clks 0 20f
+
+* the bit toggles every clock, retimed and fed back as in the loop
+vdat dsrc 0 pulse(0 {{vdd}} {{tstart + tclk/4 + {shift}*tclk}} 0.5n 0.5n {{tclk - 0.5n}} {{2*tclk}})
+rdat dsrc d 1k
+xret d clkr bit bitb vdd 0 retimer
+cbit bit 0 150f
+cbitb bitb 0 100f
+xdac bit bitb vref dacp dacn vdd 0 dac
+
+* zero input through 1 kohm, normal mode
+vin in0 0 0.45
+rsrcp in0 inp 1k
+rsrcn in0 inn 1k
+xi1 inp inn in0 in0 dacp dacn vdd 0 x1p x1n m1 m1b m2 m2b ib cmo vdd vss integ1
+* 100 kohm across C1 holds the operating point, then 100 Mohm leaks it at a
+* known rate that the bench subtracts
+bfp x1p xi1.xp i = (v(x1p) - v(xi1.xp)) * (time < 1u ? 1e-5 : {conductance})
+bfn x1n xi1.xn i = (v(x1n) - v(xi1.xn)) * (time < 1u ? 1e-5 : {conductance})
+
+* integrator 2 input and sum load
+vx2 x2s 0 0.65
+xr2p x1p x2s vss sky130_fd_pr__res_high_po w=1.41 l=1775
+xr2n x1n x2s vss sky130_fd_pr__res_high_po w=1.41 l=1775
+csump x1p 0 0.25p
+csumn x1n 0 0.25p
+
+.options klu
+.save x1p x1n
+.tran 1n {stop} 0 1n
+.control
+set num_threads=1
+run
+wrdata {waveform} v(x1p) - v(x1n)
 .endc
 .end
 """
@@ -411,32 +481,6 @@ def includes(root, netlist, cells):
     """Include lines for the schematic cells the netlist does not define."""
     defined = subcircuits(netlist)
     return "\n".join(f".include {root}/spice/{cell}.spice" for cell in cells if cell not in defined)
-
-
-def pair_capacitance(netlist):
-    """ngspice expression for the channel capacitance of one OTA1 input device.
-
-    The drawn core is flat and magic may list a device's drain before its source,
-    so the larger of cgs and cgd is taken as the gate-to-tail capacitance.
-    """
-    text = Path(netlist).read_text()
-    body = re.search(r"^\s*\.subckt\s+integ1_core\b(.*?)^\s*\.ends", text, flags=re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise BenchError("no integ1_core in the netlist")
-    devices = {}
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if len(fields) >= 6 and fields[0][0] in "xX" and "pfet_01v8_lvt" in fields[5] and fields[2] in CORE_PAIR_GATES:
-            devices.setdefault(fields[2], []).append(fields)
-    if set(devices) == set(CORE_PAIR_GATES):
-        first = devices["ginp"][0]
-        device = f"@m.xi1.xcore.{first[0].lower()}.m{first[5]}"
-        # ngspice reports the capacitances of all m units
-        return f"{len(devices['ginp'])} * max(abs({device}[cgs]), abs({device}[cgd]))"
-    if "xota" in body.group(1).lower():
-        device = "@m.xi1.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt"
-        return f"max(abs({device}[cgs]), abs({device}[cgd]))"
-    raise BenchError("no OTA1 input pair found in integ1_core")
 
 
 def ngspice(deck, name, directory):
@@ -526,6 +570,49 @@ def dac_edges(waveform, vdd):
     return {"delay": float((rise + fall) / 2), "skew": float(rise - fall), "decision_time": decision_time}
 
 
+def white_density(path):
+    """White part of a held input-noise spectrum, fitted as white + flicker / f + b f^2 in power."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or len(data) < 10:
+        raise BenchError(f"integrators: {path} holds no noise spectrum")
+    frequency, power = data[:, 0], data[:, 1] ** 2
+    terms = np.column_stack([np.ones_like(frequency), 1 / frequency, frequency**2])
+    white = np.linalg.lstsq(terms, power, rcond=None)[0][0]
+    if not white > 0:
+        raise BenchError(f"integrators: the noise fit gives a white power of {white:.3g}")
+    return float(np.sqrt(white))
+
+
+def edge_loss(waveforms, c1):
+    """Charge lost at each chopper edge as a fraction of one clock's charge, from two pattern phases.
+
+    Each waveform is X1 of integrator 1 with the bit toggling every clock, the chopper
+    edges on the clocks of one bit in the first and of the other in the second. X1 is
+    read every 8 clocks, before the clock whose middle holds an edge, and its drift
+    per edge, less the known leak, is set against the slope that the edge interrupts.
+    A drift that does not change sign with the bit is not counted.
+    """
+    losses = []
+    for waveform in waveforms:
+        data = np.loadtxt(waveform)
+        if data.ndim != 2 or data.shape[1] < 2:
+            raise BenchError(f"edge: {waveform} holds no waveform")
+        time, x1 = data[:, 0], data[:, 1]
+        clocks = np.arange(EDGE_FIRST, EDGE_CLOCKS, 8)
+        starts = EDGE_START + clocks * PERIOD
+        if starts[-1] + 8 * PERIOD > time[-1]:
+            raise BenchError(f"edge: {waveform} ends at {time[-1]:.4g} s")
+        levels = np.interp(starts - 2e-9, time, x1)
+        drift = np.polyfit(clocks, levels, 1)[0] * 8
+        inside = (time >= starts[0]) & (time <= starts[-1])
+        drift += np.mean(x1[inside]) * 8 * PERIOD / (EDGE_LEAK_OHM * c1)
+        slope = np.mean((np.interp(starts + 150e-9, time, x1) - np.interp(starts + 60e-9, time, x1)) / 90e-9)
+        losses.append(-drift / (slope * PERIOD))
+    if not np.all(np.isfinite(losses)):
+        raise BenchError(f"edge: losses {losses} are not finite")
+    return float(np.mean(losses))
+
+
 def environment():
     """Project root, run folder, header, netlist and VDD of the run that signoff started."""
     directory = Path(os.environ["SIGNOFF_DIR"])
@@ -537,15 +624,17 @@ def corner_figures(root, directory, header, netlist, vdd):
     """Block figures at the run's corner, in the units that the bench prints."""
 
     # integrators
+    spectrum = directory / "noise_spectrum.txt"
     deck = AC_DECK.format(
         header=header,
         netlist=netlist,
         includes=includes(root, netlist, ["ota1", "chopper", "integ1_core", "ota2"])
         + f"\n.include {root}/spice/integ1.spice\n.include {root}/spice/integ2.spice",
-        cin=pair_capacitance(netlist),
+        spectrum=spectrum,
     )
-    names = ["cin_f", "r1_ohm", "c1_f", "ota1_gain_db", "ota1_fu_hz", "ota2_gain_db", "ota2_fu_hz", "held_density", "chopped_density"]
+    names = ["r1_ohm", "c1_f", "ota1_gain_db", "ota1_fu_hz", "ota2_gain_db", "ota2_fu_hz", "held_density"]
     ac = figures(ngspice(deck, "integrators", directory), names, "integrators")
+    ac["chopped_density"] = white_density(spectrum)
 
     # dac edges behind the retimer clock, then the levels
     waveform = directory / "dac_edges.txt"
@@ -603,8 +692,27 @@ def corner_figures(root, directory, header, netlist, vdd):
     )
     core = figures(ngspice(deck, "chopper", directory), ["core_offset_v"], "chopper")
 
+    # charge lost at the chopper edges, with the edges on either bit
+    waveforms = []
+    for shift in (0, 1):
+        waveform = directory / f"edge_{shift}.txt"
+        deck = EDGE_DECK.format(
+            header=header,
+            netlist=netlist,
+            includes=includes(root, netlist, ["ota1", "chopper", "integ1_core", "delay_cell", "clockgen", "retimer", "dac"])
+            + f"\n.include {root}/spice/integ1.spice",
+            period=f"{PERIOD:.6e}",
+            start=f"{EDGE_START:.6e}",
+            shift=shift,
+            conductance=f"{1 / EDGE_LEAK_OHM:.6e}",
+            stop=f"{EDGE_START + EDGE_CLOCKS * PERIOD:.6e}",
+            waveform=waveform,
+        )
+        ngspice(deck, f"edge_{shift}", directory)
+        waveforms.append(waveform)
+    loss = edge_loss(waveforms, ac["c1_f"])
+
     rc = ac["r1_ohm"] * ac["c1_f"] / (Loop().r1 * Loop().c1)
-    edge_loss = 2 * ac["cin_f"] / (Loop().scaled(rc).c1 * 2 * np.pi * ac["ota1_fu_hz"] * PERIOD)
     return {
         "ota1_gain_db": ac["ota1_gain_db"],
         "ota1_gbw_mhz": ac["ota1_fu_hz"] / 1e6,
@@ -612,7 +720,7 @@ def corner_figures(root, directory, header, netlist, vdd):
         "ota2_gbw_mhz": ac["ota2_fu_hz"] / 1e6,
         "noise_nv_rthz": ac["chopped_density"] * 1e9,
         "held_noise_nv_rthz": ac["held_density"] * 1e9,
-        "edge_loss_pct": 100 * edge_loss,
+        "edge_loss_pct": 100 * loss,
         "rc_scale": rc,
         "comparator_offset_uv": comparator["offset_v"] * 1e6,
         "decision_time_ns": decision * 1e9,

@@ -20,10 +20,12 @@ xstn bn st xn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xrdp dacn xp vss sky130_fd_pr__res_high_po w=1.41 l=1733
 xrdn dacp xn vss sky130_fd_pr__res_high_po w=1.41 l=1733
 
-* integrating capacitors, 3.91 pf, k1 = 0.21
-* 20 % above the nominal loop so that it keeps its noise shaping at both RC extremes
-xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* integrating capacitors, 9.78 pf, k1 = 0.084
+* A single-bit loop ignores the scale of its first integrator, so C1 is 2.5 times
+* the 3.91 pF of the centred loop. The virtual-ground error falls with it, and
+* so does the charge that the input chopper takes from C1 at each of its edges.
+xc1p x1p xp sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
+xc1n x1n xn sky130_fd_pr__cap_mim_m3_1 w=69.7 l=69.7
 
 * wire estimate, summing nodes
 cwxp xp vss 15f

@@ -6,7 +6,7 @@ from phasedchop.loop import VREF, Loop, coherent_frequency, simulate, sqnr_db
 
 def test_integrating_capacitors_give_the_loop_coefficients():
     # k = T / (R C) of each integrator
-    assert 1 / (3.072e6 * Loop().r1 * Loop().c1) == pytest.approx(0.21, abs=0.005)
+    assert 1 / (3.072e6 * Loop().r1 * Loop().c1) == pytest.approx(0.084, abs=0.002)
     assert 1 / (3.072e6 * Loop().r2 * Loop().c2) == pytest.approx(0.29, abs=0.005)
 
 

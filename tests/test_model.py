@@ -398,7 +398,7 @@ FIGURES = {
 def test_errors_come_back_from_the_printed_figures():
     errors = bench.errors_from_figures(FIGURES)
     assert errors.loop.r1 == pytest.approx(1.2 * 400e3)
-    assert errors.loop.c1 == pytest.approx(3.91e-12)
+    assert errors.loop.c1 == pytest.approx(9.78e-12)
     assert errors.loop.delay == pytest.approx(15.3e-9 / PERIOD)
     assert errors.gain1 == pytest.approx(1e5)
     assert errors.gbw1 == pytest.approx(40e6)
