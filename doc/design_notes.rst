@@ -1089,3 +1089,93 @@ the drawn core, which was left as drawn, so no fix was made. A larger
 cascode area (the term falls as 1/sqrt(W L)), a higher fold-node
 resistance, or chopping the cascodes would each reduce it, and none of
 them was tried here.
+
+Chopper-edge charge measured in transient
+-----------------------------------------
+
+With the plain loop the zero bench read -128.2 uV at tt without a
+mismatch draw, and 0.0 uV with the chopper bypassed, while the model
+then read +42 uV. Near zero the bitstream of that run (commit 3ec6b98)
+alternates, and the clocks that hold a chopper edge carry a zero in 77 %
+of cases against 50 % overall, so any charge error at the edges that
+follows the bit reads as offset.
+
+The own row ``charge_loss`` estimated the loss as 2 Cin / (C1 2π GBW T).
+A transient of integrator 1 was set up to measure it instead: the
+extracted core with clockgen, the retimer and the DAC, zero input, the
+bit toggling every clock, and the chopper edges placed on the clocks of
+one bit and then of the other. X1 is read every 8 clocks, its drift per
+edge less the known leak of a 100 MΩ bench resistor across C1 is set
+against the slope that the edge interrupts, and the part that changes
+sign with the bit is the loss. With C1 at 3.91 pF, scratch runs through
+``signoff sim`` (decks under build/, not kept) read 0.25 % at tt, 0.21 %
+at ss_cold and 0.38 % at ff_hot, three to six times the row's 0.075 to
+0.11 % and far above the 0.015 % that the offset budget allows. With the
+demodulator driven from ideal sources the loss read 0.256, 0.251 and
+0.264 % for delays of 0.3, 3.2 and 6.4 ns, so it does not come from the
+shaping RC or the delay. The virtual-ground error in that run was
+5.9 mV against a clock's step, which puts about 156 fF a side behind
+the input chopper, close to the input pair's gate capacitance. The
+formula's error lay in the GBW. The model bench read OTA1's unity
+crossing (39.8 MHz at tt), which the nulling zero lifts, while the
+integrator's error follows the one-pole gain-bandwidth, 15.3 MHz at tt.
+
+The model bench now takes the loss from this transient (``edge_loss``),
+the OTA gain-bandwidth from the gain at 1 MHz on the one-pole slope, and
+the chopped input noise from a fit of the held spectrum from 50 to
+500 kHz as white + flicker/f + a rise in f² (the white part). The old
+estimate, the held density around 192 kHz, carried C1's rise of OTA1's
+noise gain with frequency and read high once C1 grew. Fed with the
+3.91 pF figures of ff_hot and 0.38 % of loss, the model read 70.3 dB of
+SNDR against the 72 dB row.
+
+A single-bit loop ignores the scale of its first integrator, so C1 could
+grow without changing the bitstream of the ideal loop. The
+virtual-ground error and with it the loss fall as 1/C1, and X1, X2 and
+the comparator input shrink by the same factor. In the model with the
+ff_hot figures and the loss scaled as 1/C1, C1 at 1.5, 2, 2.5 and 3 times
+3.91 pF read 72.2, 73.2, 73.7 and 74.0 dB. C1 is now 9.78 pF (2.5 times,
+k1 = 0.084). ``signoff sim signoff/phasedchop.toml model`` on commit
+51a2695 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR (dB), row at least 72
+     - 75.06
+     - 74.36
+     - 74.37
+   * - DR (dB), stretch at least 78
+     - 76.51
+     - 77.10
+     - 75.52
+   * - zero-input reading (uV), row at most 100
+     - 68.1
+     - 30.5
+     - 75.4
+   * - DC-transfer error over its budget, row at most 1
+     - 3.84
+     - 2.21
+     - 3.79
+   * - edge loss (%), own row at most 0.05
+     - 0.077
+     - 0.057
+     - 0.114
+   * - OTA1 / OTA2 gain-bandwidth at 1 MHz (MHz)
+     - 15.3 / 4.8
+     - 16.1 / 4.8
+     - 14.3 / 4.7
+   * - chopped input noise (nV/√Hz)
+     - 251.5
+     - 242.7
+     - 265.2
+
+The row ``charge_loss`` now reads the transient figure, keeps its
+0.05 % and stays open. ota1_loop still prints the formula's figure
+(0.030, 0.018 and 0.045 % with C1 at 9.78 pF), which is no longer
+judged. The larger C1 took OTA1's differential phase margin at ss_cold
+from 62.2 to 57.1 degrees (ota1_loop, commit 51a2695).
