@@ -6,7 +6,6 @@
 import argparse
 import csv
 import re
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -113,38 +112,35 @@ def plot_readings(points, run, path):
     plt.close(figure)
 
 
-def load_config(path):
-    """A signoff configuration with the files it includes, whose paths start at the project's root."""
-    path = Path(path)
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    root = path.resolve().parent.parent
-    included = config.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        part = load_config(root / name)
-        for key, value in part.items():
-            if isinstance(value, list) and isinstance(config.get(key), list):
-                config[key] = config[key] + value
-            else:
-                config.setdefault(key, value)
-    return config
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def bench_figures(rows, config, bench):
-    """Figures of one bench in a run's values, by corner, through the rows that hold them."""
-    figure_of = {spec["name"]: spec["figure"] for spec in config.get("spec", []) if "figure" in spec}
+def printed_figures(folder, bench="model"):
+    """Figures that a command bench printed at each corner of a run, from its run folders.
+
+    signoff keeps what the command printed in BENCH/CORNER/command.log under the run's
+    spec folder. Every corner folder must hold that log, and every figure line must parse.
+    """
+    corners = sorted(path for path in (Path(folder) / bench).glob("*") if path.is_dir())
+    if not corners:
+        raise ValuesError(f"{folder}: no run folder of the {bench} bench")
     found = {}
-    for row in rows:
-        figure = figure_of.get(row["row"], "")
-        if not figure.startswith(bench + "."):
-            continue
-        corner = row["where"].split()[0]
-        try:
-            found.setdefault(corner, {})[figure.split(".", 1)[1]] = float(row["value"])
-        except ValueError:
-            raise ValuesError(f"row {row['row']} at {row['where']} reads {row['value']!r}") from None
-    if not found:
-        raise ValuesError(f"the run holds no figure of the {bench} bench")
+    for corner in corners:
+        log = corner / "command.log"
+        if not log.exists():
+            raise ValuesError(f"{log}: missing")
+        values = {}
+        for line in log.read_text().splitlines():
+            match = FIGURE_LINE.match(line)
+            if not match:
+                continue
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValuesError(f"{log}: {match.group(1)} reads {match.group(2)!r}") from None
+        if not values:
+            raise ValuesError(f"{log}: no figure")
+        found[corner.name] = values
     return found
 
 
@@ -271,14 +267,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phasedchop.plots")
     parser.add_argument("--values", required=True, help="values.csv of a signoff run of signoff/phasedchop.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, printed on each plot")
-    parser.add_argument("--config", default="signoff/phasedchop.toml", help="the configuration that the run used")
+    parser.add_argument("--runs", default="build/signoff/phasedchop/spec", help="the same run's spec folder, for the model bench's figures")
     parser.add_argument("--dcsweep", default="build/dcsweep/results.csv", help="transistor points of make dcsweep, if any")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
     rows = read_values(args.values)
-    figures = bench_figures(rows, load_config(args.config), "model")
+    figures = printed_figures(args.runs)
     corner = worst_corner(figures)
     errors = corner_errors(figures, corner)
     label = f"{corner} (lowest SNDR), errors from {args.run}"

@@ -5,75 +5,35 @@ import pytest
 
 from phasedchop import model, model_bench, plots
 
-ROOT = __import__("pathlib").Path(__file__).parent.parent
-
-CONFIG = """\
-include = "signoff/limits.toml"
-
-[[spec]]
-name = "model_gain"
-figure = "model.ota1_gain_db"
-min = 0
-"""
-
-LIMITS = """\
-[[spec]]
-name = "sndr"
-figure = "model.sndr_db"
-min = 72
-
-[[spec]]
-name = "power"
-figure = "main.power_uw"
-max = 470
-"""
-
-
-def write_config(tmp_path):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "limits.toml").write_text(LIMITS)
-    path = tmp_path / "signoff" / "run.toml"
-    path.write_text(CONFIG)
-    return plots.load_config(path)
-
-
-def rows(*entries):
-    return [{"row": row, "where": where, "value": value} for row, where, value in entries]
-
-
-def test_config_takes_rows_from_its_include(tmp_path):
-    config = write_config(tmp_path)
-    assert {spec["name"] for spec in config["spec"]} == {"model_gain", "sndr", "power"}
-
-
-def test_project_config_names_the_sndr_figure():
-    config = plots.load_config(ROOT / "signoff" / "phasedchop.toml")
-    figures = {spec["name"]: spec.get("figure") for spec in config["spec"]}
-    assert figures["sndr"] == "model.sndr_db"
+def write_log(folder, corner, text):
+    path = folder / "model" / corner
+    path.mkdir(parents=True)
+    (path / "command.log").write_text(text)
 
 
 def test_model_figures_by_corner(tmp_path):
-    config = write_config(tmp_path)
-    values = rows(
-        ("sndr", "tt", "75.5"),
-        ("sndr", "ff_hot", "73.2"),
-        ("model_gain", "ff_hot", "81.0"),
-        ("power", "tt", "286.6"),
-    )
-    figures = plots.bench_figures(values, config, "model")
-    assert figures == {"tt": {"sndr_db": 75.5}, "ff_hot": {"sndr_db": 73.2, "ota1_gain_db": 81.0}}
+    write_log(tmp_path, "tt", "sndr_db = 75.5\nota1_gain_db = 102.8\n")
+    write_log(tmp_path, "ff_hot", "# a comment\nsndr_db = 73.2\n")
+    figures = plots.printed_figures(tmp_path)
+    assert figures == {"tt": {"sndr_db": 75.5, "ota1_gain_db": 102.8}, "ff_hot": {"sndr_db": 73.2}}
 
 
 def test_garbled_value_fails(tmp_path):
-    config = write_config(tmp_path)
+    write_log(tmp_path, "tt", "sndr_db = n/a\n")
     with pytest.raises(plots.ValuesError, match="reads 'n/a'"):
-        plots.bench_figures(rows(("sndr", "tt", "n/a")), config, "model")
+        plots.printed_figures(tmp_path)
 
 
-def test_run_without_model_rows_fails(tmp_path):
-    config = write_config(tmp_path)
-    with pytest.raises(plots.ValuesError, match="no figure of the model bench"):
-        plots.bench_figures(rows(("power", "tt", "286.6")), config, "model")
+def test_run_without_model_folders_fails(tmp_path):
+    with pytest.raises(plots.ValuesError, match="no run folder of the model bench"):
+        plots.printed_figures(tmp_path)
+
+
+def test_corner_without_its_log_fails(tmp_path):
+    write_log(tmp_path, "tt", "sndr_db = 75.5\n")
+    (tmp_path / "model" / "ff_hot").mkdir()
+    with pytest.raises(plots.ValuesError, match="missing"):
+        plots.printed_figures(tmp_path)
 
 
 @pytest.mark.parametrize(
