@@ -28,7 +28,12 @@ def read_waveform(path):
     if len(rows) < 2:
         raise BitstreamError(f"{path}: no waveform")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
+    # wrdata prints time to about 14 digits, so two rows of a long run can share a time
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        number = int(np.argmax(steps < 0)) + 2
+        raise BitstreamError(f"{path}: time runs backwards at row {number}")
+    if data[-1, 0] <= data[0, 0]:
         raise BitstreamError(f"{path}: time does not increase")
     return data[:, 0], data[:, 1]
 

@@ -179,3 +179,36 @@ def test_post_prints_offset_at_each_window_end(tmp_path, monkeypatch, capsys):
     assert float(figures["offset_end_288_uv"]) == 0.0
     assert float(figures["offset_end_320_uv"]) > 0.0
     assert float(figures["offset_end_320_uv"]) == pytest.approx(float(figures["offset_uv"]))
+
+
+def test_equal_times_are_accepted(tmp_path):
+    bits = first_order_bits(0.3, 300)
+    time, voltage = logic_waveform(bits, 1.8)
+    # a long run printed two rows at 400.8 us with the same 14 digits
+    middle = len(time) // 2
+    time = np.insert(time, middle, time[middle])
+    voltage = np.insert(voltage, middle, voltage[middle])
+    path = tmp_path / "dout.txt"
+    with open(path, "w") as handle:
+        for instant, level in zip(time, voltage):
+            handle.write(f"{instant:.14g} {level:.6g}\n")
+    read = read_bits(path, 10e-9 + 160e-9, PERIOD, len(bits), 1.8)
+    assert np.array_equal(read, bits)
+
+
+def test_backward_time_fails(tmp_path):
+    bits = first_order_bits(0.3, 300)
+    time, voltage = logic_waveform(bits, 1.8)
+    middle = len(time) // 2
+    time[middle], time[middle + 1] = time[middle + 1], time[middle]
+    path = tmp_path / "dout.txt"
+    write_waveform(path, time, voltage)
+    with pytest.raises(BitstreamError, match="time runs backwards at row"):
+        read_waveform(path)
+
+
+def test_constant_time_fails(tmp_path):
+    path = tmp_path / "dout.txt"
+    write_waveform(path, np.full(4, 1e-6), np.full(4, 1.8))
+    with pytest.raises(BitstreamError, match="time does not increase"):
+        read_waveform(path)
