@@ -7,7 +7,7 @@ export OPENBLAS_NUM_THREADS = 1
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract plots montecarlo
+.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract plots montecarlo dcsweep
 
 all: run
 
@@ -73,3 +73,13 @@ SAMPLES ?= 20
 JOBS ?= 4
 montecarlo: deps extract
 	signoff sim signoff/phasedchop.toml zero --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/montecarlo
+
+# whole circuit in normal mode at 0, +100 uV, -100 uV and +0.5 full scale, outside CI
+# Each run settles 256 cycles after the supply ramp and reads the next 2048.
+# A run takes 30 to 40 CPU-min; a short check is CYCLES=768 INPUTS=0 CORNERS=tt.
+INPUTS ?= 0,1.1111e-4,-1.1111e-4,0.5
+CORNERS ?= tt,ss_cold,ff_hot
+CYCLES ?= 2304
+SWEEP_JOBS ?= 2
+dcsweep: deps extract
+	signoff sim sweep/dcsweep.toml dcsweep --corner $(CORNERS) --at uin=$(INPUTS) --at cycles=$(CYCLES) -j $(SWEEP_JOBS) --out build/dcsweep

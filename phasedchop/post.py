@@ -4,7 +4,18 @@ import argparse
 import os
 import sys
 
-from .readout import BitstreamError, STEP, density_to_volts, read_bits, sinc2_mean, window_means
+import numpy as np
+
+from .readout import (
+    STEP,
+    WINDOW,
+    BitstreamError,
+    density_to_volts,
+    read_bits,
+    read_waveform,
+    sinc2_mean,
+    window_means,
+)
 
 PERIOD = 1.0 / 3.072e6
 
@@ -23,11 +34,91 @@ def reading(args):
     return density, density_to_volts(density, vref), vref, earlier
 
 
+def whole_cycles(path, first_edge, sample_after):
+    """Clock cycles whose sampling instant the waveform covers."""
+    time, _ = read_waveform(path)
+    return int(np.floor((time[-1] - first_edge - sample_after) / PERIOD)) + 1
+
+
+NODES = ["x1p", "x1n", "x2p", "x2n", "sp", "sn", "xp", "xn", "cm65", "cm80", "ib1", "ib2"]
+PAIRS = [("x1", "x1p", "x1n"), ("x2", "x2p", "x2n"), ("sum", "sp", "sn"), ("vg", "xp", "xn")]
+
+
+def read_nodes(path):
+    """wrdata columns of the sweep's slow nodes, a time column before each, on one grid."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(NODES):
+        raise BitstreamError(f"{path}: {data.shape[1]} columns, {2 * len(NODES)} expected")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise BitstreamError(f"{path}: time does not increase")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(NODES)}
+
+
+def node_drift(path, first_edge, span_start, span):
+    """Mean of each slow node over the two halves of the long window, and the change, in uV."""
+    time, nodes = read_nodes(path)
+    middle = first_edge + (span_start + span / 2) * PERIOD
+    edges = [first_edge + span_start * PERIOD, middle, first_edge + (span_start + span) * PERIOD]
+    if edges[-1] > time[-1] + PERIOD:
+        raise BitstreamError(f"{path}: ends at {time[-1]:.4g} s, before the long window does")
+    halves = [(time >= edges[0]) & (time < edges[1]), (time >= edges[1]) & (time < edges[2])]
+    signals = {name: nodes[name] for name in ("cm65", "cm80", "ib1", "ib2")}
+    for name, plus, minus in PAIRS:
+        signals[f"{name}_diff"] = nodes[plus] - nodes[minus]
+        signals[f"{name}_cm"] = (nodes[plus] + nodes[minus]) / 2
+    figures = {}
+    for name, signal in signals.items():
+        first, second = (signal[half].mean() * 1e6 for half in halves)
+        figures[f"{name}_drift_uv"] = second - first
+    return figures
+
+
+def sweep(args):
+    """Long-window reading after settling, its two halves and consecutive 256-cycle readings, in uV."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd or 0) or 0)
+    vref = float(os.environ.get("SIGNOFF_VREF", args.vref or 0) or 0)
+    if vdd <= 0 or vref <= 0:
+        raise BitstreamError("VDD and VREF are not known (SIGNOFF_VDD, SIGNOFF_VREF)")
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.waveform)
+    start = args.first_edge + args.sample_after
+    cycles = args.cycles or whole_cycles(path, args.first_edge, args.sample_after)
+    bits = read_bits(path, start, PERIOD, cycles, vdd)
+
+    # the long window holds whole quarters, so each half is two equal boxcars
+    span = (cycles - args.settle) // 4 * 4
+    if span < 2 * WINDOW:
+        raise BitstreamError(f"{cycles} cycles leave {cycles - args.settle} after settling, {2 * WINDOW} needed")
+    long = bits[-span:]
+    figures = {
+        "cycles": cycles,
+        "window_cycles": span,
+        "reading_uv": density_to_volts(sinc2_mean(long, span // 2), vref) * 1e6,
+        "first_half_uv": density_to_volts(sinc2_mean(long[: span // 2], span // 4), vref) * 1e6,
+        "second_half_uv": density_to_volts(sinc2_mean(long[span // 2:], span // 4), vref) * 1e6,
+        "step_uv": 2 * vref / (span // 2) ** 2 * 1e6,
+    }
+    figures["drift_uv"] = figures["second_half_uv"] - figures["first_half_uv"]
+    level = os.environ.get("SIGNOFF_UIN", args.input)
+    if level is not None:
+        figures["input_uv"] = float(level) * vref * 1e6
+        figures["error_uv"] = figures["reading_uv"] - figures["input_uv"]
+    ends = range(WINDOW, cycles + 1, WINDOW)
+    for end, mean in zip(ends, window_means(bits, ends)):
+        figures[f"window_end_{end}_uv"] = density_to_volts(mean, vref) * 1e6
+    if args.nodes:
+        nodes = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.nodes)
+        figures.update(node_drift(nodes, args.first_edge, cycles - span, span))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phasedchop.post")
-    parser.add_argument("figure", choices=["error", "offset", "halfscale"])
-    parser.add_argument("--input", type=float, default=0.0, help="DC input as a fraction of full scale")
-    parser.add_argument("--cycles", type=int, required=True, help="clock cycles in the run")
+    parser.add_argument("figure", choices=["error", "offset", "halfscale", "sweep"])
+    parser.add_argument("--input", type=float, help="DC input as a fraction of full scale")
+    parser.add_argument("--cycles", type=int, help="clock cycles in the run; a sweep takes all that the waveform covers")
+    parser.add_argument("--settle", type=int, default=256, help="cycles left out of a sweep's long window")
+    parser.add_argument("--nodes", help="a sweep's slow nodes as written by wrdata, for their drift over the long window")
     parser.add_argument("--first-edge", type=float, required=True, help="time of the first rising CLK edge (s)")
     parser.add_argument("--sample-after", type=float, default=160e-9, help="sampling instant after each edge (s)")
     parser.add_argument("--waveform", default="dout.txt")
@@ -36,6 +127,18 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vref", type=float)
     args = parser.parse_args(argv)
+    if args.figure != "sweep" and args.cycles is None:
+        parser.error("--cycles is needed")
+
+    if args.figure == "sweep":
+        try:
+            figures = sweep(args)
+        except (BitstreamError, OSError, ValueError) as error:
+            print(f"phasedchop.post: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+        return 0
 
     try:
         density, volts, vref, earlier = reading(args)
@@ -45,7 +148,7 @@ def main(argv=None):
 
     if args.figure == "error":
         print(f"reading_fs = {volts / vref:.6f}")
-        print(f"error_pct_fs = {100.0 * abs(volts / vref - args.input):.4f}")
+        print(f"error_pct_fs = {100.0 * abs(volts / vref - (args.input or 0.0)):.4f}")
     elif args.figure == "offset":
         print(f"offset_uv = {abs(volts) * 1e6:.1f}")
         print(f"step_uv = {2 * vref * STEP * 1e6:.1f}")

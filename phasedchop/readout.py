@@ -64,21 +64,23 @@ def read_bits(path, start, period, count, vdd):
     return sample_bits(time, voltage, start, period, count, vdd)
 
 
-def sinc2_weights():
-    """Two cascaded 128-cycle boxcars, normalised to a unit sum."""
-    boxcar = np.ones(BOXCAR)
-    weights = np.convolve(boxcar, boxcar)
+def sinc2_weights(boxcar=BOXCAR):
+    """Two cascaded boxcars, 128 cycles each unless told, normalised to a unit sum."""
+    if boxcar < 1:
+        raise BitstreamError(f"a boxcar needs at least one cycle, got {boxcar}")
+    ones = np.ones(boxcar)
+    weights = np.convolve(ones, ones)
     return weights / weights.sum()
 
 
-def sinc2_mean(bits):
-    """Ones density over the last 256 cycles, weighted by sinc squared."""
+def sinc2_mean(bits, boxcar=BOXCAR):
+    """Ones density over the last two boxcars of cycles, weighted by sinc squared."""
     bits = np.asarray(bits)
-    if bits.ndim != 1 or len(bits) < WINDOW:
-        raise BitstreamError(f"need at least {WINDOW} bits, got {bits.size}")
+    if bits.ndim != 1 or len(bits) < 2 * boxcar:
+        raise BitstreamError(f"need at least {2 * boxcar} bits, got {bits.size}")
     if not np.all((bits == 0) | (bits == 1)):
         raise BitstreamError("bits must be 0 or 1")
-    weights = sinc2_weights()
+    weights = sinc2_weights(boxcar)
     return float(np.dot(weights, bits[-len(weights):]))
 
 

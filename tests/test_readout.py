@@ -212,3 +212,78 @@ def test_constant_time_fails(tmp_path):
     write_waveform(path, np.full(4, 1e-6), np.full(4, 1.8))
     with pytest.raises(BitstreamError, match="time does not increase"):
         read_waveform(path)
+
+
+def test_long_weights_are_two_longer_boxcars():
+    weights = sinc2_weights(1024)
+    assert len(weights) == 2047
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[1023] == pytest.approx(1 / 1024)
+
+
+@pytest.mark.parametrize("level", [0.3, -0.2])
+def test_long_window_reads_within_its_own_step(level):
+    bits = first_order_bits(level, 2304)
+    volts = density_to_volts(sinc2_mean(bits[-2048:], 1024), 0.9)
+    assert abs(volts - level * 0.9) <= 2 * 0.9 / 1024**2
+
+
+def sweep_figures(tmp_path, monkeypatch, capsys, bits, arguments):
+    time, voltage = logic_waveform(bits, 1.8)
+    write_waveform(tmp_path / "dout.txt", time, voltage)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    status = post.main(["sweep", "--first-edge", "10e-9"] + arguments)
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_sweep_reads_a_known_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_UIN", "0.3")
+    status, figures = sweep_figures(tmp_path, monkeypatch, capsys, first_order_bits(0.3, 2304), ["--settle", "256"])
+    assert status == 0
+    assert int(figures["cycles"]) == 2304
+    assert int(figures["window_cycles"]) == 2048
+    assert float(figures["input_uv"]) == pytest.approx(270000)
+    assert abs(float(figures["error_uv"])) < 2
+    assert abs(float(figures["drift_uv"])) < 10
+    assert float(figures["window_end_2304_uv"]) == pytest.approx(270000, abs=2 * 0.9 * STEP * 1e6)
+
+
+def test_sweep_shows_drift_with_its_sign(tmp_path, monkeypatch, capsys):
+    bits = np.concatenate([first_order_bits(0.1, 1280), first_order_bits(0.102, 1024)])
+    status, figures = sweep_figures(tmp_path, monkeypatch, capsys, bits, ["--settle", "256"])
+    assert status == 0
+    assert float(figures["drift_uv"]) == pytest.approx(0.002 * 0.9e6, rel=0.05)
+    assert float(figures["reading_uv"]) < float(figures["second_half_uv"])
+
+
+def test_sweep_too_short_fails(tmp_path, monkeypatch, capsys):
+    status, _ = sweep_figures(tmp_path, monkeypatch, capsys, first_order_bits(0.3, 700), ["--settle", "256"])
+    assert status == 1
+
+
+def write_nodes(path, time, levels):
+    columns = []
+    for level in levels:
+        columns += [time, level]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_node_drift_reads_a_known_step(tmp_path):
+    time = np.arange(0, 1100 * PERIOD, 50e-9)
+    levels = [np.full(len(time), 0.65) for _ in post.NODES]
+    # x2p steps up by 1 mV at the middle of a 1024-cycle window that starts at cycle 64
+    levels[post.NODES.index("x2p")] = np.where(time < 10e-9 + 576 * PERIOD, 0.8, 0.801)
+    write_nodes(tmp_path / "nodes.txt", time, levels)
+    figures = post.node_drift(tmp_path / "nodes.txt", 10e-9, 64, 1024)
+    assert figures["x2_diff_drift_uv"] == pytest.approx(1000, rel=1e-6)
+    assert figures["x2_cm_drift_uv"] == pytest.approx(500, rel=1e-6)
+    assert figures["x1_diff_drift_uv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_node_drift_rejects_missing_columns(tmp_path):
+    time = np.arange(0, 1100 * PERIOD, 50e-9)
+    write_nodes(tmp_path / "nodes.txt", time, [np.zeros(len(time))] * (len(post.NODES) - 1))
+    with pytest.raises(BitstreamError, match="columns"):
+        post.node_drift(tmp_path / "nodes.txt", 10e-9, 64, 1024)
