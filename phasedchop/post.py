@@ -99,6 +99,12 @@ def sweep(args):
         "step_uv": 2 * vref / (span // 2) ** 2 * 1e6,
     }
     figures["drift_uv"] = figures["second_half_uv"] - figures["first_half_uv"]
+
+    # bit at the chopper edges, which come on the clk falling edge of every 8th cycle from the first
+    signs = 2 * bits - 1
+    at_edge = np.arange(cycles) % args.chopper_cycles == 0
+    for name, part in (("first", slice(cycles - span, cycles - span // 2)), ("second", slice(cycles - span // 2, cycles))):
+        figures[f"edge_bit_{name}_half"] = float(signs[part][at_edge[part]].mean())
     level = os.environ.get("SIGNOFF_UIN", args.input)
     if level is not None:
         figures["input_uv"] = float(level) * vref * 1e6
@@ -118,6 +124,7 @@ def main(argv=None):
     parser.add_argument("--input", type=float, help="DC input as a fraction of full scale")
     parser.add_argument("--cycles", type=int, help="clock cycles in the run; a sweep takes all that the waveform covers")
     parser.add_argument("--settle", type=int, default=256, help="cycles left out of a sweep's long window")
+    parser.add_argument("--chopper-cycles", type=int, default=8, help="clock cycles between chopper edges")
     parser.add_argument("--nodes", help="a sweep's slow nodes as written by wrdata, for their drift over the long window")
     parser.add_argument("--first-edge", type=float, required=True, help="time of the first rising CLK edge (s)")
     parser.add_argument("--sample-after", type=float, default=160e-9, help="sampling instant after each edge (s)")
@@ -137,7 +144,7 @@ def main(argv=None):
             print(f"phasedchop.post: {error}", file=sys.stderr)
             return 1
         for name, value in figures.items():
-            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
         return 0
 
     try:

@@ -287,3 +287,14 @@ def test_node_drift_rejects_missing_columns(tmp_path):
     write_nodes(tmp_path / "nodes.txt", time, [np.zeros(len(time))] * (len(post.NODES) - 1))
     with pytest.raises(BitstreamError, match="columns"):
         post.node_drift(tmp_path / "nodes.txt", 10e-9, 64, 1024)
+
+
+def test_sweep_reads_the_bit_at_chopper_edges(tmp_path, monkeypatch, capsys):
+    # ones at every chopper edge in the first half, zeros in the second
+    bits = np.tile([1, 0], 1152)
+    bits[1280::8] = 0
+    bits[1281::8] = 1
+    status, figures = sweep_figures(tmp_path, monkeypatch, capsys, bits, ["--settle", "256"])
+    assert status == 0
+    assert float(figures["edge_bit_first_half"]) == 1.0
+    assert float(figures["edge_bit_second_half"]) == -1.0
