@@ -223,3 +223,139 @@ were made. Each row gives the failing case and what covers it now.
        counter flow, about 90 to 125 min on a 2-core machine. That is
        over the 150 CPU-min aim, so the item stands open in the pending
        list (``ci_cpu``).
+
+Review of the model landing
+---------------------------
+
+The loop itself was read again with the error model and the whole
+circuit on transistors, and the plan was revised to drop the resonator.
+Each row gives the failing case and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The resonator closed a DC loop of gain a2·Rres/R1 (about 87)
+       around both integrators, so the loop had a dead zone: the model
+       read 0 to 60 uV as 0.1 to 17.2 uV, and the whole circuit at
+       ff_hot read every window as exactly 0 for inputs up to 200 uV.
+       DR1, which brought it in, rested on a wrong figure (the plain
+       loop reads 76.4 dB ideal, not 71).
+     - serious
+     - Resonator and its 0.45 V cmref tap removed from the circuit, the
+       ideal loop and the error model.
+     - tests/test_model.py: a loop with a 63 MΩ resonator (built in the
+       test) reads 10 uV under 2 uV, and the plain loop reads it within
+       0.5 uV. Main and stability on transistors at every corner
+       (design notes, "Resonator removed"). DR1's listed xfail is
+       unchanged.
+   * - M2
+     - Row ``sndr`` without the resonator: 73.3 dB ideal at the ff_hot
+       RC, and one noisy record scatters by 1.5 dB.
+     - serious
+     - C1 and C2 raised 20 %, then C1 raised to 9.78 pF (2.5 times),
+       which a single-bit loop does not see but which cuts the
+       chopper-edge loss (M5). SNDR is the mean noise power over 32
+       records. OTA1's gm was not doubled, because the drawn core was
+       kept.
+     - Row ``sndr``: 75.06, 74.36 and 74.37 dB at tt, ss_cold and
+       ff_hot (model bench, commit 51a2695). Sets of 32 records read
+       within 0.26 dB of each other (design notes, "Steady SNDR").
+   * - M3
+     - The model bench left the comparator offset and dead zone, the
+       DAC levels, the loop delay and the chopper residual ideal.
+     - serious
+     - Each is simulated at the run's corner without a mismatch draw and
+       printed, with the input path's gain against the DAC, the absolute
+       DAC delay after CLK, and the edge loss from a transient.
+     - Model bench at every corner, and the model's tests with a
+       comparator offset of ±3 mV and a dead zone.
+   * - M4
+     - The DAC's rise-minus-fall skew (11 to 24 ps) shifts the reading
+       by VREF·skew·t/T, 47 uV at zero for 24 ps.
+     - serious
+     - The retimer's slave nodes are both written from the master
+       through their own buffer chains, so q and qb switch together.
+     - Own row ``dac_skew`` (at most 3 ps, 20 samples, three corners);
+       the model takes the nominal skew.
+   * - M5
+     - The charge lost at each chopper edge follows the bit, because the
+       bit pattern near zero locks to the chopper edges. A transient of
+       integrator 1 measured 0.25 % at tt with C1 at 3.91 pF, three times
+       the row's formula, because the formula took OTA1's unity
+       crossing in place of its one-pole gain-bandwidth.
+     - serious
+     - C1 at 9.78 pF cuts the loss as 1/C1 to 0.077, 0.057 and 0.114 %.
+       A circuit whose lost charge does not follow the bit was not found
+       (design notes).
+     - Own row ``charge_loss`` on the transient figure, and the model
+       rows of M6 and M7, all open in the pending list.
+   * - M6
+     - The rows judged the core's offset, while the whole circuit read
+       -82 uV in zero mode and -179 uV at zero input at tt, with readings
+       still moving.
+     - serious
+     - Model row ``model_offset`` (zero-input reading with every block
+       error, no noise, 16384 clocks), ``make dcsweep`` on transistors
+       over 2048 clocks after 256 of settling, and the zero bench's mean
+       of six readings.
+     - Rows ``model_offset`` and ``offset_zero_mode``; the sweep's
+       results in the datasheet and the design notes.
+   * - M7
+     - A DC-transfer check over ±0.9 FS at 2 uV + 0.01 % over 2048
+       cycles can neither be met nor tested.
+     - serious
+     - Model row ``model_transfer``: inputs of ±10 to ±300 uV and
+       ±0.5 FS less the zero-input reading, against the budgeted skew and
+       charge-loss terms + 2 uV + 0.01 % of the input, over 16384 clocks
+       without noise.
+     - Row ``model_transfer``, open in the pending list while the edge
+       loss is over its budget.
+   * - M8
+     - One zero-mode reading passes or fails on where its window ends.
+     - serious
+     - The zero bench reads the mean of six readings whose windows end
+       128 clocks apart (scatter 12.7 uV rms in the model).
+     - Row ``offset_zero_mode``; tests/test_post.py.
+   * - M9
+     - The ladder tap, its gate and St add about 2 kΩ to R1t, so half
+       scale counts about 3066 ones against the tight window 3072 ± 4.
+     - moderate
+     - R1t 2.7 kΩ shorter.
+     - Own row ``halfscale_count`` at every corner.
+   * - M10
+     - The datasheet's spectrum was the ideal loop's, and it had no
+       SNDR-against-level or DC-transfer curve.
+     - moderate
+     - ``make plots`` draws the spectrum, SNDR against level and the DC
+       transfer from the model at the corner of lowest SNDR, with the
+       sweep's transistor points.
+     - tests/test_plots.py; the datasheet names each curve's run.
+   * - M11
+     - Row 1's worst draw is one sample at every corner.
+     - moderate
+     - Attribution by threshold steps: one NMOS cascode of the drawn
+       core (xmcn, -2.5 sigma in sample 13) sets it. The core was kept
+       as drawn.
+     - Design notes, "Offset attribution"; row ``offset`` stays open at
+       ff_hot.
+   * - M12
+     - signoff's table says "on the schematic" for every figure of a
+       kind models configuration, also where the extracted core was
+       simulated.
+     - minor, tool
+     - The README and the datasheet name the source.
+     - Tool notes.
+   * - M13
+     - ngspice wrote two rows with the same time in a 2600-cycle run,
+       and the readout rejected the waveform.
+     - moderate
+     - Equal times are accepted, time that runs backwards is still
+       rejected, and the zero bench writes 15 digits of time.
+     - tests/test_readout.py.
