@@ -350,8 +350,8 @@ Each row gives the failing case and what covers it now.
        kind models configuration, also where the extracted core was
        simulated.
      - minor, tool
-     - The README and the datasheet name the source.
-     - Tool notes.
+     - The README and the datasheet name the source of each figure.
+     - The Source column of the README's and the datasheet's tables.
    * - M13
      - ngspice wrote two rows with the same time in a 2600-cycle run,
        and the readout rejected the waveform.
