@@ -614,6 +614,48 @@ Row 1 binds and the charge-loss bound is the project's own, so the pair
 stays at 24/1 and the row stays open. The error model carries the loss
 as a term of its own and will show what it costs in SNDR.
 
+With C1 at 3.91 pF (commit d0463e0) the row reads 0.0751, 0.0436 and
+0.1122 % at tt, ss_cold and ff_hot, with GBW 20.1, 27.4 and 15.9 MHz.
+Near zero input the bit at each chopper edge repeats, so the loss turns
+into an offset of up to ε·VREF/8, 84, 49 and 126 uV, against about 17 uV
+in the offset budget (ε = 0.015 %). Three more attempts were run on
+ota1_loop at the three corners, each on a copy of the code with the
+bench's bias, C1 and sum load changed to match, and none was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Loss (%), tt / ss_cold / ff_hot
+     - Differential phase margin (degrees)
+   * - none (C1 = 3.91 pF)
+     - 0.0751 / 0.0436 / 0.1122
+     - 66.3 / 61.0 / 61.7
+   * - OTA1 bias 7.5 uA in place of 5 uA (bias mirror 6/4)
+     - 0.0731 / 0.0356 / 0.1121
+     - 45.3 / 36.4 / 53.6
+   * - C1 = 7.82 pF (62.3 um a side), X1 load 0.5 pF
+     - 0.0401 / 0.0238 / 0.0588
+     - 59.6 / 55.0 / 54.8
+   * - C1 = 5.87 pF (53.9 um a side), X1 load 0.375 pF
+     - 0.0517 / 0.0304 / 0.0765
+     - 62.4 / 57.3 / 57.9
+
+More bias current raised the GBW (25.5, 43.2 and 18.7 MHz), but the pair's
+gate capacitance grew with its inversion level, so ε hardly moved and the
+margin was lost. A larger C1 divides ε, and 5.87 pF keeps the margin at
+every corner, but it still leaves 58 to 86 uV and needs the X1 weight of
+the sum and the integrator-2 gain scaled with it, which the loop
+coefficients and the model must follow. No circuit outside the drawn core
+was found whose lost charge stops following the bit. The loss is charge
+taken from Cin at the moment of the swap, in proportion to the current
+through the summing node, and near zero that current is set by the DAC.
+A return-to-zero DAC that held both outputs equal for a time W around
+every clk falling edge would leave only the input's current there, but W
+would have to be tens of ns for the virtual ground to settle, a DAC gain
+of (T - W)/T about 10 % low that RDAC and the model would have to absorb,
+so it was not tried. The row stays open.
+
 Comparator metastability
 ------------------------
 
@@ -643,3 +685,169 @@ Tap-select device size
 The first testmux drew its tap-select PMOS as pfet_01v8_lvt at
 L = 0.15 um, for which the kit has no model bin, so the whole-circuit
 deck stopped at parse time. They are regular pfet_01v8 now.
+
+DAC edge skew
+-------------
+
+The model bench read the differential DAC's rising less falling delay as
+0.011, -0.022 and 0.024 ns at tt, ss_cold and ff_hot, which shifts the
+reading by VREF·skew·0.72/T, 47 uV near zero for 24 ps. In the retimer's
+slave, sb followed sa through an inverter, so q (from sb) lagged qb (from
+sa) by about 80 ps at tt, and that lag differed between the two edge
+senses by the inverter's own rise and fall asymmetry. The DAC's PMOS
+pull-up and NMOS pull-down edges then met at different points for the two
+senses.
+
+The own bench ``dac_skew`` (benches/dac_skew.sp) drives the retimer from
+clockgen's clkr with CLK at 0.5 ns edges, loads q with the DOUT buffer and
+both DAC outputs with RDAC into summing nodes held at 0.45 V, and toggles
+the bit for ten clocks. It prints the skew twice, at the zero crossing of
+the differential voltage and as the charge-equivalent delay of the
+differential current (the delay of an ideal step that carries the same
+charge), and the row takes the larger magnitude. The offset follows the
+charge. The two figures had opposite signs on the first retimer (12.9
+and -7.9 ps at tt), because the two sides switched 80 ps apart with
+unequal edge shapes.
+
+The retimer's slave now writes sa and sb each through its own gate from
+its own buffer chain off the master, and both slave keepers are clocked
+inverters that are off while the slave is open. The keepers are small
+and equal, and the supply-ramp state comes from the two MIM capacitors
+alone. Each step below was run with ``signoff sim signoff/phasedchop.toml
+dac_skew`` on a working copy and is given as crossing / charge figures in
+ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Retimer
+     - Nominal
+     - tt, mismatch samples
+   * - sb from sa through an inverter (commit d0463e0)
+     - tt 12.9 / -7.9
+     -
+   * - both slave nodes through gates, keepers clocked with the old
+       skewed sizes (strong pull-up on sa, strong pull-down on sb)
+     - tt 24.5 / 15.4
+     -
+   * - keepers small and equal
+     - tt 5.3 / -2.7
+     -
+   * - mc loaded like mb
+     - tt 3.9 / -3.4
+     -
+   * - mc from its own inverter off ma, so the kick that the opening
+       slave gives mb stays off sb's source
+     - tt 1.7 / 2.0, ss_cold -0.5 / 0.9, ff_hot 3.4 / 3.7
+     - 20 samples: -13.6 to 15.5 (sigma 6.6), 15 of 20 over 3 ps
+   * - slave gates, master outputs and drivers two to four times wider
+     - tt 0.2 / 0.6
+     - 8 samples: -2.6 to 2.9 (sigma 1.7) / -1.8 to 2.7 (sigma 1.5)
+   * - slave gates 5.04/10.08, master outputs 3.36/6.72, drivers 5.04/10.08
+       and 12/24 (commit 38d03ef)
+     - tt 0.5 / 0.5, ss_cold 0.9 / 0.8, ff_hot 0.4 / 0.6
+     - first 4 of 8 samples: 1.3, -0.6, 0.8, 1.0
+   * - master outputs back to 1.68/3.36
+     - tt 0.2 / 0.5
+     - 8 samples: -2.2 to 1.9 (sigma 1.6) / -1.7 to 1.8 (sigma 1.4)
+   * - master outputs 3.36/6.72 each at the end of its own chain off ma
+       and mb (commit f0e379a)
+     - tt 0.2 / 0.4, ss_cold 0.3 / 0.5, ff_hot 0.4 / 0.5
+     - 20 samples at each corner, worst magnitude: tt 1.7 / 1.8,
+       ss_cold 3.9 / 3.1 (2 of 20 over 3 ps), ff_hot 1.9 / 2.0
+
+The master outputs of commit 38d03ef loaded ma with 10 um of gate, and the
+edge bench's spread grew from 0.039 to 0.191 ns at tt (0.105 and 0.190 ns
+at ss_cold and ff_hot), because a late comparator decision then reached
+the slave later. The buffer chains of commit f0e379a leave ma 3.8 um of
+gate, and the spread reads 0.165 ns at tt, within the 0.5 ns of its row.
+The DAC bench reads 0.42 uV sigma of offset over 20 samples at tt, and
+276 ohm of on-resistance at ss_cold, with the new retimer (dac.spice did
+not change). The edge spread reads 0.069 and 0.134 ns at ss_cold and
+ff_hot.
+
+The row is met at tt and ff_hot and missed at ss_cold, where the 20
+samples have a sigma of 1.7 ps and a mean of 1.0 ps, against 0.3 ps
+nominal. At 3.9 ps the skew costs 7.8 uV of offset. DAC switches twice as
+wide (pull-up 112/0.35, pull-down 12/0.15) with the retimer's drivers at
+7.56/15.12 and 24/48 read 2.1, 2.2, 0.8, 0.3 and 3.3 ps on ss_cold samples
+1 to 5, against 2.5, 1.5, 1.7, 0.2 and 3.2 ps, so the DAC switches are not
+the main part of the spread there, and the change was taken back. Which
+devices set the spread at ss_cold was not found. The bench takes about
+40 s a run, so the row's 60 runs add about 40 CPU-min to CI.
+
+Equal times in a written waveform
+---------------------------------
+
+ngspice's wrdata prints time to about 14 digits, so a run of 2600 cycles
+wrote two rows with the same time at 400.8 us, and the readout rejected
+the waveform as "time does not increase". The readout now accepts rows
+of equal time and still rejects time that runs backwards, naming the
+row. tests/test_readout.py holds a case for each and one for a waveform
+whose time never moves.
+
+Long-window DC sweep
+--------------------
+
+``make dcsweep`` runs benches/dcsweep.sp, the whole-circuit harness in
+normal mode after a 5 us supply ramp, through sweep/dcsweep.toml, at 0,
++100 uV, -100 uV and +0.5 of full scale and at tt, ss_cold and ff_hot.
+The configuration lies outside signoff/, so CI never runs it. Each run
+lasts 2304 clocks. ``phasedchop.post sweep`` leaves out the first 256
+(83 us after the first clock) and reads the next 2048 through two
+cascaded 1024-cycle boxcars (a step of 1.7 uV), each half through two
+512-cycle boxcars, and every consecutive 256-cycle window from the first
+clock. It also prints the mean bit (as ±1) at the chopper edges of each
+half and the change between the halves of the mean of each slow node:
+cm65, cm80, both bias outputs, and the differential and common-mode
+parts of X1, X2, the comparator sum and the summing nodes. A run of 768
+clocks at tt and zero input checked the target in 6.3 min of wall time.
+Two full runs at tt were made here, one at a time beside other work.
+The full sweep was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Reading (uV)
+     - Halves (uV)
+     - Bit at chopper edges
+     - 256-cycle windows (uV)
+     - Code, wall time
+   * - 0
+     - 77.2
+     - 130.5, 13.7
+     - 0.547, 0.375
+     - -220, 110, 220, 110, 110, 110, 110, 0, 220
+     - commit 38d03ef, 21 min
+   * - +100 uV
+     - 135.6 (error 35.6)
+     - 171.7, 96.1
+     - 0.375, 0.094
+     - -110, 110, 220, 220, 220, 110, 110, 220, 220
+     - commit f0e379a, 40 min
+
+The two commits differ only in the retimer's master buffers, and both
+read under 1 ps of DAC skew at tt.
+
+Power-up settling
+-----------------
+
+Between the halves of the long window, cm65, cm80 and both bias outputs
+moved by less than 2 uV, and the common mode of X1 and of the summing
+nodes by 30 and 25 uV, the same in both runs. The differential readings
+fell by 117 and 76 uV, while X2's differential mean moved by -5.0 and
++1.0 mV and the comparator sum's by -2.8 and +0.6 mV. The references,
+the bias and the common-mode loops have settled, so they do not make the
+drift. The loop's idle pattern does: in both runs the mean bit at the
+chopper edges fell between the halves, and the reading with it. Over
+512-cycle windows stepped by 64 cycles, the reading less the input
+follows the mean bit at the chopper edges with a correlation of 0.84 (0
+input) and 0.78 (+100 uV) and a slope of 446 and 255 uV per unit. The
+charge loss of the row ``charge_loss`` (ε = 0.075 % at tt) accounts for
+only 84 uV per unit, ε·VREF/8, so more of the chopper-edge error follows
+the bit than Cin's charge. Which part (the output chopper acting on the
+signal that the bit sets, or the shaping RC) was not isolated. X2's DC
+level moved by millivolts between the halves, and the pattern's phase
+against the chopper with it, so a reading near zero depends on where its
+window lies until that bit-following error is removed.
