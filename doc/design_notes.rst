@@ -772,8 +772,12 @@ nominal. At 3.9 ps the skew costs 7.8 uV of offset. DAC switches twice as
 wide (pull-up 112/0.35, pull-down 12/0.15) with the retimer's drivers at
 7.56/15.12 and 24/48 read 2.1, 2.2, 0.8, 0.3 and 3.3 ps on ss_cold samples
 1 to 5, against 2.5, 1.5, 1.7, 0.2 and 3.2 ps, so the DAC switches are not
-the main part of the spread there, and the change was taken back. Which
-devices set the spread at ss_cold was not found. The bench takes about
+the main part of the spread there, and the change was taken back. On ss_cold samples 5 and 18 the mean of the two
+outputs' half-swing crossings is the same for both edge senses within 1 ps,
+while the bench reads 3.2 and -3.9 ps, so the skew there comes from the
+shape of the edges near the bottom of the swing, where the lvt pull-up
+turns on only once its gate is below about 0.4 V. Which devices set that
+shape was not found. The bench takes about
 40 s a run, so the row's 60 runs add about 40 CPU-min to CI.
 
 Equal times in a written waveform
