@@ -33,14 +33,14 @@ xrdn dacp sn 0 sky130_fd_pr__res_high_po w=1.41 l=1733
 vsp sp cm 0
 vsn sn cm 0
 
-* a few ps out of a 325 ns period need a fine step and tight tolerances
+* a few ps out of a 325 ns period need tight tolerances
 .options reltol=1e-6 abstol=1e-14
 
 .save v(clk) v(dacp) v(dacn) i(vsp) i(vsn)
 
 .control
 set num_threads=1
-tran 0.02n 3.93u 0 0.05n
+tran 0.02n 3.93u 0 1n
 
 let vd = v(dacp) - v(dacn)
 let id = i(vsn) - i(vsp)

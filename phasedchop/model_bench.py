@@ -173,7 +173,8 @@ xsr sb rb q qb vdd 0 srlatch
 vdat dsrc 0 pulse(0 {{vdd}} {{20n + tclk/4}} 0.5n 0.5n {{tclk - 0.5n}} {{2*tclk}})
 rdat dsrc d 1k
 xret d clkr bit bitb vdd 0 retimer
-cbit bit 0 150f
+* equal loads, as the retimer's dummy on qb matches the dout buffer on q
+cbit bit 0 100f
 cbitb bitb 0 100f
 xdut bit bitb vref dacp dacn vdd 0 dac
 
@@ -274,7 +275,8 @@ xsa inp inn clk sb rb vdd vss strongarm
 xsr sb rb q qb vdd vss srlatch
 * retimer input, open while its clock is low as it is during a decision
 xret q vss bit bitb vdd vss retimer
-cbit bit 0 150f
+* equal loads, as the retimer's dummy on qb matches the dout buffer on q
+cbit bit 0 100f
 cbitb bitb 0 100f
 
 .control
@@ -404,7 +406,8 @@ cclks clks 0 20f
 vdat dsrc 0 pulse(0 {{vdd}} {{tstart + tclk/4 + {shift}*tclk}} 0.5n 0.5n {{tclk - 0.5n}} {{2*tclk}})
 rdat dsrc d 1k
 xret d clkr bit bitb vdd 0 retimer
-cbit bit 0 150f
+* equal loads, as the retimer's dummy on qb matches the dout buffer on q
+cbit bit 0 100f
 cbitb bitb 0 100f
 xdac bit bitb vref dacp dacn vdd 0 dac
 
