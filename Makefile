@@ -83,3 +83,4 @@ CYCLES ?= 2304
 SWEEP_JOBS ?= 2
 dcsweep: deps extract
 	signoff sim benches/dcsweep.toml dcsweep --corner $(CORNERS) --at uin=$(INPUTS) --at cycles=$(CYCLES) -j $(SWEEP_JOBS) --out build/dcsweep
+	$(PYTHON) -m phasedchop.sweep build/dcsweep/spec/dcsweep build/dcsweep/results.csv
