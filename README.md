@@ -16,13 +16,17 @@ from a VREF ladder, or bypass the chopper.
 INP --1k-- R1 --Sm--+ X+              +------------ C1 ------------+
 ladder ---- R1t --St-+                |                             |
 DAC ------- RDAC ----+-- Rin -- CH1 -- OTA1 (pair, Rs/Cs, CH2n, CH2p) --+-- X1 -- R2 -- OTA2 -- X2
-resonator (63 MΩ T network) from X2- --+    m1      m2 = m1 + 0.8 τc
+                                       m1      m2 = m1 + 0.8 τc
                     X1 --Cf1--+
                     X2 --Cf2 || Rf2--+-- StrongARM -- SR latch -- retimer (CLK + 15 ns) -- DAC, DOUT
 ```
 
 Only the positive half is drawn. Both integrators invert, so X1 enters
-the sum crossed.
+the sum crossed. The loop filter is two plain integrators, so its DC gain
+is limited only by the OTAs and a DC input is read without a dead zone.
+C1 (9.78 pF) is 2.5 times what the loop's shape needs. A single-bit loop
+ignores that scale, and the larger C1 cuts the charge that the input
+chopper takes from integrator 1 at each of its edges.
 
 ## Results
 
@@ -159,17 +163,27 @@ fold-node wiring supplies the rest of τc.
 
 phasedchop/model.py is the loop of phasedchop.loop with its circuit
 errors: both integrators with a one-pole OTA of finite DC gain and GBW,
-the resonator, the passive sum, the DAC edge delay for each edge sense,
-the comparator's offset and dead zone, DAC level errors, the chopper
-residual, the charge lost at each chopper edge, and input noise as seeded
-Gaussian samples. Between DAC and chopper edges it integrates exactly. The
-model bench (phasedchop/model_bench.py) simulates the OTAs at .ac with the
-drawn core, the input noise of integrator 1 at .noise, R1 and C1 as drawn
-and the DAC edges at the run's corner, feeds them to the model and prints
-sndr_db and dr_db. The comparator and DAC level errors and the chopper
-residual stay ideal there. The noise comes from .noise with the chopper
-held, taken around 192 kHz to stand for the chopped in-band density (design
-notes). phasedchop/spectrum.py holds the SNDR estimator and its checks.
+the passive sum, the DAC edge delay for each edge sense, the comparator's
+offset and dead zone, the DAC levels and the input path's gain, the
+chopper residual, the charge lost at each chopper edge, and input noise as
+seeded Gaussian samples. Between DAC and chopper edges it integrates
+exactly. The model bench (phasedchop/model_bench.py) simulates each of
+these at the run's corner without a mismatch draw:
+
+| Figure | Circuit simulated |
+|---|---|
+| OTA gains and gain-bandwidth (gain times frequency at 1 MHz), R1 C1 as drawn | integrators 1 and 2 at .ac, the drawn core |
+| chopped input noise | .noise of integrator 1 with the chopper held, the white part of a fit from 50 to 500 kHz |
+| charge lost at each chopper edge | transient of integrator 1 with clockgen, retimer and DAC, the bit toggling every clock, edges on either bit |
+| DAC delay after CLK and rise-minus-fall skew | clockgen, retimer and DAC into RDAC |
+| DAC levels and input path gain | .op of the DAC into RDAC, and of R1 with Sm, against a bare RDAC |
+| comparator offset and dead zone | StrongARM and SR latch, q read when the retimer clock rises |
+| chopper residual | the drawn core in the offset bench's circuit |
+
+It then prints sndr_db and dr_db, each the mean noise power of 32 records,
+and the noiseless model's reading at zero input and its DC transfer at
+±10, ±30, ±100 and ±300 uV and ±0.5 FS over 16384 clocks.
+phasedchop/spectrum.py holds the SNDR estimator and its checks.
 
 ## Test-mode counter
 
@@ -208,7 +222,8 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make layout-png` | renders doc/integ1_core.png from that GDS with KLayout |
 | `make extract` | extracts the drawn core through signoff and merges its parallel fingers into build/extracted/integ1_core.merged.spice |
 | `make montecarlo` | the whole circuit in zero mode over mismatch samples at tt (SAMPLES, default 20, JOBS cores), outside CI |
-| `make plots RUN='...'` | redraws the datasheet's curves in doc/ from a finished `signoff run` of signoff/phasedchop.toml and from the error model, outside CI |
+| `make dcsweep` | the whole circuit on transistors in normal mode at 0, ±100 uV and +0.5 of full scale, read over 2048 clocks after 256, at tt, ss_cold and ff_hot, outside CI; it writes build/dcsweep/results.csv |
+| `make plots RUN='...'` | redraws the datasheet's curves in doc/ from a finished `signoff run` of signoff/phasedchop.toml, the error model at the corner of lowest SNDR and the sweep's results, outside CI |
 
 Each target installs the Python packages it needs (numpy, scipy, pytest,
 and matplotlib for the plots) with pip. The project needs ngspice, Magic
@@ -224,10 +239,10 @@ stands in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one subcircuit a file: leaf blocks, integ1_core, integ1, integ2 and the top level phasedchop |
 | layout/ | the Magic script that draws integ1_core, and the script that renders its picture |
-| benches/ | ngspice testbenches, one per row, and the counter's Icarus testbench |
+| benches/ | ngspice testbenches, one per row, the counter's Icarus testbench, and the configuration of the DC sweep, which CI does not run |
 | rtl/ | the test-mode counter in SystemVerilog |
 | flow/ | the counter's configuration and script for the stock OpenROAD flow on sky130hd |
-| phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop, the error model and SNDR code, the finger merge, the crossing runs and the datasheet plots |
+| phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop, the error model and SNDR code, the model bench, the finger merge, the crossing runs, the sweep's collection and the datasheet plots |
 | signoff/ | the sign-off configurations (the modulator, and the drawn core of kind analog), the locked limits and the pending list |
 | doc/ | the datasheet and its curves, the design review table, the design notes, the crossing table and the picture of the drawn core |
 | tests/ | pytest cases, their inputs in tests/cases and the planted faults in tests/faults |
