@@ -26,17 +26,19 @@ Block diagram
    INP --1k-- R1 --Sm--+ X+              +------------ C1 ------------+
    ladder ---- R1t --St-+                |                             |
    DAC ------- RDAC ----+-- Rin -- CH1 -- OTA1 (pair, Rs/Cs, CH2n, CH2p) --+-- X1 -- R2 -- OTA2 -- X2
-   resonator (63 MΩ T network) from X2- --+    m1      m2 = m1 + 0.8 τc
+                                          m1      m2 = m1 + 0.8 τc
                        X1 --Cf1--+
                        X2 --Cf2 || Rf2--+-- StrongARM -- SR latch -- retimer (CLK + 15 ns) -- DAC, DOUT
 
 Only the positive half is drawn. Both integrators invert, so X1 enters the
 sum crossed. The input and output choppers of OTA1 switch on CLKCH, a
 first-order RC (τc near 4 ns) shapes the chopper spike, and the demodulator
-phase m2 is delayed by 0.8 τc so that the spike carries no DC. A resonator
-from X2 to the first summing node places the noise-transfer zeros at about
-11.5 kHz. The comparator output is retimed 15 ns after CLK, so every DAC edge
-sits at 0.05 T whatever the comparator's resolve time.
+phase m2 is delayed by 0.8 τc so that the spike carries no DC. The loop
+filter is two plain integrators, so a DC input is read without a dead zone.
+The comparator output is retimed 15 ns after CLK, so every DAC edge sits at
+0.05 T whatever the comparator's resolve time, and the retimer's two
+outputs switch together, so the DAC's rising and falling edges carry the
+same charge.
 
 Ports
 -----
@@ -290,10 +292,10 @@ Typical curves
 --------------
 
 ``make plots RUN='...'`` draws the curves from a finished ``signoff run`` of
-signoff/phasedchop.toml, whose values.csv it reads, and names that run on
-every curve. The model curves are taken at the corner whose model bench read
-the lowest SNDR, with every error of the model rebuilt from that bench's
-figures at the corner.
+signoff/phasedchop.toml, whose values.csv and model bench folders it reads,
+and names that run on every curve. The model curves are taken at the corner
+whose model bench read the lowest SNDR, with every error of the model
+rebuilt from the figures that bench printed at the corner.
 
 .. list-table::
    :header-rows: 1
