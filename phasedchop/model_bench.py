@@ -428,7 +428,8 @@ xr2n x1n x2s vss sky130_fd_pr__res_high_po w=1.41 l=1775
 csump x1p 0 0.25p
 csumn x1n 0 0.25p
 
-.options klu
+* the drift per edge is a few parts in 1e5 of X1, under the default tolerance
+.options klu reltol=1e-5
 .save x1p x1n
 .tran 1n {stop} 0 1n
 .control
