@@ -1399,3 +1399,59 @@ signal that the bit sets, or the shaping RC) was not isolated. X2's DC
 level moved by millivolts between the halves, and the pattern's phase
 against the chopper with it, so a reading near zero depends on where its
 window lies until that bit-following error is removed.
+
+Long-window DC sweep with C1 at 9.78 pF
+---------------------------------------
+
+``make dcsweep SWEEP_JOBS=4`` was run in a clean clone of commit 60358d2
+(C1 at 9.78 pF, the symmetric retimer, R1 90 Ω short), four runs at a
+time beside other work, 20 to 40 min of wall time a run. The table gives
+the long-window reading less the input in uV, then the readings of the
+two halves of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0
+     - +100 uV
+     - -100 uV
+     - +0.5 FS
+   * - tt
+     - -5.2 (-13.7, -6.9)
+     - +1.3 (+16.7, -3.9)
+     - +19.3 (+31.3, -3.0)
+     - -1073
+   * - ss_cold
+     - -415.4 (-679.8, -199.1)
+     - -259.6 (-278.5, -189.3)
+     - -222.7 (-160.9, -366.9)
+     - -1198
+   * - ff_hot
+     - +75.5 (+68.7, +82.4)
+     - +78.5 (+78.5, +92.3)
+     - +38.2 (+52.0, +24.5)
+     - see the datasheet
+
+At +0.5 FS the 1 kΩ source against R1 alone reads 1125 uV low, so the
+gain of the rest of the path is within 0.02 % at tt and ss_cold. At tt the
+whole modulator reads its small inputs within 20 uV. At ff_hot it reads
+them with an offset of about +60 uV, and at ss_cold with one of about
+-300 uV that moves by up to 480 uV between the halves of the window, while
+cm65, cm80 and both bias outputs moved by less than 2.3 uV. The 256-cycle
+windows of the ss_cold zero run read -1538, 0, -1868, -110, -330, -989,
+-439, -110 and -110 uV, where those of tt stayed between -110 and 0 uV.
+
+The ss_cold offset is not explained. The chopper edges found mostly a
+zero in the first half of each run (mean bit -0.55 to -0.70), but the
+offset is several times the largest that the measured edge loss can give,
+ε·VREF/8 or about 70 uV. The model at ss_cold, with every block figure of that
+corner, reads 34 uV at zero input. The core's own chopped offset there is
+-2.1 uV nominal. The comparator's falling decisions below 266 uV are not
+done when the retimer clocks at ss_cold, and with C1 2.5 times larger the
+comparator's input is smaller (11.7 mV rms against 14.9 mV at tt), but
+only 1.8 % of the decisions fell below 0.27 mV in that run. Earlier runs
+with C1 at 3.26 pF and the resonator read -0.022 %FS (-198 uV) at zero
+input at ss_cold over 256 cycles (agreement bench), so an offset of this
+order was there before C1 grew. It stands in the pending list
+(``whole_offset_ss_cold``).
