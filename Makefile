@@ -76,7 +76,7 @@ montecarlo: deps extract
 
 # whole circuit in normal mode at 0, +100 uV, -100 uV and +0.5 full scale, outside CI
 # Each run settles 256 cycles after the supply ramp and reads the next 2048.
-# A run takes 30 to 40 CPU-min; a short check is CYCLES=768 INPUTS=0 CORNERS=tt.
+# A run took 20 to 40 min with four at a time; a short check is CYCLES=768 INPUTS=0 CORNERS=tt.
 INPUTS ?= 0,1.1111e-4,-1.1111e-4,0.5
 CORNERS ?= tt,ss_cold,ff_hot
 CYCLES ?= 2304

@@ -1431,7 +1431,7 @@ two halves of the window.
      - +75.5 (+68.7, +82.4)
      - +78.5 (+78.5, +92.3)
      - +38.2 (+52.0, +24.5)
-     - see the datasheet
+     - -1181
 
 At +0.5 FS the 1 kΩ source against R1 alone reads 1125 uV low, so the
 gain of the rest of the path is within 0.02 % at tt and ss_cold. At tt the
