@@ -30,7 +30,7 @@ chopper takes from integrator 1 at each of its edges.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit d1b07b1 on
+The figures below come from the clean-clone CI run of commit 3552ab7 on
 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`;
 tables in build/signoff/phasedchop/spec/table.md and
 build/signoff/integ1_core/spec/table.md). Corners are tt (1.8 V, 27 C),
@@ -43,48 +43,58 @@ estimated wire loads), "schematic" means the schematic alone, and
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.105 | 0.129 | 0.129 | drawn core | met |
-| power, normal mode | ≤ 470 uW | 286.6 | | | drawn core | met |
-| half-scale ones density error | ≤ 0.5 % | 0.244 | 0.269 | 0.269 | drawn core | met |
-| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 71.9 | 76.2 | 106.7 | drawn core | pending at ff_hot (1 of 20 over) |
-| chopped mean square offset, 20 samples | ≤ 10000 uV² | 683 | | | drawn core | met |
-| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 269 | | | drawn core | met |
-| zero-mode offset from the bitstream | ≤ 100 uV | 109.9 | | | drawn core | pending, one step of the reading |
-| integrator 1 phase margin around the drawn core (core_pm) | ≥ 55° | 65.7 | 62.7 | 61.3 | drawn core | met |
-| OTA1 phase margin, differential / common mode | ≥ 55° | 67.2 / 65.9 | 62.2 / 68.9 | 62.5 / 62.7 | schematic | met |
+| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.042 | 0.056 | 0.093 | drawn core | met |
+| power, normal mode | ≤ 470 uW | 287.6 | | | drawn core | met |
+| half-scale ones density error | ≤ 0.5 % | 0.000 | 0.016 | 0.016 | drawn core | met |
+| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 83.4 | 97.8 | 111.8 | drawn core | pending at ff_hot (1 of 20 over) |
+| chopped mean square offset, 20 samples | ≤ 10000 uV² | 974 | | | drawn core | met |
+| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 225 | | | drawn core | met |
+| zero-mode offset, mean of six readings | ≤ 100 uV | 73.2 | | | drawn core | met |
+| integrator 1 phase margin around the drawn core (core_pm) | ≥ 55° | 61.9 | 57.4 | 57.7 | drawn core | met |
+| OTA1 phase margin, differential / common mode | ≥ 55° | 63.6 / 65.9 | 57.1 / 68.8 | 59.4 / 62.7 | schematic | met |
 | OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | schematic | met |
-| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.25 / 0.22 | 0.24 / 0.21 | 0.36 / 0.30 | drawn core | met |
-| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.44 / 0.42 | 0.50 / 0.39 | 0.21 / 0.29 | drawn core | met |
-| peak SNDR, 1 kHz at -3 dBFS | ≥ 72 dB | 75.5 | 75.7 | 73.2 | model | met |
-| dynamic range (stretch) | ≥ 78 dB | 79.7 | 80.1 | 79.5 | model | met |
-| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | 0.024 | 0.022 | 0.061 | drawn core and model | met |
+| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.16 / 0.16 | 0.18 / 0.15 | 0.19 / 0.19 | drawn core | met |
+| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.43 / 0.38 | 0.57 / 0.42 | 0.31 / 0.44 | drawn core | met |
+| peak SNDR, 1 kHz at -3 dBFS, mean of 32 records | ≥ 72 dB | 75.13 | 74.54 | 74.44 | model | met |
+| dynamic range (stretch) | ≥ 78 dB | 76.3 | 77.1 | 75.4 | model | missed, stretch |
+| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | 0.046 | 0.072 | 0.078 | drawn core and model | met |
 | counter bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus | met |
 | counter after routing: violations, setup slack (slow), hold slack (fast) | 0, ≥ 0, ≥ 0 | 0, 251.8 ns, 0.10 ns | | | OpenROAD | met |
 
 The stability runs judge 300 cycles that start 64 cycles after the
-supply ramp. The loop recovered 10.5 to 15.7 us after the ramp, and the
-window opens 21.8 us after it. The zero-mode reading at window ends 266,
-282, 298 and 314 was -549, -440, -220 and 0 uV. The agreement bench reads
-the whole circuit at -0.5, 0 and +0.5 of full scale and the model fed by
-the same corner's block simulations. At zero input the transistors read
--0.024 to -0.061 %FS, which is the largest difference at every corner.
+supply ramp, 21.8 us after it. The loop recovered 14.1 to 15.5 us after
+the ramp (at ff_hot and 125 C the margin never fell to 0.2 V). The zero
+bench reads the mean of six 256-cycle readings whose windows end 128
+clocks apart over a 970-cycle run, which were -110, -110, 0, 0, -110 and
+-110 uV. The agreement bench reads the whole circuit at -0.5, 0 and +0.5
+of full scale and the model fed by the same corner's block simulations.
 
 Own rows from the same run:
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| OTA1 unity-gain frequency | ≥ 10 MHz | 20.2 | 27.5 | 15.9 | schematic |
-| chopper-edge charge loss, 2 Cin / (C1 2π GBW T) | ≤ 0.05 % | 0.090 | 0.052 | 0.134 | schematic (pending) |
-| demodulator delay over τc | 0.72 to 0.88 | 0.794 | 0.786 | 0.809 | drawn core |
-| comparator resolve time for 1 mV | ≤ 12 ns | 6.56 | 4.01 | 5.21 | schematic |
-| DAC edge spread, inputs 10 uV to 100 mV | ≤ 0.5 ns | 0.039 | 0.158 | 0.085 | schematic |
-| comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | 2.48 | 2.71 | schematic |
-| OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 | schematic |
-| DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.54 | | | schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| OTA1 unity-gain frequency with the integrator load | ≥ 10 MHz | 20.0 | 27.2 | 15.8 | schematic | met |
+| charge lost at each chopper edge, transient of integrator 1 | ≤ 0.05 % | 0.081 | 0.063 | 0.116 | drawn core | pending |
+| zero-input reading of the noiseless model | ≤ 100 uV | 54.2 | 34.1 | 60.4 | model | met |
+| model DC transfer at ±10 uV to ±0.5 FS over its budget | ≤ 1 | 3.94 | 2.98 | 4.30 | model | pending |
+| DAC rise-minus-fall skew, worst of 20 samples | ≤ 3 ps | 1.81 | 3.82 | 1.95 | schematic | pending at ss_cold (2 of 20 over) |
+| half-scale count over 4096 clocks, from the 256-cycle density | 3068 to 3076 | 3072.0 | 3071.5 | 3071.5 | drawn core | met |
+| demodulator delay over τc | 0.72 to 0.88 | 0.794 | 0.786 | 0.809 | drawn core | met |
+| comparator resolve time for 1 mV | ≤ 12 ns | 6.56 | 4.01 | 5.21 | schematic | met |
+| DAC edge spread, inputs 10 uV to 100 mV | ≤ 0.5 ns | 0.165 | 0.069 | 0.134 | schematic | met |
+| comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | 2.48 | 2.71 | schematic | met |
+| OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 | schematic | met |
+| DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.42 | | | schematic | met |
 
-The ideal loop (`make loop`, phasedchop.loop) reads 77.7 dB SQNR at
--3 dBFS with typical RC, 76.3 dB with every RC scaled by 1/1.2 and 78.3 dB with RC
-scaled by 1.2. It holds no circuit error.
+The whole modulator's reading of small inputs comes from `make dcsweep`
+(commit 60358d2, outside CI). Over 2048 clocks after 256 it read 0,
++100 and -100 uV within 20 uV at tt, with about +40 to +80 uV of offset
+at ff_hot and -220 to -415 uV at ss_cold, where the cause was not found
+(design notes, pending list).
+
+The ideal loop (`make loop`, phasedchop.loop) reads 76.2 dB SQNR at
+-3 dBFS with typical RC, 76.6 dB with every RC scaled by 0.81 and 74.8 dB
+with RC scaled by 1.23, one record each. It holds no circuit error.
 
 Rows that are not met stand in signoff/pending with their figures and
 reasons, and doc/design_notes.rst records what was tried. The
@@ -94,40 +104,35 @@ finely where the retimer clock rises (see the design notes).
 
 ## CPU time
 
-The same CI run took 24.8 min of wall time on 8 cores and 182.2 min of
-user CPU (of `bash .ci/run`, apt and pip installs included), against
-203.9 CPU-min for the run of commit 6e05281 before the agreement bench
-was added. A second clean-clone run, of commit 58e038e, which differs
-only in documents and in the texts of pending rows, printed the same
-figures and took 33.4 min and 246.7 CPU-min, with every bench about a
-third slower, so the CPU time of this machine varies by that much from
-run to run. The table gives each bench's run time, summed over its runs
-from the run folders' file times, with one ngspice thread a run. Up to
-14 simulations shared the 8 cores, so these are wall times and
-overstate each bench's CPU time by about a third. The agreement bench
-runs its three whole-circuit simulations at once, and its row sums them.
+The CI run of commit 3552ab7 took 28.3 min of wall time on 8 cores and
+160.2 min of user CPU (of `bash .ci/run`, apt and pip installs included).
+One whole-circuit run of `make dcsweep` shared the cores for its first
+15 minutes. The clean-clone runs of the previous release took 182 to
+247 CPU-min, and the CPU time of this machine varies by a third from run
+to run. The table gives each bench's run time, summed over its runs from
+the run folders' file times, with one ngspice thread a run. Up to 14
+simulations shared the 8 cores, so these are wall times and overstate
+each bench's CPU time. The agreement bench runs its three whole-circuit
+simulations at once, so its CPU time is about three times its row.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| agreement | 3 (9 simulations) | 99.2 |
-| stability | 6 | 50.7 |
-| main | 3 | 35.3 |
-| halfscale | 3 | 18.4 |
-| offset | 60 | 15.8 |
-| zero | 1 | 6.1 |
-| delay | 3 | 5.1 |
-| quantizer_offset | 60 | 4.4 |
-| edge | 3 | 3.1 |
-| comparator | 3 | 2.9 |
-| counter_flow | 1 | 2.5 |
-| model | 3 | 1.1 |
-| dac | 20 | 0.4 |
-| counter_sim, ota1_loop, ota2_loop, core_loop | 10 | 0.3 |
+| stability | 6 | 32.9 |
+| agreement | 3 (9 simulations) | 29.1 |
+| dac_skew | 60 | 18.0 |
+| halfscale | 3 | 14.3 |
+| model | 3 | 13.2 |
+| zero | 1 | 9.2 |
+| quantizer_offset | 60 | 9.2 |
+| offset | 60 | 9.1 |
+| main | 3 | 8.6 |
+| counter_flow | 1 | 4.5 |
+| delay, comparator, edge | 9 | 6.6 |
+| dac | 20 | 1.2 |
+| counter_sim, ota1_loop, ota2_loop | 7 | 0.3 |
 
-The total is still over the aim of 150 CPU-min. On a 2-core machine the
-run would take about 90 to 125 min against the 120-minute limit. In the trials of
-the design notes a whole-circuit run took 3 to 6 CPU-min, and the 22 of
-them make most of the total.
+The total is over the aim of 150 CPU-min. On a 2-core machine the run
+would take about 80 to 125 min against the 120-minute limit.
 
 ## Drawn core
 
