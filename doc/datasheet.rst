@@ -7,8 +7,10 @@ Second-order continuous-time delta-sigma modulator for power telemetry, SKY130
 phasedchop digitizes a differential current-sense voltage of up to ±0.9 V
 (±VREF) into a single-bit stream at 3.072 MHz. With an oversampling ratio of
 64 the signal band is 20 kHz. The first integrator is stabilized by
-delay-time chopping at fs/16, so its residual offset stays near a few tens
-of microvolts without trimming, from -40 to 125 C and from 1.62 to 1.98 V.
+delay-time chopping at fs/16, so its residual offset is a few tens of
+microvolts for most parts without trimming, from -40 to 125 C and from 1.62
+to 1.98 V. The tables give the worst samples and the whole modulator's
+reading of small inputs.
 A test mode lets a production tester short the input, apply half scale from
 a VREF ladder or bypass the chopper, and a synthesised counter checks the
 ones density of the bitstream against a selected window.
@@ -119,7 +121,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit d1b07b1
+The figures come from the clean-clone CI run of commit 3552ab7
 (``signoff run signoff/phasedchop.toml`` and ``signoff run
 signoff/integ1_core.toml``) at the sign-off corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, slow resistors and capacitors) and ff_hot
@@ -139,83 +141,95 @@ model fed by block simulations at the corner.
      - Minimum
      - Maximum
      - Source
-   * - Input-referred offset, chopper on, 20 samples a corner
+   * - Input-referred offset of the core, chopper on, 20 samples a corner
      - ≤ 100 uV
-     - 71.9 (worst)
-     - 0.7
-     - 106.7
+     - 83.4 (worst)
+     - 0.4
+     - 111.8
      - drawn core
-   * - Mean square offset, chopper on, 20 samples
+   * - Mean square offset of the core, chopper on, 20 samples
      - ≤ 10000 uV²
-     - 683
+     - 974
      -
      -
      - drawn core
    * - Chopper suppression (rms bypassed over rms chopped)
      - ≥ 10
-     - 269
+     - 225
      -
      -
      - drawn core
-   * - Offset read in zero mode
+   * - Offset read in zero mode, mean of six readings
      - ≤ 100 uV
-     - 109.9
+     - 73.2
      -
      -
      - drawn core
-   * - Peak SNDR, 1 kHz at -3 dBFS, 20 kHz
+   * - Zero-input reading of the whole modulator, noiseless model
+     - ≤ 100 uV
+     - 54.2
+     - 34.1
+     - 60.4
+     - model
+   * - Peak SNDR, 1 kHz at -3 dBFS, 20 kHz, mean of 32 records
      - ≥ 72 dB
-     - 75.5
-     - 73.2
-     - 75.7
+     - 75.1
+     - 74.4
+     - 75.1
      - model
    * - Dynamic range, 20 kHz
      - ≥ 78 dB (goal)
-     - 79.7
-     - 79.5
-     - 80.1
+     - 76.3
+     - 75.4
+     - 77.1
      - model
    * - Reading error at +0.3 FS after a supply ramp
      - ≤ 0.5 %FS
-     - 0.105
-     - 0.105
-     - 0.129
+     - 0.042
+     - 0.042
+     - 0.093
      - drawn core
    * - Reading error at 0.7 FS, -40 and 125 C
      - ≤ 0.5 %FS
-     - 0.25
-     - 0.21
-     - 0.36
+     - 0.16
+     - 0.15
+     - 0.19
      - drawn core
    * - Integrator headroom at 0.7 FS, -40 and 125 C
      - ≥ 0.2 V
-     - 0.42
-     - 0.21
-     - 0.50
+     - 0.38
+     - 0.31
+     - 0.57
      - drawn core
    * - Half-scale ones density error
      - ≤ 0.5 %
-     - 0.244
-     - 0.244
-     - 0.269
+     - 0.000
+     - 0.000
+     - 0.016
+     - drawn core
+   * - Half-scale count over 4096 clocks, from the density
+     - 3068 to 3076
+     - 3072.0
+     - 3071.5
+     - 3072.0
      - drawn core
    * - Model against transistors at -0.5, 0 and +0.5 FS
      - ≤ 0.1 %FS
-     - 0.024
-     - 0.022
-     - 0.061
+     - 0.046
+     - 0.046
+     - 0.078
      - drawn core and model
    * - Power from VDD and VREF, normal mode
      - ≤ 470 uW
-     - 286.6
+     - 287.6
      -
      -
      - drawn core
    * - Phase margin of integrator 1 around the drawn core
      - ≥ 55°
-     - 65.7
-     - 61.3
-     - 65.7
+     - 61.9
+     - 57.4
+     - 61.9
      - drawn core
    * - Phase margin of OTA2, differential
      - ≥ 55°
@@ -223,11 +237,56 @@ model fed by block simulations at the corner.
      - 79.4
      - 81.7
      - schematic
+   * - Settling after the supply ramp, out of saturation
+     -
+     - 15.5
+     - 14.1
+     - 15.5 us
+     - drawn core
 
-Two rows miss. One of the 60 offset samples reads 106.7 uV at ff_hot, and
-the zero-mode reading is one step of 110 uV, which the reading cannot
-resolve below. Power, the chopped mean square offset and the zero-mode
-reading are specified at tt only.
+The core's offset misses at ff_hot, where one of 20 samples reads
+111.8 uV. Its largest term is one NMOS cascode of the drawn core. Power,
+the chopped mean square offset and the zero-mode reading are specified at
+tt only. The dynamic range goal is missed by 0.9 to 2.6 dB.
+
+Small DC inputs
+---------------
+
+The whole modulator on transistors (``make dcsweep``, commit 60358d2, a
+sinc² reading over 2048 clocks that start 256 clocks after the supply
+ramp) read these errors, the reading less the input, in uV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0
+     - +100 uV
+     - -100 uV
+     - +0.5 FS
+   * - tt
+     - -5
+     - +1
+     - +19
+     - -1073
+   * - ss_cold
+     - -415
+     - -260
+     - -223
+     - -1198
+   * - ff_hot
+     - +76
+     - +79
+     - +38
+     - -1181
+
+At +0.5 FS the 1 kΩ source against the 400 kΩ input resistor reads
+1125 uV low, which the user's source resistance sets. The loop leaves
+saturation 14 to 16 us after the supply ramp, and from 83 us on the
+references and bias move by less than 3 uV. Near zero the reading still
+moves with the bit pattern's phase against the chopper edges, by up to
+480 uV between the halves of a 2048-clock window at ss_cold. The offset
+of about -300 uV at ss_cold is not understood and is listed as open.
 
 Output format
 -------------
@@ -325,25 +384,38 @@ the second is the header ``corner,input_v,reading_v``, and every further
 line holds one point, the differential input and the reading in volts. A
 file that departs from this form stops the plots.
 
-The committed spectrum.png is still that of the ideal loop, and
-sndr_level.png and transfer.png have not been drawn, because no run has yet
-printed the model bench's figures as rows of values.csv.
+The curves below were drawn with ``python3 -m phasedchop.plots`` from the
+CI run of commit 3552ab7 and the sweep of commit 60358d2. The model's
+transfer leaves out the 1 kΩ source, which the transistor points at
++0.5 FS include.
 
 .. figure:: spectrum.png
 
-   Output spectrum of the error model's ideal loop, 1 kHz at -3 dBFS,
-   2\ :sup:`15` samples with a Hann window.
+   Output spectrum of the error model at ff_hot with every error of that
+   corner, 1 kHz at -3 dBFS, 2\ :sup:`15` samples with a Hann window (CI
+   run of commit 3552ab7).
+
+.. figure:: sndr_level.png
+
+   SNDR in 20 kHz against input level, error model at ff_hot (CI run of
+   commit 3552ab7).
+
+.. figure:: transfer.png
+
+   DC reading less input, noiseless error model at ff_hot over 16384
+   clocks, with the transistor points of ``make dcsweep`` (commit
+   60358d2) at each corner.
 
 .. figure:: reading.png
 
    Reading error of the whole circuit on transistors with the drawn core,
    zero mode at tt, +0.3 FS at each corner and 0.7 FS at -40 and 125 C at
-   each corner (CI run of commit d1b07b1).
+   each corner (CI run of commit 3552ab7).
 
 .. figure:: offset.png
 
    Offset of the first-integrator core over 20 mismatch samples at each
-   corner, extracted core (CI run of commit d1b07b1).
+   corner, extracted core (CI run of commit 3552ab7).
 
 .. figure:: integ1_core.png
 
