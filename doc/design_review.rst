@@ -264,8 +264,8 @@ Each row gives the failing case and what covers it now.
        chopper-edge loss (M5). SNDR is the mean noise power over 32
        records. OTA1's gm was not doubled, because the drawn core was
        kept.
-     - Row ``sndr``: 75.06, 74.36 and 74.37 dB at tt, ss_cold and
-       ff_hot (model bench, commit 51a2695). Sets of 32 records read
+     - Row ``sndr``: 75.13, 74.54 and 74.44 dB at tt, ss_cold and
+       ff_hot (CI run of commit 3552ab7). Sets of 32 records read
        within 0.26 dB of each other (design notes, "Steady SNDR").
    * - M3
      - The model bench left the comparator offset and dead zone, the
@@ -282,8 +282,9 @@ Each row gives the failing case and what covers it now.
      - serious
      - The retimer's slave nodes are both written from the master
        through their own buffer chains, so q and qb switch together.
-     - Own row ``dac_skew`` (at most 3 ps, 20 samples, three corners);
-       the model takes the nominal skew.
+     - Own row ``dac_skew`` (at most 3 ps, 20 samples, three corners):
+       worst 1.81, 3.82 and 1.95 ps, so two ss_cold samples stay open.
+       The model takes the nominal skew.
    * - M5
      - The charge lost at each chopper edge follows the bit, because the
        bit pattern near zero locks to the chopper edges. A transient of
@@ -291,7 +292,8 @@ Each row gives the failing case and what covers it now.
        the row's formula, because the formula took OTA1's unity
        crossing in place of its one-pole gain-bandwidth.
      - serious
-     - C1 at 9.78 pF cuts the loss as 1/C1 to 0.077, 0.057 and 0.114 %.
+     - C1 at 9.78 pF cuts the loss as 1/C1 to 0.081, 0.063 and 0.116 %
+       (CI run of commit 3552ab7).
        A circuit whose lost charge does not follow the bit was not found
        (design notes).
      - Own row ``charge_loss`` on the transient figure, and the model
@@ -305,8 +307,11 @@ Each row gives the failing case and what covers it now.
        error, no noise, 16384 clocks), ``make dcsweep`` on transistors
        over 2048 clocks after 256 of settling, and the zero bench's mean
        of six readings.
-     - Rows ``model_offset`` and ``offset_zero_mode``; the sweep's
-       results in the datasheet and the design notes.
+     - Rows ``model_offset`` (54.2, 34.1 and 60.4 uV) and
+       ``offset_zero_mode`` (73.2 uV), CI run of commit 3552ab7. The
+       sweep read small inputs within 20 uV at tt, about +60 uV off at
+       ff_hot and -220 to -415 uV off at ss_cold, which stays open
+       (``whole_offset_ss_cold``).
    * - M7
      - A DC-transfer check over ±0.9 FS at 2 uV + 0.01 % over 2048
        cycles can neither be met nor tested.
