@@ -21,13 +21,17 @@ PERIOD = 1.0 / 3.072e6
 HALFSCALE_CLOCKS = 4096
 
 
-def reading(args):
+def run_inputs(args):
+    """VDD, VREF and the waveform's path of the run that signoff started, or of the arguments."""
     vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd or 0) or 0)
     vref = float(os.environ.get("SIGNOFF_VREF", args.vref or 0) or 0)
     if vdd <= 0 or vref <= 0:
         raise BitstreamError("VDD and VREF are not known (SIGNOFF_VDD, SIGNOFF_VREF)")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, args.waveform)
+    return vdd, vref, os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.waveform)
+
+
+def reading(args):
+    vdd, vref, path = run_inputs(args)
     start = args.first_edge + args.sample_after
     bits = read_bits(path, start, PERIOD, args.cycles, vdd)
     density = sinc2_mean(bits)
@@ -53,11 +57,7 @@ def mean_reading(bits, count, spacing):
 
 def zero_figures(args):
     """Zero-mode offset, the mean of consecutive readings, printed with each reading."""
-    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd or 0) or 0)
-    vref = float(os.environ.get("SIGNOFF_VREF", args.vref or 0) or 0)
-    if vdd <= 0 or vref <= 0:
-        raise BitstreamError("VDD and VREF are not known (SIGNOFF_VDD, SIGNOFF_VREF)")
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.waveform)
+    vdd, vref, path = run_inputs(args)
     bits = read_bits(path, args.first_edge + args.sample_after, PERIOD, args.cycles, vdd)
     density, readings, first = mean_reading(bits, args.readings, args.spacing)
     volts = [density_to_volts(value, vref) * 1e6 for value in readings]
@@ -120,11 +120,7 @@ def node_drift(path, first_edge, span_start, span):
 
 def sweep(args):
     """Long-window reading after settling, its two halves and consecutive 256-cycle readings, in uV."""
-    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd or 0) or 0)
-    vref = float(os.environ.get("SIGNOFF_VREF", args.vref or 0) or 0)
-    if vdd <= 0 or vref <= 0:
-        raise BitstreamError("VDD and VREF are not known (SIGNOFF_VDD, SIGNOFF_VREF)")
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.waveform)
+    vdd, vref, path = run_inputs(args)
     start = args.first_edge + args.sample_after
     cycles = args.cycles or whole_cycles(path, args.first_edge, args.sample_after)
     bits = read_bits(path, start, PERIOD, cycles, vdd)
