@@ -105,9 +105,11 @@ finely where the retimer clock rises (see the design notes).
 ## CPU time
 
 The CI run of commit 3552ab7 took 28.3 min of wall time on 8 cores and
-160.2 min of user CPU (of `bash .ci/run`, apt and pip installs included).
-One whole-circuit run of `make dcsweep` shared the cores for its first
-15 minutes. The clean-clone runs of the previous release took 182 to
+160.2 min of user CPU (of `bash .ci/run`, apt and pip installs included),
+with one whole-circuit run of `make dcsweep` and other simulations beside
+it. A second clean-clone run, of commit 11a68ab (the readout's post script
+tidied, the same figures in every row), ran alone and took 15.6 min and
+79.5 CPU-min. The clean-clone runs of the previous release took 182 to
 247 CPU-min, and the CPU time of this machine varies by a third from run
 to run. The table gives each bench's run time, summed over its runs from
 the run folders' file times, with one ngspice thread a run. Up to 14
@@ -131,8 +133,9 @@ simulations at once, so its CPU time is about three times its row.
 | dac | 20 | 1.2 |
 | counter_sim, ota1_loop, ota2_loop | 7 | 0.3 |
 
-The total is over the aim of 150 CPU-min. On a 2-core machine the run
-would take about 80 to 125 min against the 120-minute limit.
+The run that had the machine to itself stayed well under the aim of
+150 CPU-min, about 40 to 60 min on a 2-core machine against its 120-minute
+limit. The table's minutes come from the loaded run.
 
 ## Drawn core
 
