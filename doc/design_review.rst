@@ -220,9 +220,10 @@ were made. Each row gives the failing case and what covers it now.
        sampling clock low. The README records the CPU time of each bench.
      - The clean-clone CI runs of commits d1b07b1 and 58e038e took 182.2
        and 246.7 CPU-min with the agreement bench, the model and the
-       counter flow, about 90 to 125 min on a 2-core machine. That is
-       over the 150 CPU-min aim, so the item stands open in the pending
-       list (``ci_cpu``).
+       counter flow. The run of commit 11a68ab, alone on the machine,
+       took 79.5 CPU-min (15.6 min on 8 cores), under the 150 CPU-min
+       aim, and one of commit 3552ab7 with other simulations beside it
+       took 160.2 CPU-min.
 
 Review of the model landing
 ---------------------------
