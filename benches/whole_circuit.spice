@@ -13,13 +13,31 @@
 .param tstart = {tramp + 1u}
 .param tstop = {tstart + cycles*period}
 
-* The retimer clock rises off an RC ramp, and no source marks that edge, so
-* at a loose tolerance the simulator steps across it and the dac edges land
-* up to 2.5 ns off. vguide, loaded by its resistor alone, puts a breakpoint
-* every 1 ns from 12.5 to 18.5 ns after each rising clk edge, where the
-* retimer clock and the dac edges fall at every sign-off corner. With it,
-* trtol = 3 reads within a few steps of trtol = 0.5 (design notes).
-vguide guide 0 pwl(0 0 12.5n 0 13.5n 1 14.5n 0 15.5n 1 16.5n 0 17.5n 1 18.5n 0 {period} 0) r=0 td={tstart}
+* A trapezoidal step much longer than a latch's time constant damps its
+* regeneration, so a comparator or retimer decision seems to hang and its
+* dac edge lands nanoseconds late in the simulation only. vguide, loaded by
+* its resistor alone, puts a breakpoint every 0.5 ns from each rising clk
+* edge to 60 ns after it. The comparator starts deciding at the edge, the
+* retimer clock rises 9.4 to 26.4 ns after it over the supply and
+* temperature crossings, and its master resolves within a few ns of that.
+* A decision still running after the retimer clock cannot reach the bit,
+* because the retimer reads the undecided latch as a one.
+vguide guide 0 pwl(0 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1
++ 4n 0 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1
++ 8n 0 8.5n 1 9n 0 9.5n 1 10n 0 10.5n 1 11n 0 11.5n 1
++ 12n 0 12.5n 1 13n 0 13.5n 1 14n 0 14.5n 1 15n 0 15.5n 1
++ 16n 0 16.5n 1 17n 0 17.5n 1 18n 0 18.5n 1 19n 0 19.5n 1
++ 20n 0 20.5n 1 21n 0 21.5n 1 22n 0 22.5n 1 23n 0 23.5n 1
++ 24n 0 24.5n 1 25n 0 25.5n 1 26n 0 26.5n 1 27n 0 27.5n 1
++ 28n 0 28.5n 1 29n 0 29.5n 1 30n 0 30.5n 1 31n 0 31.5n 1
++ 32n 0 32.5n 1 33n 0 33.5n 1 34n 0 34.5n 1 35n 0 35.5n 1
++ 36n 0 36.5n 1 37n 0 37.5n 1 38n 0 38.5n 1 39n 0 39.5n 1
++ 40n 0 40.5n 1 41n 0 41.5n 1 42n 0 42.5n 1 43n 0 43.5n 1
++ 44n 0 44.5n 1 45n 0 45.5n 1 46n 0 46.5n 1 47n 0 47.5n 1
++ 48n 0 48.5n 1 49n 0 49.5n 1 50n 0 50.5n 1 51n 0 51.5n 1
++ 52n 0 52.5n 1 53n 0 53.5n 1 54n 0 54.5n 1 55n 0 55.5n 1
++ 56n 0 56.5n 1 57n 0 57.5n 1 58n 0 58.5n 1 59n 0 59.5n 1
++ 60n 0 {period} 0) r=0 td={tstart}
 rguide guide 0 1k
 
 * supplies ramp from zero
