@@ -74,10 +74,11 @@ JOBS ?= 4
 montecarlo: deps extract
 	signoff sim signoff/phasedchop.toml zero --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/montecarlo
 
-# whole circuit in normal mode at 0, +100 uV, -100 uV and +0.5 full scale, outside CI
-# Each run settles 256 cycles after the supply ramp and reads the next 2048.
-# A run took 20 to 40 min with four at a time; a short check is CYCLES=768 INPUTS=0 CORNERS=tt.
-INPUTS ?= 0,1.1111e-4,-1.1111e-4,0.5
+# whole circuit in normal mode at 0, -30, +30, +100, -100 and +300 uV and +0.5 full scale, outside CI
+# Each run settles 256 cycles after the supply ramp and reads the next 2048, with
+# the charge balance of integrator 1 over the same window.
+# A run took 20 to 40 min with four at a time; a short check is CYCLES=1280 INPUTS=0 CORNERS=tt SWEEP_JOBS=1.
+INPUTS ?= 0,-3.3333e-5,3.3333e-5,1.1111e-4,-1.1111e-4,3.3333e-4,0.5
 CORNERS ?= tt,ss_cold,ff_hot
 CYCLES ?= 2304
 SWEEP_JOBS ?= 2

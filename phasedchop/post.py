@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from . import balance
 from .readout import (
     STEP,
     WINDOW,
@@ -56,10 +57,12 @@ def mean_reading(bits, count, spacing):
 
 
 def zero_figures(args):
-    """Zero-mode offset, the mean of consecutive readings, printed with each reading."""
+    """Zero-mode offset, the mean of consecutive readings, with the long reading after settling and its balance."""
     vdd, vref, path = run_inputs(args)
     bits = read_bits(path, args.first_edge + args.sample_after, PERIOD, args.cycles, vdd)
     density, readings, first = mean_reading(bits, args.readings, args.spacing)
+    if first <= args.settle:
+        raise BitstreamError(f"the first reading opens at bit {first}, before the {args.settle} bits of settling end")
     volts = [density_to_volts(value, vref) * 1e6 for value in readings]
     mean = density_to_volts(density, vref) * 1e6
     lines = [
@@ -70,6 +73,45 @@ def zero_figures(args):
         f"window_start_us = {(args.first_edge + first * PERIOD) * 1e6:.2f}",
     ]
     lines += [f"reading_{index + 1}_uv = {value:.1f}" for index, value in enumerate(volts)]
+
+    span = long_window(args.cycles, args.settle)
+    long = density_to_volts(sinc2_mean(bits[-span:], span // 2), vref)
+    lines += [
+        f"long_cycles = {span}",
+        f"long_reading_uv = {long * 1e6:.1f}",
+        f"long_offset_uv = {abs(long) * 1e6:.1f}",
+        f"long_step_uv = {2 * vref / (span // 2) ** 2 * 1e6:.2f}",
+    ]
+    lines += settling(bits, long, vref, args.first_edge - args.ramp, args.settle)
+    if args.balance:
+        terms = balance.run_balance(
+            os.environ.get("SIGNOFF_DIR", "."), args.balance, args.rc, bits, args.first_edge, PERIOD,
+            len(bits) - span, span, vref, 0.0,
+        )
+        lines += balance.figures(terms)
+    return lines
+
+
+def long_window(cycles, settle):
+    """Cycles after settling, in whole quarters so that each half is two equal boxcars."""
+    span = (cycles - settle) // 4 * 4
+    if span < 2 * WINDOW:
+        raise BitstreamError(f"{cycles} cycles leave {cycles - settle} after settling, {2 * WINDOW} needed")
+    return span
+
+
+def settling(bits, long, vref, first_edge_after_ramp, start, spacing=16):
+    """Time after the supply ramp from which every reading, one each spacing bits from start, stays within a step of long."""
+    ends = list(range(max(start, WINDOW), len(bits) + 1, spacing))
+    readings = np.array([density_to_volts(mean, vref) for mean in window_means(bits, ends)])
+    outside = np.abs(readings - long) > 2 * vref * STEP * (1 + 1e-9)
+    inside = len(ends) - (int(np.flatnonzero(outside)[-1]) + 1 if outside.any() else 0)
+    lines = [f"settled_readings = {inside}", f"settling_readings = {len(ends)}"]
+    if inside:
+        end = ends[len(ends) - inside]
+        lines.append(f"settling_us = {(first_edge_after_ramp + end * PERIOD) * 1e6:.2f}")
+    else:
+        print("phasedchop.post: the last reading lies more than a step from the long reading, so no settling time", file=sys.stderr)
     return lines
 
 
@@ -125,10 +167,7 @@ def sweep(args):
     cycles = args.cycles or whole_cycles(path, args.first_edge, args.sample_after)
     bits = read_bits(path, start, PERIOD, cycles, vdd)
 
-    # the long window holds whole quarters, so each half is two equal boxcars
-    span = (cycles - args.settle) // 4 * 4
-    if span < 2 * WINDOW:
-        raise BitstreamError(f"{cycles} cycles leave {cycles - args.settle} after settling, {2 * WINDOW} needed")
+    span = long_window(cycles, args.settle)
     long = bits[-span:]
     figures = {
         "cycles": cycles,
@@ -155,6 +194,16 @@ def sweep(args):
     if args.nodes:
         nodes = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.nodes)
         figures.update(node_drift(nodes, args.first_edge, cycles - span, span))
+    if args.balance:
+        if "input_uv" not in figures:
+            raise BitstreamError("the balance needs the input (SIGNOFF_UIN or --input)")
+        terms = balance.run_balance(
+            os.environ.get("SIGNOFF_DIR", "."), args.balance, args.rc, bits, args.first_edge, PERIOD,
+            cycles - span, span, vref, figures["input_uv"] * 1e-6,
+        )
+        for line in balance.figures(terms):
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
     return figures
 
 
@@ -163,9 +212,12 @@ def main(argv=None):
     parser.add_argument("figure", choices=["error", "offset", "halfscale", "zero", "sweep"])
     parser.add_argument("--input", type=float, help="DC input as a fraction of full scale")
     parser.add_argument("--cycles", type=int, help="clock cycles in the run; a sweep takes all that the waveform covers")
-    parser.add_argument("--settle", type=int, default=256, help="cycles left out of a sweep's long window")
+    parser.add_argument("--settle", type=int, default=256, help="cycles left out of the long window")
     parser.add_argument("--chopper-cycles", type=int, default=8, help="clock cycles between chopper edges")
     parser.add_argument("--nodes", help="a sweep's slow nodes as written by wrdata, for their drift over the long window")
+    parser.add_argument("--balance", help="the summing-node vectors on the simulator's timepoints, for the charge balance of the long window")
+    parser.add_argument("--rc", default="integ1_rc.txt", help="R1, R1t and C1 at the corner, as the deck wrote them")
+    parser.add_argument("--ramp", type=float, default=0.0, help="zero: end of the supply ramp (s), for the settling time")
     parser.add_argument("--first-edge", type=float, required=True, help="time of the first rising CLK edge (s)")
     parser.add_argument("--sample-after", type=float, default=160e-9, help="sampling instant after each edge (s)")
     parser.add_argument("--waveform", default="dout.txt")

@@ -57,23 +57,65 @@ def test_zero_prints_signed_mean_and_readings(tmp_path, monkeypatch, capsys):
     # 33 ones in 64 bits reads (2 33 / 64 - 1) 0.9 V = +28.125 mV in every window
     period = np.zeros(64, dtype=int)
     period[:33] = 1
-    bits = np.tile(period, 10)
+    bits = np.tile(period, 20)
     status, figures, _ = run_post(tmp_path, monkeypatch, capsys, bits, ["zero", "--readings", "3"])
     assert status == 0
     assert float(figures["mean_reading_uv"]) == pytest.approx(28125.0)
     assert float(figures["offset_uv"]) == pytest.approx(28125.0)
     assert float(figures["spread_uv"]) == 0.0
-    assert int(figures["first_bit"]) == 640 - 512 + 1
+    assert int(figures["first_bit"]) == 1280 - 512 + 1
+    assert float(figures["long_reading_uv"]) == pytest.approx(28125.0)
+    assert float(figures["long_offset_uv"]) == pytest.approx(28125.0)
     assert [float(figures[f"reading_{index}_uv"]) for index in (1, 2, 3)] == [28125.0] * 3
 
 
 def test_zero_reads_a_negative_offset_negative(tmp_path, monkeypatch, capsys):
     period = np.zeros(64, dtype=int)
     period[:31] = 1
-    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, np.tile(period, 10), ["zero", "--readings", "2"])
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, np.tile(period, 20), ["zero", "--readings", "2"])
     assert status == 0
     assert float(figures["mean_reading_uv"]) == pytest.approx(-28125.0)
     assert float(figures["offset_uv"]) == pytest.approx(28125.0)
+    assert float(figures["long_reading_uv"]) == pytest.approx(-28125.0)
+    assert float(figures["long_offset_uv"]) == pytest.approx(28125.0)
+
+
+def test_zero_reading_before_settling_fails(tmp_path, monkeypatch, capsys):
+    bits = np.tile([1, 0], 640)
+    status, _, error = run_post(tmp_path, monkeypatch, capsys, bits, ["zero", "--readings", "9"])
+    assert status == 1
+    assert "before the 256 bits of settling end" in error
+
+
+def test_long_reading_is_sinc2_over_the_bits_after_settling(tmp_path, monkeypatch, capsys):
+    # ones before clock 256 and a steady 3 in 4 after it: only the steady part is read
+    bits = np.concatenate([np.ones(256, dtype=int), np.tile([1, 1, 1, 0], 256)])
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, bits, ["zero", "--readings", "2"])
+    assert status == 0
+    assert int(figures["long_cycles"]) == 1024
+    assert float(figures["long_reading_uv"]) == pytest.approx(450000.0)
+    assert float(figures["long_step_uv"]) == pytest.approx(6.87, abs=0.01)
+
+
+@pytest.mark.parametrize("upset", [304, 608])
+def test_settling_time_is_the_end_of_the_first_window_clear_of_an_upset(upset):
+    # ones up to bit upset, then 1 0: the window ending 16 bits earlier holds 16 of those ones
+    bits = np.tile([1, 0], 640)
+    bits[:upset] = 1
+    lines = post.settling(bits, 0.0, 0.9, 1e-6, 256)
+    figures = dict(line.split(" = ") for line in lines)
+    assert int(figures["settling_readings"]) == (1280 - 256) // 16 + 1
+    assert int(figures["settled_readings"]) == (1280 - upset - 256) // 16 + 1
+    assert float(figures["settling_us"]) == pytest.approx(1.0 + (upset + 256) * post.PERIOD * 1e6, abs=0.05)
+
+
+def test_settling_without_a_settled_last_reading_gives_no_time(capsys):
+    bits = np.tile([1, 0], 640)
+    lines = post.settling(bits, 500e-6, 0.9, 1e-6, 256)
+    figures = dict(line.split(" = ") for line in lines)
+    assert figures["settled_readings"] == "0"
+    assert "settling_us" not in figures
+    assert "no settling time" in capsys.readouterr().err
 
 
 def test_zero_fails_on_a_short_run(tmp_path, monkeypatch, capsys):

@@ -1,0 +1,221 @@
+import numpy as np
+import pytest
+
+from phasedchop import balance, post
+from phasedchop.balance import BalanceError
+from test_readout import CASES, first_order_bits, logic_waveform, write_waveform
+
+PERIOD = 1 / 3.072e6
+FIRST_EDGE = 10e-9
+DELAY = 15e-9
+EDGE = 100e-12
+VREF = 0.9
+R1 = 400e3
+C1 = 9.78e-12
+
+
+def synthetic(bits, late_rising=0.0, late_falling=0.0, source=0.0, summing=0.0, core=0.0, c1_start=0.0):
+    """Summing-node vectors of an integrator that obeys the charge balance exactly.
+
+    A one drives the differential DAC output to -VREF after DELAY, edges that
+    rise or fall come late by their own time, and core is the term that the
+    charge taken by the core adds to the reading (-R1 times its current).
+    """
+    time, dac = [0.0], [-VREF * (2 * bits[0] - 1)]
+    for index, bit in enumerate(bits):
+        edge = FIRST_EDGE + index * PERIOD
+        level = -VREF * (2 * bit - 1)
+        late = 0.0
+        if index and bit != bits[index - 1]:
+            late = late_rising if bit == 0 else late_falling
+        change = edge + DELAY + late
+        time += [edge, change - EDGE / 2, change + EDGE / 2, edge + PERIOD / 2]
+        dac += [dac[-1], dac[-1], level, level]
+    time.append(FIRST_EDGE + len(bits) * PERIOD + PERIOD / 4)
+    dac.append(dac[-1])
+    time, dac = np.array(time), np.array(dac)
+
+    # C1's voltage, X1 side less summing side, from the balance with the trapezoidal rule
+    slope = -(source + dac - 2 * summing + core) / (R1 * C1)
+    c1 = c1_start + np.concatenate(([0.0], np.cumsum(np.diff(time) * (slope[1:] + slope[:-1]) / 2)))
+    vectors = {
+        "input_diff": np.full_like(time, source),
+        "dac_diff": dac,
+        "sum_diff": np.full_like(time, summing),
+        "c1_diff": c1,
+    }
+    return time, vectors
+
+
+def write_run(folder, bits, names=("input_diff", "dac_diff", "sum_diff", "c1_diff"), **levels):
+    time, vectors = synthetic(bits, **levels)
+    columns = [time] + [vectors[name] for name in names if name in vectors]
+    header = " time " + " ".join(name for name in names if name in vectors)
+    np.savetxt(folder / "balance.txt", np.column_stack(columns), fmt="%.15e", header=header, comments="")
+    (folder / "integ1_rc.txt").write_text(f"r1_ohm = {R1}\nr1t_ohm = {R1 * 0.9935}\nc1_f = {C1}\n")
+    write_waveform(folder / "dout.txt", *logic_waveform(bits, 1.8, first_edge=FIRST_EDGE))
+
+
+def terms_of(bits, first, count, ideal_input=0.0, **levels):
+    time, vectors = synthetic(bits, **levels)
+    return balance.balance(time, vectors, bits, FIRST_EDGE, PERIOD, first, count, VREF, R1 * C1, ideal_input)
+
+
+def window_bits(count=1280):
+    """A zero-input pattern with runs, whose window of the last 1024 bits starts and ends without an edge."""
+    bits = first_order_bits(0.013, count)
+    bits[255] = bits[256]
+    bits[-1] = bits[-2]
+    return bits
+
+
+def rising_edges(bits, first, count):
+    part = bits[first - 1:first + count]
+    return int(np.sum((part[:-1] == 1) & (part[1:] == 0)))
+
+
+@pytest.mark.parametrize("sense, sign", [("late_rising", -1), ("late_falling", +1)])
+def test_late_edges_of_one_sense_give_their_charge(sense, sign):
+    # each late edge holds the old level for 40 ps, 2 VREF 40 ps of charge against the ideal
+    bits = window_bits()
+    terms = terms_of(bits, 256, 1024, **{sense: 40e-12})
+    edges = rising_edges(bits, 256, 1024)
+    expected = sign * 2 * VREF * 40e-12 * edges / (1024 * PERIOD)
+    assert abs(expected) > 10e-6
+    assert terms["dac"] == pytest.approx(expected, rel=1e-6, abs=1e-9)
+    assert terms["dac_skew"] == pytest.approx(-sign * 40e-12, abs=1e-15)
+    assert terms["core"] == pytest.approx(0.0, abs=0.05e-6)
+
+
+def test_common_delay_gives_no_dac_term():
+    bits = window_bits()
+    terms = terms_of(bits, 256, 1024, late_rising=2e-9, late_falling=2e-9)
+    assert terms["dac"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["dac_delay"] == pytest.approx(DELAY + 2e-9, abs=1e-14)
+
+
+def test_virtual_ground_offset_counts_twice():
+    bits = window_bits()
+    terms = terms_of(bits, 256, 1024, summing=37e-6)
+    assert terms["virtual_ground"] == pytest.approx(-74e-6, abs=1e-11)
+    assert terms["dac"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["core"] == pytest.approx(0.0, abs=0.05e-6)
+
+
+def test_c1_change_takes_up_the_flat_window_error():
+    # 513 ones in 1024 bits read 2 VREF / 1024 high over a flat window, and C1 holds the difference
+    bits = np.tile([1, 0], 640)
+    bits[701] = 1
+    terms = terms_of(bits, 256, 1024)
+    assert terms["flat_error"] == pytest.approx(2 * VREF / 1024, rel=1e-9)
+    assert terms["c1_change"] == pytest.approx(2 * VREF / 1024, abs=0.2e-6)
+    assert terms["net"] == pytest.approx(0.0, abs=0.2e-6)
+
+
+def test_c1_state_change_is_read_at_the_corner_r1_c1():
+    # a steady pattern leaves C1 where it was whatever its start, and a core
+    # charge of -20 uV then ramps C1 by 20 uV T / (R1 C1)
+    bits = np.tile([1, 0], 640)
+    steady = terms_of(bits, 256, 1024)
+    moved = terms_of(bits, 256, 1024, c1_start=0.25)
+    ramp = terms_of(bits, 256, 1024, core=-20e-6)
+    assert moved["c1_change"] == pytest.approx(steady["c1_change"], abs=1e-12)
+    assert steady["c1_change"] == pytest.approx(0.0, abs=0.2e-6)
+    assert ramp["c1_change"] - steady["c1_change"] == pytest.approx(20e-6, rel=1e-6)
+    assert ramp["core"] == pytest.approx(-20e-6, abs=0.2e-6)
+    assert ramp["net"] == pytest.approx(steady["net"] - 20e-6, abs=1e-12)
+
+
+def test_core_charge_and_input_path_come_back():
+    bits = window_bits()
+    terms = terms_of(bits, 256, 1024, ideal_input=100e-6, source=99.5e-6, core=-23e-6)
+    assert terms["input_path"] == pytest.approx(-0.5e-6, abs=1e-12)
+    assert terms["core"] == pytest.approx(-23e-6, abs=0.05e-6)
+    assert terms["net"] == pytest.approx(terms["flat_error"] - terms["c1_change"], abs=1e-12)
+
+
+def test_ladder_path_is_referred_to_r1():
+    bits = window_bits()
+    time, vectors = synthetic(bits, source=10e-6, summing=5e-6)
+    vectors["ladder_diff"] = vectors.pop("input_diff")
+    terms = balance.balance(time, vectors, bits, FIRST_EDGE, PERIOD, 256, 1024, VREF, R1 * C1, 0.0, 1.01)
+    assert terms["input_path"] == pytest.approx(1.01 * 10e-6 - 0.01 * 5e-6, abs=1e-12)
+
+
+def test_swapped_dac_sense_fails():
+    bits = window_bits()
+    time, vectors = synthetic(bits)
+    vectors["dac_diff"] = -vectors["dac_diff"]
+    with pytest.raises(BalanceError, match="does not (rise|fall)"):
+        balance.balance(time, vectors, bits, FIRST_EDGE, PERIOD, 256, 1024, VREF, R1 * C1, 0.0)
+
+
+def test_zero_post_prints_the_balance_beside_the_long_reading(tmp_path, monkeypatch, capsys):
+    bits = window_bits()
+    write_run(tmp_path, bits, summing=20e-6, core=-30e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    status = post.main(["zero", "--readings", "6", "--cycles", "1280", "--first-edge", str(FIRST_EDGE),
+                        "--balance", "balance.txt"])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(figures["virtual_ground_uv"]) == pytest.approx(-40.0, abs=0.01)
+    assert float(figures["core_uv"]) == pytest.approx(-30.0, abs=0.05)
+    assert float(figures["r1c1_ns"]) == pytest.approx(R1 * C1 * 1e9)
+    assert int(figures["long_cycles"]) == 1024
+    assert float(figures["long_step_uv"]) == pytest.approx(2 * VREF / 512**2 * 1e6, abs=0.01)
+    assert int(figures["first_bit"]) == 385
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(BalanceError, match="missing"):
+        balance.read_vectors(tmp_path / "balance.txt")
+
+
+def test_missing_rc_file_fails(tmp_path):
+    bits = window_bits()
+    write_run(tmp_path, bits)
+    (tmp_path / "integ1_rc.txt").unlink()
+    with pytest.raises(BalanceError, match="missing"):
+        balance.run_balance(tmp_path, "balance.txt", "integ1_rc.txt", bits, FIRST_EDGE, PERIOD, 256, 1024, VREF, 0.0)
+
+
+def test_short_waveform_fails(tmp_path):
+    bits = window_bits()
+    write_run(tmp_path, bits[:1200])
+    with pytest.raises(BalanceError, match="runs past"):
+        balance.run_balance(tmp_path, "balance.txt", "integ1_rc.txt", bits, FIRST_EDGE, PERIOD, 256, 1024, VREF, 0.0)
+
+
+def test_missing_column_fails(tmp_path):
+    bits = window_bits()
+    write_run(tmp_path, bits, names=("input_diff", "dac_diff", "sum_diff"))
+    with pytest.raises(BalanceError, match="no c1_diff column"):
+        balance.run_balance(tmp_path, "balance.txt", "integ1_rc.txt", bits, FIRST_EDGE, PERIOD, 256, 1024, VREF, 0.0)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(BalanceError, match="not a table of numbers"):
+        balance.read_vectors(CASES / "garbled_balance.txt")
+
+
+def test_headless_waveform_fails(tmp_path):
+    np.savetxt(tmp_path / "balance.txt", np.ones((4, 5)))
+    with pytest.raises(BalanceError, match="no time column"):
+        balance.read_vectors(tmp_path / "balance.txt")
+
+
+def test_backward_time_fails(tmp_path):
+    (tmp_path / "balance.txt").write_text(" time dac_diff\n0 1\n2e-9 1\n1e-9 1\n")
+    with pytest.raises(BalanceError, match="backwards at row 4"):
+        balance.read_vectors(tmp_path / "balance.txt")
+
+
+@pytest.mark.parametrize("text", ["r1_ohm = 4e5\nc1_f = 9.78e-12\n", "r1_ohm = 4e5\nr1t_ohm = 4e5\nc1_f = -1\n",
+                                  "r1_ohm = 4e5\nr1t_ohm = four\nc1_f = 1e-11\n"])
+def test_garbled_rc_file_fails(tmp_path, text):
+    (tmp_path / "integ1_rc.txt").write_text(text)
+    with pytest.raises(BalanceError):
+        balance.read_rc(tmp_path / "integ1_rc.txt")
