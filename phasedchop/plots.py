@@ -163,21 +163,22 @@ def corner_errors(figures, corner):
 def read_dcsweep(path):
     """Transistor DC points, by corner, from a `make dcsweep` results file.
 
-    The first line is a comment naming the generator and its run, the second the
-    header corner,input_v,reading_v, and every further line one point with the
-    differential input and the reading in volts.
+    The first line is a comment naming the generator and its run, the second a
+    header that starts corner,input_v,reading_v, and every further line one point
+    with the differential input and the reading in volts, then any further columns.
     """
     with open(path) as handle:
         lines = [line.strip() for line in handle if line.strip()]
     if len(lines) < 3 or not lines[0].startswith("#"):
         raise ValuesError(f"{path}: needs a comment naming its run, a header and at least one point")
-    if lines[1].replace(" ", "") != "corner,input_v,reading_v":
-        raise ValuesError(f"{path}: header {lines[1]!r} is not corner,input_v,reading_v")
+    header = lines[1].replace(" ", "").split(",")
+    if header[:3] != ["corner", "input_v", "reading_v"]:
+        raise ValuesError(f"{path}: header {lines[1]!r} does not start corner,input_v,reading_v")
     points = {}
     for number, line in enumerate(lines[2:], 3):
         fields = [field.strip() for field in line.split(",")]
-        if len(fields) != 3:
-            raise ValuesError(f"{path}:{number}: expected three fields")
+        if len(fields) != len(header):
+            raise ValuesError(f"{path}:{number}: expected {len(header)} fields")
         try:
             level, reading = float(fields[1]), float(fields[2])
         except ValueError:

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+TERMS = ("input_path", "dac", "virtual_ground", "core", "net", "c1_change")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -22,7 +23,7 @@ def corner_of(folder):
 
 
 def collect(folder):
-    """(corner, input in V, reading in V) of every run of the sweep, in folder order."""
+    """(corner, input, reading, then the balance terms of TERMS) of every run of the sweep, in V, in folder order."""
     runs = sorted(path for path in Path(folder).iterdir() if path.is_dir())
     if not runs:
         raise SweepError(f"{folder}: no run folder")
@@ -39,15 +40,18 @@ def collect(folder):
                     figures[match.group(1)] = float(match.group(2))
                 except ValueError:
                     raise SweepError(f"{log}: {match.group(1)} reads {match.group(2)!r}") from None
-        if "input_uv" not in figures or "reading_uv" not in figures:
-            raise SweepError(f"{log}: no input_uv and reading_uv")
-        points.append((corner_of(run), figures["input_uv"] * 1e-6, figures["reading_uv"] * 1e-6))
+        names = ["input_uv", "reading_uv"] + [f"{name}_uv" for name in TERMS]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise SweepError(f"{log}: no {', '.join(missing)}")
+        points.append((corner_of(run),) + tuple(figures[name] * 1e-6 for name in names))
     return points
 
 
 def write(points, path, source):
-    lines = [f"# written by phasedchop.sweep from {source}", "corner,input_v,reading_v"]
-    lines += [f"{corner},{level:.9g},{reading:.9g}" for corner, level, reading in points]
+    header = ",".join(["corner", "input_v", "reading_v"] + [f"{name}_v" for name in TERMS])
+    lines = [f"# written by phasedchop.sweep from {source}", header]
+    lines += [",".join([point[0]] + [f"{value:.9g}" for value in point[1:]]) for point in points]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -62,8 +66,10 @@ def main(argv=None):
         print(f"phasedchop.sweep: {error}", file=sys.stderr)
         return 1
     write(points, args.out, args.folder)
-    for corner, level, reading in points:
-        print(f"{corner:8s} {level * 1e6:12.1f} uV in {reading * 1e6:12.1f} uV read {(reading - level) * 1e6:9.1f} uV off")
+    for corner, level, reading, *terms in points:
+        net = terms[TERMS.index("net")]
+        print(f"{corner:8s} {level * 1e6:12.1f} uV in {reading * 1e6:12.1f} uV read {(reading - level) * 1e6:9.1f} uV off"
+              f" {net * 1e6:9.1f} uV net of the balance")
     return 0
 
 

@@ -69,17 +69,21 @@ def window_bits(count=1280):
     return bits
 
 
-def rising_edges(bits, first, count):
+def edges_to(bits, first, count, bit):
+    """Clocks of the window whose bit changes to bit; a change to 0 raises the DAC output."""
     part = bits[first - 1:first + count]
-    return int(np.sum((part[:-1] == 1) & (part[1:] == 0)))
+    return int(np.sum((part[:-1] != bit) & (part[1:] == bit)))
 
 
-@pytest.mark.parametrize("sense, sign", [("late_rising", -1), ("late_falling", +1)])
-def test_late_edges_of_one_sense_give_their_charge(sense, sign):
-    # each late edge holds the old level for 40 ps, 2 VREF 40 ps of charge against the ideal
+@pytest.mark.parametrize("sense, sign, bit", [("late_rising", -1, 0), ("late_falling", +1, 1)])
+def test_late_edges_of_one_sense_give_their_charge(sense, sign, bit):
+    # Each pair of edges holds the old level 40 ps longer on one of them, 2 VREF
+    # 40 ps of charge. The ideal edges sit at the median delay, so an edge
+    # that has no partner of the other sense in the window counts for nothing.
     bits = window_bits()
     terms = terms_of(bits, 256, 1024, **{sense: 40e-12})
-    edges = rising_edges(bits, 256, 1024)
+    edges = min(edges_to(bits, 256, 1024, 0), edges_to(bits, 256, 1024, 1))
+    assert edges_to(bits, 256, 1024, bit) in (edges, edges + 1)
     expected = sign * 2 * VREF * 40e-12 * edges / (1024 * PERIOD)
     assert abs(expected) > 10e-6
     assert terms["dac"] == pytest.approx(expected, rel=1e-6, abs=1e-9)
@@ -219,3 +223,35 @@ def test_garbled_rc_file_fails(tmp_path, text):
     (tmp_path / "integ1_rc.txt").write_text(text)
     with pytest.raises(BalanceError):
         balance.read_rc(tmp_path / "integ1_rc.txt")
+
+
+def test_sweep_post_prints_the_balance_beside_the_reading(tmp_path, monkeypatch, capsys):
+    # 100 uV in, 0.5 uV lost across the source, 12 uV taken by the core
+    bits = window_bits()
+    write_run(tmp_path, bits, source=99.5e-6, core=-12e-6, late_falling=20e-12)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    monkeypatch.delenv("SIGNOFF_UIN", raising=False)
+    status = post.main(["sweep", "--first-edge", str(FIRST_EDGE), "--input", str(100e-6 / VREF), "--balance", "balance.txt"])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in output.out.splitlines())}
+    assert figures["window_cycles"] == 1024
+    assert figures["input_path_uv"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["core_uv"] == pytest.approx(-12.0, abs=0.05)
+    pairs = min(edges_to(bits, 256, 1024, 0), edges_to(bits, 256, 1024, 1))
+    assert figures["dac_uv"] == pytest.approx(2 * VREF * 20e-12 * pairs / (1024 * PERIOD) * 1e6, abs=0.01)
+    assert figures["net_uv"] == pytest.approx(figures["flat_error_uv"] - figures["c1_change_uv"], abs=0.01)
+
+
+def test_sweep_post_without_the_balance_file_fails(tmp_path, monkeypatch, capsys):
+    bits = window_bits()
+    write_run(tmp_path, bits)
+    (tmp_path / "balance.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    status = post.main(["sweep", "--first-edge", str(FIRST_EDGE), "--input", "0", "--balance", "balance.txt"])
+    assert status == 1
+    assert "balance.txt: missing" in capsys.readouterr().err

@@ -107,9 +107,9 @@ def test_dcsweep_points_by_corner(tmp_path):
     [
         ("corner,input_v,reading_v\ntt,0,0\n", "comment naming its run"),
         ("# run\ncorner,input_v,reading_v\n", "at least one point"),
-        ("# run\ncorner,reading_v,input_v\ntt,0,0\n", "is not corner,input_v,reading_v"),
+        ("# run\ncorner,reading_v,input_v\ntt,0,0\n", "does not start corner,input_v,reading_v"),
         ("# run\ncorner,input_v,reading_v\ntt,0.1,0.1x\n", "not a number"),
-        ("# run\ncorner,input_v,reading_v\ntt,0.1\n", "three fields"),
+        ("# run\ncorner,input_v,reading_v\ntt,0.1\n", "expected 3 fields"),
         ("# run\ncorner,input_v,reading_v\ntt,0.1,nan\n", "not finite"),
     ],
 )
