@@ -1455,3 +1455,152 @@ with C1 at 3.26 pF and the resonator read -0.022 %FS (-198 uV) at zero
 input at ss_cold over 256 cycles (agreement bench), so an offset of this
 order was there before C1 grew. It stands in the pending list
 (``whole_offset_ss_cold``).
+
+Charge balance of the first summing node
+----------------------------------------
+
+The zero bench and the DC sweep split the reading of their long window
+into the charges that reach the summing nodes of integrator 1
+(phasedchop/balance.py). Currents are counted into xp and xn and
+referred to the input through R1, so each term is the voltage that it
+adds to the reading. With R1 and Sm equal to RDAC, the current law at
+the two summing nodes, integrated over a window of length T and divided
+by T, gives::
+
+   mean(vin) + mean(vdac) - 2 mean(vx) = R1 C1 (vx(end) - vx1(end) - vx(start) + vx1(start)) / T + R1 icore
+
+where vin is v(inp) - v(inn), vdac is v(dacn) - v(dacp), vx is
+v(xp) - v(xn), vx1 is v(x1p) - v(x1n) and icore is the mean differential
+current into the core. A one drives vdac to -VREF, so the ideal DAC of
+the window's bits has the mean -(2d - 1)·VREF, minus the flat reading of
+the same bits. Rearranged, the flat reading less the input is the sum of
+the terms below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Term
+   * - input_path_uv
+     - mean(vin) less the input, which is the drop across the two 1 kΩ
+       source resistors. In zero and half-scale modes it is R1/R1t times
+       the mean of v(ladp) - v(ladn), less (R1/R1t - 1) times mean(vx),
+       less the mode's ideal input (0 or VREF/2).
+   * - dac_uv
+     - mean(vdac) less the mean of the ideal DAC of the same bits
+   * - virtual_ground_uv
+     - -2 mean(vx)
+   * - c1_change_uv
+     - R1 C1 times the change of C1's differential voltage (X1 side less
+       summing side) over the window, over T
+   * - core_uv
+     - minus the charge that R1 and RDAC carried and C1 did not store,
+       which is what the core took (the input chopper and the input
+       pair's gates) and what a mismatch of R1 with Sm against RDAC adds
+   * - net_uv
+     - the sum of the input path, DAC, virtual-ground and core terms
+   * - flat_error_uv
+     - the flat reading of the window's bits less the input
+
+The C1 term is the end error of the flat window. The integrator holds a
+charge at each end of the window that the loop has not yet balanced, up
+to one clock's DAC charge, and a flat window reads it in steps of
+2·VREF/T per clock. A sinc² window weighs its ends down and does not
+see it, so net_uv is the DC error that a long sinc² reading should show,
+and the two agree within the sinc² reading's own step and window scatter.
+net_uv equals flat_error_uv less c1_change_uv by construction, and the
+split among the four terms is what the waveforms add.
+
+The window holds the long reading's bits, from the DAC edge that follows
+the first of them to the one that follows the last. The ideal DAC's
+edges, and with them the window's ends, are placed at the median delay
+of the measured DAC edges after CLK, each edge read where vdac crosses
+zero. Because rising and falling edges alternate, a delay common to both
+cancels in the DAC term, and what stays is the difference between the
+edge senses and the shape of each edge. A DAC output that does not cross
+zero in the expected sense within half a clock after a changed bit fails
+the post.
+
+The decks write vin (or v(ladp) - v(ladn)), vdac, vx and C1's voltage on
+the simulator's own timepoints, with one time column, to balance.txt.
+The post integrates them with the trapezoidal rule, so a 100 ps DAC edge
+counts by its true area. A linearized grid would spread it over a 50 ns
+step. Both decks run a quarter clock past their last bit so that the
+window holds that bit's DAC level. R1, R1t and C1 come from op and ac
+runs, ahead of the transient, of copies of the drawn devices in the same
+deck (benches/integ1_rc.spice), so R1·C1 is that of the run's corner
+and temperature. At tt the copies read R1 = 399.3 kΩ, R1t = 396.7 kΩ and
+C1 = 9.758 pF, so R1·C1 = 3.896 us.
+
+tests/test_balance.py holds an integrator that obeys the balance exactly
+on a piecewise-linear grid, with known DAC edge delays for each sense, a
+known virtual-ground offset, a known input drop and a known core current,
+and checks that each comes back with its sign and size.
+
+Zero bench after settling
+-------------------------
+
+The zero bench now runs 1280 clocks after the supply ramp. Its locked
+figure is still the mean of six 256-cycle readings whose windows end 128
+clocks apart, the last at the end of the run, so the first window opens
+at clock 385, after 256 clocks of settling. The bench also reads the
+sinc² reading of the last 1024 clocks (two 512-cycle boxcars, a step of
+6.9 uV), with its charge balance, and a settling time. The settling time
+is taken from 256-cycle readings whose windows end every 16 clocks from
+clock 256. It is the end of the first window from which every later
+reading lies within one step (110 uV) of the long reading, counted from
+the end of the supply ramp. A 256-cycle reading of the idle pattern
+scatters by one to two steps, so this time shows the scatter as much as
+the power-up. The own row zero_long_offset holds the long reading to the
+offset limit at ss_cold and ff_hot.
+
+``signoff sim signoff/phasedchop.toml zero --corner tt`` on the code of
+commit 748f4ff read (818 s of user CPU beside three other workers'
+simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - offset_uv (mean of six readings)
+     - 73.2
+   * - readings (uV)
+     - -219.7, 109.9, -219.7, 0, -109.9, 0
+   * - long_reading_uv
+     - -75.5
+   * - input_path_uv
+     - -0.01
+   * - dac_uv
+     - 5.89
+   * - virtual_ground_uv
+     - -4.35
+   * - core_uv
+     - -64.99
+   * - net_uv
+     - -63.46
+   * - c1_change_uv
+     - 63.46
+   * - dac_delay_ns, dac_skew_ps
+     - 15.242, -0.53
+   * - settling_us
+     - 365.6 (the last 11 of 65 readings within a step)
+
+The short check of the sweep (``make dcsweep CYCLES=1280 INPUTS=0
+CORNERS=tt SWEEP_JOBS=1`` on the same code, 788 s of user CPU) read
+-13.7 uV over 1024 clocks after 256 in normal mode at zero input, with
+input path 0, DAC -11.3, virtual ground 3.1 and core 4.1 uV, a net of
+-4.1 uV.
+
+The net agrees with the sinc² reading within two of its steps in both
+runs, and the core term carries the zero-mode offset. It follows the
+bit at the chopper edges. Counted by hand from the two runs' DOUT over
+the same window, the clocks that hold a chopper edge read a mean bit of
+-0.84 (as ±1) in the zero run and +0.06 in the sweep run, against 0.0
+over all clocks in both. The core terms, -65 and +4 uV, come to 77 and
+66 uV per unit of that mean, close to ε·VREF/8 = 91 uV with the 0.081 %
+loss of the charge_loss row at tt. The charge that the input chopper
+takes at its edges thus accounts for most of the zero-mode offset at tt,
+and it reads as offset because the zero-input pattern locks to the
+chopper. Two runs do not make a slope, and the other corners were not
+split this way yet.

@@ -63,10 +63,10 @@ estimated wire loads), "schematic" means the schematic alone, and
 
 The stability runs judge 300 cycles that start 64 cycles after the
 supply ramp, 21.8 us after it. The loop recovered 14.1 to 15.5 us after
-the ramp (at ff_hot and 125 C the margin never fell to 0.2 V). The zero
-bench reads the mean of six 256-cycle readings whose windows end 128
-clocks apart over a 970-cycle run, which were -110, -110, 0, 0, -110 and
--110 uV. The agreement bench reads the whole circuit at -0.5, 0 and +0.5
+the ramp (at ff_hot and 125 C the margin never fell to 0.2 V). In that
+run the zero bench read the mean of six 256-cycle readings whose windows
+end 128 clocks apart over a 970-cycle run, which were -110, -110, 0, 0,
+-110 and -110 uV. The agreement bench reads the whole circuit at -0.5, 0 and +0.5
 of full scale and the model fed by the same corner's block simulations.
 
 Own rows from the same run:
@@ -85,6 +85,16 @@ Own rows from the same run:
 | comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | 2.48 | 2.71 | schematic | met |
 | OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 | schematic | met |
 | DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.42 | | | schematic | met |
+
+The zero bench now runs 1280 clocks, so that its six windows open after
+256 clocks of settling, and it also prints the sinc² reading of the last
+1024 clocks, the charge balance of integrator 1 over them and a settling
+time. The own row zero_long_offset holds that reading to 100 uV at
+ss_cold and ff_hot. `signoff sim signoff/phasedchop.toml zero --corner tt`
+on commit 748f4ff read 73.2 uV for the locked row and -75.5 uV over the
+last 1024 clocks, of which the charge taken by the core accounts for
+-65 uV (design notes, "Charge balance of the first summing node"). The
+new row has not been run in CI yet.
 
 The whole modulator's reading of small inputs comes from `make dcsweep`
 (commit 60358d2, outside CI). Over 2048 clocks after 256 it read 0,
@@ -230,7 +240,7 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make layout-png` | renders doc/integ1_core.png from that GDS with KLayout |
 | `make extract` | extracts the drawn core through signoff and merges its parallel fingers into build/extracted/integ1_core.merged.spice |
 | `make montecarlo` | the whole circuit in zero mode over mismatch samples at tt (SAMPLES, default 20, JOBS cores), outside CI |
-| `make dcsweep` | the whole circuit on transistors in normal mode at 0, ±100 uV and +0.5 of full scale, read over 2048 clocks after 256, at tt, ss_cold and ff_hot, outside CI; it writes build/dcsweep/results.csv |
+| `make dcsweep` | the whole circuit on transistors in normal mode at 0, ±30, ±100 and +300 uV and +0.5 of full scale, read over 2048 clocks after 256 with the charge balance of integrator 1, at tt, ss_cold and ff_hot, outside CI; it writes build/dcsweep/results.csv |
 | `make plots RUN='...'` | redraws the datasheet's curves in doc/ from a finished `signoff run` of signoff/phasedchop.toml, the error model at the corner of lowest SNDR and the sweep's results, outside CI |
 
 Each target installs the Python packages it needs (numpy, scipy, pytest,
@@ -250,7 +260,7 @@ stands in signoff/pending, which CI prints.
 | benches/ | ngspice testbenches, one per row, the counter's Icarus testbench, and the configuration of the DC sweep, which CI does not run |
 | rtl/ | the test-mode counter in SystemVerilog |
 | flow/ | the counter's configuration and script for the stock OpenROAD flow on sky130hd |
-| phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop, the error model and SNDR code, the model bench, the finger merge, the crossing runs, the sweep's collection and the datasheet plots |
+| phasedchop/ | the readout (bitstream reader, sinc² mean), the charge balance of the first summing node, the ideal loop, the error model and SNDR code, the model bench, the finger merge, the crossing runs, the sweep's collection and the datasheet plots |
 | signoff/ | the sign-off configurations (the modulator, and the drawn core of kind analog), the locked limits and the pending list |
 | doc/ | the datasheet and its curves, the design review table, the design notes, the crossing table and the picture of the drawn core |
 | tests/ | pytest cases, their inputs in tests/cases and the planted faults in tests/faults |
