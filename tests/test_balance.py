@@ -35,7 +35,7 @@ def synthetic(bits, late_rising=0.0, late_falling=0.0, source=0.0, summing=0.0, 
     dac.append(dac[-1])
     time, dac = np.array(time), np.array(dac)
 
-    # C1's voltage, X1 side less summing side, from the balance with the trapezoidal rule
+    # c1 voltage, x1 side less summing side, from the balance by the trapezoidal rule
     slope = -(source + dac - 2 * summing + core) / (R1 * C1)
     c1 = c1_start + np.concatenate(([0.0], np.cumsum(np.diff(time) * (slope[1:] + slope[:-1]) / 2)))
     vectors = {
@@ -62,7 +62,7 @@ def terms_of(bits, first, count, ideal_input=0.0, **levels):
 
 
 def window_bits(count=1280):
-    """A zero-input pattern with runs, whose window of the last 1024 bits starts and ends without an edge."""
+    """A near-zero pattern with runs, whose window of the last 1024 bits starts and ends without an edge."""
     bits = first_order_bits(0.013, count)
     bits[255] = bits[256]
     bits[-1] = bits[-2]
@@ -77,9 +77,9 @@ def edges_to(bits, first, count, bit):
 
 @pytest.mark.parametrize("sense, sign, bit", [("late_rising", -1, 0), ("late_falling", +1, 1)])
 def test_late_edges_of_one_sense_give_their_charge(sense, sign, bit):
-    # Each pair of edges holds the old level 40 ps longer on one of them, 2 VREF
-    # 40 ps of charge. The ideal edges sit at the median delay, so an edge
-    # that has no partner of the other sense in the window counts for nothing.
+    # each pair of edges holds the old level 40 ps longer on one of them, 2 VREF
+    # 40 ps of charge; the ideal edges sit at the median delay, so an edge
+    # without a partner of the other sense in the window counts for nothing
     bits = window_bits()
     terms = terms_of(bits, 256, 1024, **{sense: 40e-12})
     edges = min(edges_to(bits, 256, 1024, 0), edges_to(bits, 256, 1024, 1))
@@ -255,3 +255,15 @@ def test_sweep_post_without_the_balance_file_fails(tmp_path, monkeypatch, capsys
     status = post.main(["sweep", "--first-edge", str(FIRST_EDGE), "--input", "0", "--balance", "balance.txt"])
     assert status == 1
     assert "balance.txt: missing" in capsys.readouterr().err
+
+
+def test_c1_term_takes_r1_c1_from_the_run(tmp_path):
+    # the same waveforms with C1 read 20 % high give a C1 term 20 % larger
+    bits = np.tile([1, 0], 640)
+    write_run(tmp_path, bits, core=-20e-6)
+    typical = balance.run_balance(tmp_path, "balance.txt", "integ1_rc.txt", bits, FIRST_EDGE, PERIOD, 256, 1024, VREF, 0.0)
+    (tmp_path / "integ1_rc.txt").write_text(f"r1_ohm = {R1}\nr1t_ohm = {R1}\nc1_f = {1.2 * C1}\n")
+    slow = balance.run_balance(tmp_path, "balance.txt", "integ1_rc.txt", bits, FIRST_EDGE, PERIOD, 256, 1024, VREF, 0.0)
+    assert slow["r1c1"] == pytest.approx(1.2 * R1 * C1)
+    assert slow["c1_change"] == pytest.approx(1.2 * typical["c1_change"], rel=1e-9)
+    assert typical["c1_change"] == pytest.approx(20e-6, abs=0.2e-6)
