@@ -1463,7 +1463,7 @@ The zero bench and the DC sweep split the reading of their long window
 into the charges that reach the summing nodes of integrator 1
 (phasedchop/balance.py). Currents are counted into xp and xn and
 referred to the input through R1, so each term is the voltage that it
-adds to the reading. With R1 and Sm equal to RDAC, the current law at
+adds to the reading. With R1 and Sm together equal to RDAC, the current law at
 the two summing nodes, integrated over a window of length T and divided
 by T, gives::
 
@@ -1504,8 +1504,8 @@ the terms below.
 
 The C1 term is the end error of the flat window. The integrator holds a
 charge at each end of the window that the loop has not yet balanced, up
-to one clock's DAC charge, and a flat window reads it in steps of
-2·VREF/T per clock. A sinc² window weighs its ends down and does not
+to one clock's DAC charge, and a flat window of N clocks reads in steps
+of 2·VREF/N. A sinc² window weighs its ends down and does not
 see it, so net_uv is the DC error that a long sinc² reading should show,
 and the two agree within the sinc² reading's own step and window scatter.
 net_uv equals flat_error_uv less c1_change_uv by construction, and the
@@ -1554,53 +1554,94 @@ scatters by one to two steps, so this time shows the scatter as much as
 the power-up. The own row zero_long_offset holds the long reading to the
 offset limit at ss_cold and ff_hot.
 
-``signoff sim signoff/phasedchop.toml zero --corner tt`` on the code of
-commit 748f4ff read (818 s of user CPU beside three other workers'
-simulations):
+``signoff sim signoff/phasedchop.toml zero`` read the figures below, at
+tt on the code of commit 748f4ff and at ss_cold and ff_hot on that of
+commit 59287dd, whose bench and post are the same. Each run took 11 to
+14 min of user CPU, one or two at a time beside other simulations on the
+machine. The edge bit is the mean bit (as ±1) of the clocks that hold a
+chopper edge over the same window, read from each run's DOUT outside the
+bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
+     - ff_hot
    * - offset_uv (mean of six readings)
      - 73.2
+     - 36.6
+     - 91.6
    * - readings (uV)
      - -219.7, 109.9, -219.7, 0, -109.9, 0
+     - 0, 0, 109.9, 109.9, 0, 0
+     - 109.9, 0, 219.7, 0, 0, 219.7
    * - long_reading_uv
      - -75.5
-   * - input_path_uv
-     - -0.01
-   * - dac_uv
-     - 5.89
-   * - virtual_ground_uv
-     - -4.35
-   * - core_uv
-     - -64.99
+     - 54.9
+     - 89.3
    * - net_uv
      - -63.46
-   * - c1_change_uv
-     - 63.46
+     - 51.40
+     - 94.87
+   * - input_path_uv
+     - -0.01
+     - 0.02
+     - 0.06
+   * - dac_uv
+     - 5.89
+     - 2.91
+     - 9.18
+   * - virtual_ground_uv
+     - -4.35
+     - 6.00
+     - 21.98
+   * - core_uv
+     - -64.99
+     - 42.47
+     - 63.65
+   * - c1_change_uv, flat_error_uv
+     - 63.46, 0
+     - -51.40, 0
+     - 1663.0, 1757.8
    * - dac_delay_ns, dac_skew_ps
      - 15.242, -0.53
-   * - settling_us
-     - 365.6 (the last 11 of 65 readings within a step)
+     - 16.006, -0.81
+     - 16.068, -0.59
+   * - r1c1_ns
+     - 3896.5
+     - 4780.9
+     - 3153.4
+   * - settling_us (readings within a step)
+     - 365.6 (last 11 of 65)
+     - 402.0 (last 4 of 65)
+     - none (0 of 65)
+   * - edge bit
+     - -0.84
+     - +0.53
+     - +0.53
+   * - user CPU (s)
+     - 818
+     - 643
+     - 646
+
+The net agrees with the long sinc² reading within two of its steps at
+every corner, and the core term carries most of the zero-mode offset. It
+follows the edge bit, at 77, 80 and 120 uV per unit at tt, ss_cold and
+ff_hot, against ε·VREF/8 = 91, 71 and 130 uV with the losses of the
+charge_loss row (0.081, 0.063 and 0.116 %). The charge that the input
+chopper takes at its edges thus makes the zero-mode offset, and it reads
+as offset because the zero-input pattern locks to the chopper with a
+mean edge bit far from zero. The virtual-ground term is 22 uV at
+ff_hot, where OTA1's gain is lowest. At ff_hot the last 256-cycle
+reading lies 130 uV from the long one, so no settling time was found
+there, and at every corner the settling figure follows the scatter of
+the 256-cycle readings more than the power-up.
 
 The short check of the sweep (``make dcsweep CYCLES=1280 INPUTS=0
-CORNERS=tt SWEEP_JOBS=1`` on the same code, 788 s of user CPU) read
--13.7 uV over 1024 clocks after 256 in normal mode at zero input, with
-input path 0, DAC -11.3, virtual ground 3.1 and core 4.1 uV, a net of
--4.1 uV.
-
-The net agrees with the sinc² reading within two of its steps in both
-runs, and the core term carries the zero-mode offset. It follows the
-bit at the chopper edges. Counted by hand from the two runs' DOUT over
-the same window, the clocks that hold a chopper edge read a mean bit of
--0.84 (as ±1) in the zero run and +0.06 in the sweep run, against 0.0
-over all clocks in both. The core terms, -65 and +4 uV, come to 77 and
-66 uV per unit of that mean, close to ε·VREF/8 = 91 uV with the 0.081 %
-loss of the charge_loss row at tt. The charge that the input chopper
-takes at its edges thus accounts for most of the zero-mode offset at tt,
-and it reads as offset because the zero-input pattern locks to the
-chopper. Two runs do not make a slope, and the other corners were not
-split this way yet.
+CORNERS=tt SWEEP_JOBS=1`` on the code of commit 748f4ff, 788 s of user
+CPU) read -13.7 uV over 1024 clocks after 256 in normal mode at zero
+input, with input path 0, DAC -11.3, virtual ground 3.1 and core 4.1 uV,
+a net of -4.1 uV, and an edge bit of +0.06 read the same way, which fits
+a core term near zero.

@@ -90,11 +90,12 @@ The zero bench now runs 1280 clocks, so that its six windows open after
 256 clocks of settling, and it also prints the sinc² reading of the last
 1024 clocks, the charge balance of integrator 1 over them and a settling
 time. The own row zero_long_offset holds that reading to 100 uV at
-ss_cold and ff_hot. `signoff sim signoff/phasedchop.toml zero --corner tt`
-on commit 748f4ff read 73.2 uV for the locked row and -75.5 uV over the
-last 1024 clocks, of which the charge taken by the core accounts for
--65 uV (design notes, "Charge balance of the first summing node"). The
-new row has not been run in CI yet.
+ss_cold and ff_hot. `signoff sim signoff/phasedchop.toml zero` (commits
+748f4ff at tt and 59287dd at ss_cold and ff_hot, outside CI) read 73.2,
+36.6 and 91.6 uV for the mean of six readings and -75.5, +54.9 and
++89.3 uV over the last 1024 clocks. The charge that the input chopper
+takes at its edges makes -65, +42 and +64 uV of those (design notes,
+"Zero bench after settling").
 
 The whole modulator's reading of small inputs comes from `make dcsweep`
 (commit 60358d2, outside CI). Over 2048 clocks after 256 it read 0,
@@ -142,6 +143,11 @@ simulations at once, so its CPU time is about three times its row.
 | delay, comparator, edge | 9 | 6.6 |
 | dac | 20 | 1.2 |
 | counter_sim, ota1_loop, ota2_loop | 7 | 0.3 |
+
+The zero bench now runs 1280 clocks at tt, ss_cold and ff_hot, which
+took 13.6, 10.7 and 10.8 min of user CPU in the hand runs of
+`signoff sim` named above (beside other simulations), against one run
+of 970 clocks before, so a CI run gains about 25 CPU-min.
 
 The run that had the machine to itself stayed well under the aim of
 150 CPU-min, about 40 to 60 min on a 2-core machine against its 120-minute
