@@ -1455,3 +1455,193 @@ with C1 at 3.26 pF and the resonator read -0.022 %FS (-198 uV) at zero
 input at ss_cold over 256 cycles (agreement bench), so an offset of this
 order was there before C1 grew. It stands in the pending list
 (``whole_offset_ss_cold``).
+
+Charge balance of the first summing node
+----------------------------------------
+
+The zero bench and the DC sweep split the reading of their long window
+into the charges that reach the summing nodes of integrator 1
+(phasedchop/balance.py). Currents are counted into xp and xn and
+referred to the input through R1, so each term is the voltage that it
+adds to the reading. With R1 and Sm together equal to RDAC, the current law at
+the two summing nodes, integrated over a window of length T and divided
+by T, gives::
+
+   mean(vin) + mean(vdac) - 2 mean(vx) = R1 C1 (vx(end) - vx1(end) - vx(start) + vx1(start)) / T + R1 icore
+
+where vin is v(inp) - v(inn), vdac is v(dacn) - v(dacp), vx is
+v(xp) - v(xn), vx1 is v(x1p) - v(x1n) and icore is the mean differential
+current into the core. A one drives vdac to -VREF, so the ideal DAC of
+the window's bits has the mean -(2d - 1)·VREF, minus the flat reading of
+the same bits. Rearranged, the flat reading less the input is the sum of
+the terms below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Term
+   * - input_path_uv
+     - mean(vin) less the input, which is the drop across the two 1 kΩ
+       source resistors. In zero and half-scale modes it is R1/R1t times
+       the mean of v(ladp) - v(ladn), less (R1/R1t - 1) times mean(vx),
+       less the mode's ideal input (0 or VREF/2).
+   * - dac_uv
+     - mean(vdac) less the mean of the ideal DAC of the same bits
+   * - virtual_ground_uv
+     - -2 mean(vx)
+   * - c1_change_uv
+     - R1 C1 times the change of C1's differential voltage (X1 side less
+       summing side) over the window, over T
+   * - core_uv
+     - minus the charge that R1 and RDAC carried and C1 did not store,
+       which is what the core took (the input chopper and the input
+       pair's gates) and what a mismatch of R1 with Sm against RDAC adds
+   * - net_uv
+     - the sum of the input path, DAC, virtual-ground and core terms
+   * - flat_error_uv
+     - the flat reading of the window's bits less the input
+
+The C1 term is the end error of the flat window. The integrator holds a
+charge at each end of the window that the loop has not yet balanced, up
+to one clock's DAC charge, and a flat window of N clocks reads in steps
+of 2·VREF/N. A sinc² window weighs its ends down and does not
+see it, so net_uv is the DC error that a long sinc² reading should show,
+and the two agree within the sinc² reading's own step and window scatter.
+net_uv equals flat_error_uv less c1_change_uv by construction, and the
+split among the four terms is what the waveforms add.
+
+The window holds the long reading's bits, from the DAC edge that follows
+the first of them to the one that follows the last. The ideal DAC's
+edges, and with them the window's ends, are placed at the median delay
+of the measured DAC edges after CLK, each edge read where vdac crosses
+zero. Because rising and falling edges alternate, a delay common to both
+cancels in the DAC term, and what stays is the difference between the
+edge senses and the shape of each edge. A DAC output that does not cross
+zero in the expected sense within half a clock after a changed bit fails
+the post.
+
+The decks write vin (or v(ladp) - v(ladn)), vdac, vx and C1's voltage on
+the simulator's own timepoints, with one time column, to balance.txt.
+The post integrates them with the trapezoidal rule, so a 100 ps DAC edge
+counts by its true area. A linearized grid would spread it over a 50 ns
+step. Both decks run a quarter clock past their last bit so that the
+window holds that bit's DAC level. R1, R1t and C1 come from op and ac
+runs, ahead of the transient, of copies of the drawn devices in the same
+deck (benches/integ1_rc.spice), so R1·C1 is that of the run's corner
+and temperature. At tt the copies read R1 = 399.3 kΩ, R1t = 396.7 kΩ and
+C1 = 9.758 pF, so R1·C1 = 3.896 us.
+
+tests/test_balance.py holds an integrator that obeys the balance exactly
+on a piecewise-linear grid, with known DAC edge delays for each sense, a
+known virtual-ground offset, a known input drop and a known core current,
+and checks that each comes back with its sign and size.
+
+Zero bench after settling
+-------------------------
+
+The zero bench now runs 1280 clocks after the supply ramp. Its locked
+figure is still the mean of six 256-cycle readings whose windows end 128
+clocks apart, the last at the end of the run, so the first window opens
+at clock 385, after 256 clocks of settling. The bench also reads the
+sinc² reading of the last 1024 clocks (two 512-cycle boxcars, a step of
+6.9 uV), with its charge balance, and a settling time. The settling time
+is taken from 256-cycle readings whose windows end every 16 clocks from
+clock 256. It is the end of the first window from which every later
+reading lies within one step (110 uV) of the long reading, counted from
+the end of the supply ramp. A 256-cycle reading of the idle pattern
+scatters by one to two steps, so this time shows the scatter as much as
+the power-up. The own row zero_long_offset holds the long reading to the
+offset limit at ss_cold and ff_hot.
+
+``signoff sim signoff/phasedchop.toml zero`` read the figures below, at
+tt on the code of commit 748f4ff and at ss_cold and ff_hot on that of
+commit 59287dd, whose bench and post are the same. Each run took 11 to
+14 min of user CPU, one or two at a time beside other simulations on the
+machine. The edge bit is the mean bit (as ±1) of the clocks that hold a
+chopper edge over the same window, read from each run's DOUT outside the
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - offset_uv (mean of six readings)
+     - 73.2
+     - 36.6
+     - 91.6
+   * - readings (uV)
+     - -219.7, 109.9, -219.7, 0, -109.9, 0
+     - 0, 0, 109.9, 109.9, 0, 0
+     - 109.9, 0, 219.7, 0, 0, 219.7
+   * - long_reading_uv
+     - -75.5
+     - 54.9
+     - 89.3
+   * - net_uv
+     - -63.46
+     - 51.40
+     - 94.87
+   * - input_path_uv
+     - -0.01
+     - 0.02
+     - 0.06
+   * - dac_uv
+     - 5.89
+     - 2.91
+     - 9.18
+   * - virtual_ground_uv
+     - -4.35
+     - 6.00
+     - 21.98
+   * - core_uv
+     - -64.99
+     - 42.47
+     - 63.65
+   * - c1_change_uv, flat_error_uv
+     - 63.46, 0
+     - -51.40, 0
+     - 1663.0, 1757.8
+   * - dac_delay_ns, dac_skew_ps
+     - 15.242, -0.53
+     - 16.006, -0.81
+     - 16.068, -0.59
+   * - r1c1_ns
+     - 3896.5
+     - 4780.9
+     - 3153.4
+   * - settling_us (readings within a step)
+     - 365.6 (last 11 of 65)
+     - 402.0 (last 4 of 65)
+     - none (0 of 65)
+   * - edge bit
+     - -0.84
+     - +0.53
+     - +0.53
+   * - user CPU (s)
+     - 818
+     - 643
+     - 646
+
+The net agrees with the long sinc² reading within two of its steps at
+every corner, and the core term carries most of the zero-mode offset. It
+follows the edge bit, at 77, 80 and 120 uV per unit at tt, ss_cold and
+ff_hot, against ε·VREF/8 = 91, 71 and 130 uV with the losses of the
+charge_loss row (0.081, 0.063 and 0.116 %). The charge that the input
+chopper takes at its edges thus makes the zero-mode offset, and it reads
+as offset because the zero-input pattern locks to the chopper with a
+mean edge bit far from zero. The virtual-ground term is 22 uV at
+ff_hot, where OTA1's gain is lowest. At ff_hot the last 256-cycle
+reading lies 130 uV from the long one, so no settling time was found
+there, and at every corner the settling figure follows the scatter of
+the 256-cycle readings more than the power-up.
+
+The short check of the sweep (``make dcsweep CYCLES=1280 INPUTS=0
+CORNERS=tt SWEEP_JOBS=1`` on the code of commit 748f4ff, 788 s of user
+CPU) read -13.7 uV over 1024 clocks after 256 in normal mode at zero
+input, with input path 0, DAC -11.3, virtual ground 3.1 and core 4.1 uV,
+a net of -4.1 uV, and an edge bit of +0.06 read the same way, which fits
+a core term near zero.
