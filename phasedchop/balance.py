@@ -68,12 +68,44 @@ def read_rc(path):
 
 def integral(time, values, start, stop):
     """Trapezoidal integral over the simulator's timepoints, ends interpolated."""
+    points, levels = clipped(time, values, start, stop)
+    return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2))
+
+
+def clipped(time, values, start, stop):
+    """The simulator's timepoints inside start to stop, with both ends interpolated."""
     if start < time[0] or stop > time[-1]:
         raise BalanceError(f"the window {start:.6g} to {stop:.6g} s runs past the waveform's {time[0]:.6g} to {time[-1]:.6g} s")
     inside = slice(np.searchsorted(time, start, side="right"), np.searchsorted(time, stop, side="left"))
     points = np.concatenate(([start], time[inside], [stop]))
     levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
-    return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2))
+    return points, levels
+
+
+def triangle(points, start, stop):
+    """The sinc-squared weight of a window in continuous time, two cascaded boxcars of half its span, unit area."""
+    half = (stop - start) / 2
+    return np.clip(1 - np.abs(points - start - half) / half, 0, None) / half
+
+
+def weighted_mean(time, values, start, stop):
+    """Mean of the trapezoidal waveform under the triangular weight, exact for its linear pieces."""
+    middle = (start + stop) / 2
+    total = 0.0
+    for low, high in ((start, middle), (middle, stop)):
+        points, levels = clipped(time, values, low, high)
+        weights = triangle(points, start, stop)
+        step = np.diff(points)
+        total += float(np.sum(step * (2 * levels[:-1] * weights[:-1] + levels[:-1] * weights[1:]
+                                      + levels[1:] * weights[:-1] + 2 * levels[1:] * weights[1:]) / 6))
+    return total
+
+
+def bit_weights(count):
+    """Weight of each of count equal clock intervals under the triangular weight, summing to 1."""
+    bounds = np.linspace(0.0, 1.0, count + 1)
+    area = np.where(bounds <= 0.5, 2 * bounds**2, 1 - 2 * (1 - bounds) ** 2)
+    return np.diff(area)
 
 
 def dac_crossings(time, dac, bits, edges, period):
@@ -109,6 +141,10 @@ def dac_crossings(time, dac, bits, edges, period):
 def balance(time, vectors, bits, first_edge, period, first, count, vref, r1c1, ideal_input, input_gain=1.0):
     """Terms of the charge balance over bits first to first + count - 1, in V at the input.
 
+    Every term is a mean under the window's sinc-squared weight, the triangle of
+    two cascaded boxcars, so C1's state at the window's ends weighs nothing and
+    the net reads as the sinc-squared reading does.
+
     bits[k] is the bit latched at the CLK edge first_edge + k period. input_gain
     refers the input path's current to R1 (R1 over R1t for the ladder path).
     """
@@ -133,21 +169,25 @@ def balance(time, vectors, bits, first_edge, period, first, count, vref, r1c1, i
 
     start = edges[first] + delay
     stop = start + count * period
-    span = stop - start
-    mean = {name: integral(time, vectors[name], start, stop) / span for name in (names[0], "dac_diff", "sum_diff")}
-    flat = (2 * float(np.mean(bits[first:first + count])) - 1) * vref
-    c1_change = float(np.interp(stop, time, vectors["c1_diff"]) - np.interp(start, time, vectors["c1_diff"]))
+    mean = {name: weighted_mean(time, vectors[name], start, stop) for name in (names[0], "dac_diff", "sum_diff")}
+    reading = float(np.dot(bit_weights(count), 2 * bits[first:first + count] - 1)) * vref
+
+    # C1's part of the charge, r1c1 times the weighted mean of its voltage's slope,
+    # which by parts is minus the mean of the voltage under the weight's slope
+    middle = (start + stop) / 2
+    halves = integral(time, vectors["c1_diff"], start, middle) - integral(time, vectors["c1_diff"], middle, stop)
+    c1_term = -r1c1 * 4 * halves / (stop - start) ** 2
 
     carried = input_gain * (mean[names[0]] - mean["sum_diff"]) + mean["dac_diff"] - mean["sum_diff"]
     terms = {
         "input_path": input_gain * mean[names[0]] - (input_gain - 1) * mean["sum_diff"] - ideal_input,
-        "dac": mean["dac_diff"] + flat,
+        "dac": mean["dac_diff"] + reading,
         "virtual_ground": -2 * mean["sum_diff"],
-        "c1_change": r1c1 * c1_change / span,
+        "c1": c1_term,
     }
-    terms["core"] = -carried - terms["c1_change"]
+    terms["core"] = -carried - terms["c1"]
     terms["net"] = sum(terms[name] for name in TERMS)
-    terms["flat_error"] = flat - ideal_input
+    terms["reading_error"] = reading - ideal_input
     terms["dac_delay"] = delay
     terms["r1c1"] = r1c1
     terms["dac_skew"] = (
@@ -158,7 +198,7 @@ def balance(time, vectors, bits, first_edge, period, first, count, vref, r1c1, i
 
 def figures(terms):
     """name = value lines of a balance, the terms in uV."""
-    lines = [f"{name}_uv = {terms[name] * 1e6:.2f}" for name in TERMS + ("net", "c1_change", "flat_error")]
+    lines = [f"{name}_uv = {terms[name] * 1e6:.2f}" for name in TERMS + ("net", "c1", "reading_error")]
     lines.append(f"dac_delay_ns = {terms['dac_delay'] * 1e9:.3f}")
     if math.isfinite(terms["dac_skew"]):
         lines.append(f"dac_skew_ps = {terms['dac_skew'] * 1e12:.2f}")

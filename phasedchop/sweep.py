@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-TERMS = ("input_path", "dac", "virtual_ground", "core", "net", "c1_change")
+TERMS = ("input_path", "dac", "virtual_ground", "core", "net", "c1")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 

@@ -75,20 +75,36 @@ def edges_to(bits, first, count, bit):
     return int(np.sum((part[:-1] != bit) & (part[1:] == bit)))
 
 
-@pytest.mark.parametrize("sense, sign, bit", [("late_rising", -1, 0), ("late_falling", +1, 1)])
-def test_late_edges_of_one_sense_give_their_charge(sense, sign, bit):
-    # each pair of edges holds the old level 40 ps longer on one of them, 2 VREF
-    # 40 ps of charge; the ideal edges sit at the median delay, so an edge
-    # without a partner of the other sense in the window counts for nothing
+def late_edge_charge(bits, first, count, late_rising=0.0, late_falling=0.0):
+    """DAC term of late edges: each edge's time past the median edge, times its step, under the window's triangle."""
+    changes = [index for index in range(first, first + count) if bits[index] != bits[index - 1]]
+    delays = np.array([DELAY + (late_rising if bits[index] == 0 else late_falling) for index in changes])
+    steps = np.array([2 * VREF * (1 if bits[index] else -1) for index in changes])
+    start = FIRST_EDGE + first * PERIOD + np.median(delays)
+    span = count * PERIOD
+    times = FIRST_EDGE + np.array(changes) * PERIOD + delays
+    weights = (1 - np.abs(times - start - span / 2) / (span / 2)) * 2 / span
+    return float(np.sum((delays - np.median(delays)) * steps * weights))
+
+
+@pytest.mark.parametrize("sense, sign", [("late_rising", -1), ("late_falling", +1)])
+def test_late_edges_of_one_sense_give_their_charge(sense, sign):
+    # a late edge holds the old level 40 ps longer, 2 VREF 40 ps of charge
+    # under the window's weight where it falls; the ideal edges sit at the
+    # median delay
     bits = window_bits()
     terms = terms_of(bits, 256, 1024, **{sense: 40e-12})
-    edges = min(edges_to(bits, 256, 1024, 0), edges_to(bits, 256, 1024, 1))
-    assert edges_to(bits, 256, 1024, bit) in (edges, edges + 1)
-    expected = sign * 2 * VREF * 40e-12 * edges / (1024 * PERIOD)
-    assert abs(expected) > 10e-6
-    assert terms["dac"] == pytest.approx(expected, rel=1e-6, abs=1e-9)
+    expected = late_edge_charge(bits, 256, 1024, **{sense: 40e-12})
+    assert sign * expected > 10e-6
+    assert terms["dac"] == pytest.approx(expected, rel=1e-3)
     assert terms["dac_skew"] == pytest.approx(-sign * 40e-12, abs=1e-15)
     assert terms["core"] == pytest.approx(0.0, abs=0.05e-6)
+
+
+def test_each_clock_takes_its_share_of_the_triangle():
+    weights = balance.bit_weights(8)
+    assert weights.sum() == pytest.approx(1.0, abs=1e-15)
+    assert list(weights * 32) == pytest.approx([1, 3, 5, 7, 7, 5, 3, 1])
 
 
 def test_common_delay_gives_no_dac_term():
@@ -106,14 +122,17 @@ def test_virtual_ground_offset_counts_twice():
     assert terms["core"] == pytest.approx(0.0, abs=0.05e-6)
 
 
-def test_c1_change_takes_up_the_flat_window_error():
-    # 513 ones in 1024 bits read 2 VREF / 1024 high over a flat window, and C1 holds the difference
+def test_c1_takes_up_a_bit_that_the_window_weighs():
+    # 513 ones in 1024 bits read above zero by the extra bit's weight, and C1
+    # holds that bit's charge, so the net is zero
     bits = np.tile([1, 0], 640)
     bits[701] = 1
     terms = terms_of(bits, 256, 1024)
-    assert terms["flat_error"] == pytest.approx(2 * VREF / 1024, rel=1e-9)
-    assert terms["c1_change"] == pytest.approx(2 * VREF / 1024, abs=0.2e-6)
-    assert terms["net"] == pytest.approx(0.0, abs=0.2e-6)
+    expected = 2 * VREF * balance.bit_weights(1024)[701 - 256]
+    assert expected > 1e-6
+    assert terms["reading_error"] == pytest.approx(expected, rel=1e-9)
+    assert terms["c1"] == pytest.approx(expected, abs=0.05e-6)
+    assert terms["net"] == pytest.approx(0.0, abs=0.05e-6)
 
 
 def test_c1_state_change_is_read_at_the_corner_r1_c1():
@@ -123,9 +142,9 @@ def test_c1_state_change_is_read_at_the_corner_r1_c1():
     steady = terms_of(bits, 256, 1024)
     moved = terms_of(bits, 256, 1024, c1_start=0.25)
     ramp = terms_of(bits, 256, 1024, core=-20e-6)
-    assert moved["c1_change"] == pytest.approx(steady["c1_change"], abs=1e-12)
-    assert steady["c1_change"] == pytest.approx(0.0, abs=0.2e-6)
-    assert ramp["c1_change"] - steady["c1_change"] == pytest.approx(20e-6, rel=1e-6)
+    assert moved["c1"] == pytest.approx(steady["c1"], abs=1e-12)
+    assert steady["c1"] == pytest.approx(0.0, abs=0.2e-6)
+    assert ramp["c1"] - steady["c1"] == pytest.approx(20e-6, rel=1e-6)
     assert ramp["core"] == pytest.approx(-20e-6, abs=0.2e-6)
     assert ramp["net"] == pytest.approx(steady["net"] - 20e-6, abs=1e-12)
 
@@ -135,7 +154,7 @@ def test_core_charge_and_input_path_come_back():
     terms = terms_of(bits, 256, 1024, ideal_input=100e-6, source=99.5e-6, core=-23e-6)
     assert terms["input_path"] == pytest.approx(-0.5e-6, abs=1e-12)
     assert terms["core"] == pytest.approx(-23e-6, abs=0.05e-6)
-    assert terms["net"] == pytest.approx(terms["flat_error"] - terms["c1_change"], abs=1e-12)
+    assert terms["net"] == pytest.approx(terms["reading_error"] - terms["c1"], abs=1e-12)
 
 
 def test_ladder_path_is_referred_to_r1():
@@ -240,9 +259,8 @@ def test_sweep_post_prints_the_balance_beside_the_reading(tmp_path, monkeypatch,
     assert figures["window_cycles"] == 1024
     assert figures["input_path_uv"] == pytest.approx(-0.5, abs=0.01)
     assert figures["core_uv"] == pytest.approx(-12.0, abs=0.05)
-    pairs = min(edges_to(bits, 256, 1024, 0), edges_to(bits, 256, 1024, 1))
-    assert figures["dac_uv"] == pytest.approx(2 * VREF * 20e-12 * pairs / (1024 * PERIOD) * 1e6, abs=0.01)
-    assert figures["net_uv"] == pytest.approx(figures["flat_error_uv"] - figures["c1_change_uv"], abs=0.01)
+    assert figures["dac_uv"] == pytest.approx(late_edge_charge(bits, 256, 1024, late_falling=20e-12) * 1e6, abs=0.01)
+    assert figures["net_uv"] == pytest.approx(figures["reading_error_uv"] - figures["c1_uv"], abs=0.01)
 
 
 def test_sweep_post_without_the_balance_file_fails(tmp_path, monkeypatch, capsys):
@@ -265,5 +283,5 @@ def test_c1_term_takes_r1_c1_from_the_run(tmp_path):
     (tmp_path / "integ1_rc.txt").write_text(f"r1_ohm = {R1}\nr1t_ohm = {R1}\nc1_f = {1.2 * C1}\n")
     slow = balance.run_balance(tmp_path, "balance.txt", "integ1_rc.txt", bits, FIRST_EDGE, PERIOD, 256, 1024, VREF, 0.0)
     assert slow["r1c1"] == pytest.approx(1.2 * R1 * C1)
-    assert slow["c1_change"] == pytest.approx(1.2 * typical["c1_change"], rel=1e-9)
-    assert typical["c1_change"] == pytest.approx(20e-6, abs=0.2e-6)
+    assert slow["c1"] == pytest.approx(1.2 * typical["c1"], rel=1e-9)
+    assert typical["c1"] == pytest.approx(20e-6, abs=0.2e-6)

@@ -9,7 +9,7 @@ def run_folder(root, name, text):
     (folder / "post.log").write_text(text)
 
 
-BALANCE = "input_path_uv = -1.5\ndac_uv = 2.0\nvirtual_ground_uv = -3.0\ncore_uv = -40.0\nnet_uv = -42.5\nc1_change_uv = 7.25\n"
+BALANCE = "input_path_uv = -1.5\ndac_uv = 2.0\nvirtual_ground_uv = -3.0\ncore_uv = -40.0\nnet_uv = -42.5\nc1_uv = 7.25\n"
 
 
 def test_points_come_back_with_their_corners_and_terms(tmp_path):
@@ -26,7 +26,7 @@ def test_points_come_back_with_their_corners_and_terms(tmp_path):
 def test_written_file_reads_back_for_the_plots(tmp_path):
     out = tmp_path / "results.csv"
     sweep.write([("ff_hot", 1e-4, 1.2e-4, 1e-6, 2e-6, 3e-6, 4e-6, 10e-6, 5e-6)], out, "a run")
-    assert out.read_text().splitlines()[1] == "corner,input_v,reading_v,input_path_v,dac_v,virtual_ground_v,core_v,net_v,c1_change_v"
+    assert out.read_text().splitlines()[1] == "corner,input_v,reading_v,input_path_v,dac_v,virtual_ground_v,core_v,net_v,c1_v"
     source, points = plots.read_dcsweep(out)
     assert "a run" in source
     assert points == {"ff_hot": [(pytest.approx(1e-4), pytest.approx(1.2e-4))]}
