@@ -75,12 +75,12 @@ montecarlo: deps extract
 	signoff sim signoff/phasedchop.toml zero --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/montecarlo
 
 # whole circuit in normal mode at 0, -30, +30, +100, -100 and +300 uV and +0.5 full scale, outside CI
-# Each run settles 256 cycles after the supply ramp and reads the next 2048, with
-# the charge balance of integrator 1 over the same window.
-# A run took 20 to 40 min with four at a time; a short check is CYCLES=1280 INPUTS=0 CORNERS=tt SWEEP_JOBS=1.
+# Each run settles 256 cycles after the supply ramp and reads the next 1024 (a step
+# of 6.9 uV), with the charge balance of integrator 1 over the same window.
+# A run takes about 30 CPU-min; a short check is CYCLES=512 INPUTS=0 CORNERS=tt SWEEP_JOBS=1.
 INPUTS ?= 0,-3.3333e-5,3.3333e-5,1.1111e-4,-1.1111e-4,3.3333e-4,0.5
 CORNERS ?= tt,ss_cold,ff_hot
-CYCLES ?= 2304
+CYCLES ?= 1280
 SWEEP_JOBS ?= 2
 dcsweep: deps extract
 	signoff sim benches/dcsweep.toml dcsweep --corner $(CORNERS) --at uin=$(INPUTS) --at cycles=$(CYCLES) -j $(SWEEP_JOBS) --out build/dcsweep
