@@ -43,6 +43,7 @@ cqb2 qb2 0 5f
 .control
 set num_threads=1
 save clk q inp inn inp2 inn2
+* a 20 ps step limit over every decision, within 1 ps of a 10 ps limit at ss_cold
 tran 20p 3275n
 let hv = vsup/2
 

@@ -40,6 +40,8 @@ vsn sn cm 0
 
 .control
 set num_threads=1
+* the data settle a quarter period before each retimer clock, so no latch
+* starts near its balance, and the 1 ns step limit with reltol covers its edges
 tran 0.02n 3.93u 0 1n
 
 let vd = v(dacp) - v(dacn)

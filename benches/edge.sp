@@ -64,6 +64,8 @@ rdn dacn x 400k
 cbit bit 0 20f
 
 .save v(clk) v(dacp) v(vref_src)
+* The print step is also the step limit, 0.2 ns over every latch. At ss_cold a
+* 10 ps limit read the spread 15 ps against 69 ps here, with the same still cycles.
 .tran 0.2n {t0 + 32*period}
 .control
 set num_threads=1
