@@ -1,6 +1,7 @@
 phasedchop main: supply ramp from zero, +0.3 full scale through 1 kohm
 .param uin=0.3 mode0=0 mode1=0 chopbyp=0 tramp=5u cycles=330
 .include $ROOT/benches/whole_circuit.spice
+.include $ROOT/benches/controls.spice
 .save v(dout) v(vdd_src) v(vref_src) i(vsup) i(vvref)
 .tran 50n {tstop}
 .control

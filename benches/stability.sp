@@ -1,6 +1,7 @@
 phasedchop stability: 0.7 full scale for 300 settled cycles
 .param uin=0.7 mode0=0 mode1=0 chopbyp=0 tramp=2u settle=64 cycles={settle + 300}
 .include $ROOT/benches/whole_circuit.spice
+.include $ROOT/benches/controls.spice
 .save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd)
 .tran 50n {tstop}
 .control

@@ -41,13 +41,5 @@ rinp inp_src inp 1k
 vinn inn_src 0 {vref/2 - uin*vref/2}
 rinn inn_src inn 1k
 
-* static controls
-vm0 m0_src 0 {mode0*vdd}
-rm0 m0_src mode0 1k
-vm1 m1_src 0 {mode1*vdd}
-rm1 m1_src mode1 1k
-vbyp byp_src 0 {chopbyp*vdd}
-rbyp byp_src chopbyp 1k
-
 xdut vdd 0 inp inn vref ibias clk clkch mode0 mode1 chopbyp dout phasedchop
 cdout dout 0 50f

@@ -22,6 +22,7 @@ CELLS = [
     "dac", "delay_cell", "clockgen", "testmux", "cmref", "bias",
 ]
 HARNESS = "benches/whole_circuit.spice"
+CONTROLS = "benches/controls.spice"
 RAMP = 2e-6
 SETTLE = 48
 CYCLES = SETTLE + WINDOW
@@ -40,6 +41,7 @@ agreement bench: whole circuit at {uin} of full scale, normal mode, chopper on
 {includes}
 .param uin={uin} mode0=0 mode1=0 chopbyp=0 tramp={ramp} cycles={cycles}
 .include {harness}
+.include {controls}
 .save v(dout)
 .tran 50n {{tstop}}
 .control
@@ -76,6 +78,7 @@ def whole_circuit_decks(root, directory, header, netlist):
             ramp=f"{RAMP:.6g}",
             cycles=CYCLES,
             harness=path,
+            controls=Path(root) / CONTROLS,
             waveform=f"dout_{label}.txt",
         )
         for label, uin in INPUTS.items()

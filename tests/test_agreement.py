@@ -98,6 +98,13 @@ def test_decks_set_the_harness_parameters(tmp_path, netlist):
         assert int(params["cycles"]) == bench.CYCLES
         assert float(params["tramp"]) == bench.RAMP
         assert f"wrdata dout_{label}.txt v(dout)" in decks[label]
+        assert f".include {ROOT}/benches/controls.spice" in decks[label]
+
+
+def test_harness_copy_leaves_the_mode_pins_to_the_deck(tmp_path, netlist):
+    bench.whole_circuit_decks(ROOT, tmp_path, "header.spice", netlist)
+    harness = (tmp_path / "whole_circuit.spice").read_text()
+    assert not re.search(r"(?m)^(vm0|vm1|vbyp)\b", harness)
 
 
 def test_earlier_windows_end_inside_the_run():
