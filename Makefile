@@ -7,7 +7,7 @@ export OPENBLAS_NUM_THREADS = 1
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract plots montecarlo dcsweep
+.PHONY: all deps run test pytest signoff pending clean loop crossings layout layout-png extract plots montecarlo dcsweep modes
 
 all: run
 
@@ -84,3 +84,8 @@ SWEEP_JOBS ?= 2
 dcsweep: deps extract
 	signoff sim benches/dcsweep.toml dcsweep --corner $(CORNERS) --at uin=$(INPUTS) --at cycles=$(CYCLES) -j $(SWEEP_JOBS) --out build/dcsweep
 	$(PYTHON) -m phasedchop.sweep build/dcsweep/spec/dcsweep build/dcsweep/results.csv
+
+# whole circuit at +0.1 full scale through normal, zero, half scale, normal,
+# chopper bypass and normal again, 640 clocks each, at tt, outside CI
+modes: deps extract
+	signoff sim benches/modes.toml modes --corner tt --out build/modes

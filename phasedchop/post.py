@@ -158,9 +158,79 @@ def sweep(args):
     return figures
 
 
+def segment_starts(count, segment, offset):
+    """First bit of each segment: the first from the run's first clock, each later one after a change."""
+    if count < 1 or segment < 1 or offset < 0:
+        raise BitstreamError(f"{count} segments of {segment} clocks make no figure")
+    return [0] + [offset + index * segment for index in range(1, count)]
+
+
+def settling(bits, starts, spacing=16, hold=WINDOW):
+    """Settled density and settling time in clocks of each segment, the last ending with the bits.
+
+    The settled density is the reading of the segment's last WINDOW bits. The
+    settling time runs from the segment's start to the end of the window after
+    which every reading, windows ending every spacing bits, stays within one
+    step of it.
+    """
+    bits = np.asarray(bits)
+    if spacing < 1:
+        raise BitstreamError(f"windows {spacing} clocks apart make no figure")
+    bounds = list(starts) + [len(bits)]
+    results = []
+    for index, (start, end) in enumerate(zip(bounds, bounds[1:]), 1):
+        if end - start < WINDOW:
+            raise BitstreamError(f"segment {index} holds {end - start} clocks, a reading needs {WINDOW}")
+        settled = sinc2_mean(bits[end - WINDOW:end])
+        ends = [end_bit for end_bit in range(start + spacing, end + 1, spacing) if end_bit >= WINDOW]
+        if ends[-1] != end:
+            ends.append(end)
+        readings = np.array(window_means(bits, ends))
+        outside = np.flatnonzero(np.abs(readings - settled) > STEP * (1 + 1e-9))
+        settled_from = ends[outside[-1] + 1] if outside.size else ends[0]
+        if end - settled_from < hold:
+            raise BitstreamError(
+                f"segment {index} is too short to settle: its readings stay within one step "
+                f"of its last one only over its last {end - settled_from} clocks, {hold} needed"
+            )
+        results.append((settled, settled_from - start))
+    return results
+
+
+def modes(args):
+    """Reading and settling time of each segment of a mode-change run, in uV, clocks and us."""
+    names = [name for name in (args.names or "").split(",") if name]
+    if not names:
+        raise BitstreamError("name each segment with --names")
+    # a run at --at segment=N passes N on to the post script
+    segment = float(os.environ.get("SIGNOFF_SEGMENT", args.segment))
+    if segment != int(segment):
+        raise BitstreamError(f"a segment of {segment} clocks is not a whole number of clocks")
+    segment = int(segment)
+    starts = segment_starts(len(names), segment, args.offset)
+    cycles = args.cycles or args.offset + len(names) * segment
+    vdd, vref, path = run_inputs(args)
+    bits = read_bits(path, args.first_edge + args.sample_after, PERIOD, cycles, vdd)
+    results = settling(bits, starts, args.spacing, args.hold)
+
+    figures = {}
+    for index, (name, (density, clocks)) in enumerate(zip(names, results), 1):
+        figures[f"reading_{index}_{name}_uv"] = density_to_volts(density, vref) * 1e6
+        figures[f"settle_{index}_{name}_clocks"] = clocks
+        figures[f"settle_{index}_{name}_us"] = clocks * PERIOD * 1e6
+
+    # the first segment starts at the first clock, not at a change
+    changes = [clocks for _, clocks in results[1:]]
+    if changes:
+        figures["settle_max_clocks"] = max(changes)
+        figures["settle_max_us"] = max(changes) * PERIOD * 1e6
+    figures["step_uv"] = 2 * vref * STEP * 1e6
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m phasedchop.post")
-    parser.add_argument("figure", choices=["error", "offset", "halfscale", "zero", "sweep"])
+    parser.add_argument("figure", choices=["error", "offset", "halfscale", "zero", "sweep", "modes"])
     parser.add_argument("--input", type=float, help="DC input as a fraction of full scale")
     parser.add_argument("--cycles", type=int, help="clock cycles in the run; a sweep takes all that the waveform covers")
     parser.add_argument("--settle", type=int, default=256, help="cycles left out of a sweep's long window")
@@ -174,10 +244,26 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vref", type=float)
     parser.add_argument("--readings", type=int, default=1, help="zero: consecutive readings in the mean")
-    parser.add_argument("--spacing", type=int, default=128, help="zero: bits from one window end to the next")
+    parser.add_argument("--spacing", type=int, help="bits from one window end to the next (zero: 128, modes: 16)")
+    parser.add_argument("--segment", type=int, default=640, help="modes: clocks from one change to the next")
+    parser.add_argument("--offset", type=int, default=5, help="modes: first bit after the first change, less one segment")
+    parser.add_argument("--names", help="modes: each segment's mode, commas between them")
+    parser.add_argument("--hold", type=int, default=WINDOW, help="modes: settled clocks that a segment must end with")
     args = parser.parse_args(argv)
-    if args.figure != "sweep" and args.cycles is None:
+    if args.figure not in ("sweep", "modes") and args.cycles is None:
         parser.error("--cycles is needed")
+    if args.spacing is None:
+        args.spacing = 16 if args.figure == "modes" else 128
+
+    if args.figure == "modes":
+        try:
+            figures = modes(args)
+        except (BitstreamError, OSError, ValueError) as error:
+            print(f"phasedchop.post: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+        return 0
 
     if args.figure == "sweep":
         try:
