@@ -231,6 +231,7 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make extract` | extracts the drawn core through signoff and merges its parallel fingers into build/extracted/integ1_core.merged.spice |
 | `make montecarlo` | the whole circuit in zero mode over mismatch samples at tt (SAMPLES, default 20, JOBS cores), outside CI |
 | `make dcsweep` | the whole circuit on transistors in normal mode at 0, ±100 uV and +0.5 of full scale, read over 2048 clocks after 256, at tt, ss_cold and ff_hot, outside CI; it writes build/dcsweep/results.csv |
+| `make modes` | the whole circuit on transistors at +0.1 of full scale through normal, zero, half scale, normal, chopper bypass and normal again, at tt, outside CI; it prints each segment's reading and its settling time after the change |
 | `make plots RUN='...'` | redraws the datasheet's curves in doc/ from a finished `signoff run` of signoff/phasedchop.toml, the error model at the corner of lowest SNDR and the sweep's results, outside CI |
 
 Each target installs the Python packages it needs (numpy, scipy, pytest,
@@ -247,7 +248,7 @@ stands in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one subcircuit a file: leaf blocks, integ1_core, integ1, integ2 and the top level phasedchop |
 | layout/ | the Magic script that draws integ1_core, and the script that renders its picture |
-| benches/ | ngspice testbenches, one per row, the counter's Icarus testbench, and the configuration of the DC sweep, which CI does not run |
+| benches/ | ngspice testbenches, one per row, the whole-circuit harness and its static mode pins, the counter's Icarus testbench, and the configurations of the DC sweep and the mode-change run, which CI does not run |
 | rtl/ | the test-mode counter in SystemVerilog |
 | flow/ | the counter's configuration and script for the stock OpenROAD flow on sky130hd |
 | phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop, the error model and SNDR code, the model bench, the finger merge, the crossing runs, the sweep's collection and the datasheet plots |
