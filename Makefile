@@ -86,6 +86,6 @@ dcsweep: deps extract
 	$(PYTHON) -m phasedchop.sweep build/dcsweep/spec/dcsweep build/dcsweep/results.csv
 
 # whole circuit at +0.1 full scale through normal, zero, half scale, normal,
-# chopper bypass and normal again, 640 clocks each, at tt, outside CI
+# chopper bypass and normal again, 768 clocks each, at tt, outside CI
 modes: deps extract
 	signoff sim benches/modes.toml modes --corner tt --out build/modes

@@ -1,5 +1,5 @@
 phasedchop modes: normal, zero, half scale, normal, chopper bypass on and off, at +0.1 full scale
-.param uin=0.1 tramp=2u segment=640 cycles={6*segment + 5}
+.param uin=0.1 tramp=2u segment=768 cycles={6*segment + 5}
 .include $ROOT/benches/whole_circuit.spice
 
 * Every pin changes on the falling clk edge of clock k segment + 4, 0.5 ns

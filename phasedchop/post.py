@@ -245,7 +245,7 @@ def main(argv=None):
     parser.add_argument("--vref", type=float)
     parser.add_argument("--readings", type=int, default=1, help="zero: consecutive readings in the mean")
     parser.add_argument("--spacing", type=int, help="bits from one window end to the next (zero: 128, modes: 16)")
-    parser.add_argument("--segment", type=int, default=640, help="modes: clocks from one change to the next")
+    parser.add_argument("--segment", type=int, default=768, help="modes: clocks from one change to the next")
     parser.add_argument("--offset", type=int, default=5, help="modes: first bit after the first change, less one segment")
     parser.add_argument("--names", help="modes: each segment's mode, commas between them")
     parser.add_argument("--hold", type=int, default=WINDOW, help="modes: settled clocks that a segment must end with")
