@@ -34,7 +34,7 @@ def run_modes(tmp_path, monkeypatch, capsys, bits, arguments):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_VREF", "0.9")
     monkeypatch.delenv("SIGNOFF_SEGMENT", raising=False)
-    status = post.main(["modes", "--first-edge", "10e-9"] + arguments)
+    status = post.main(["modes", "--first-edge", "10e-9", "--segment", str(SEGMENT), "--offset", str(OFFSET)] + arguments)
     output = capsys.readouterr()
     return status, dict(line.split(" = ") for line in output.out.splitlines()), output.err
 
@@ -87,7 +87,7 @@ def test_a_segment_shorter_than_a_window_fails():
 
 def test_modes_prints_readings_and_settling(tmp_path, monkeypatch, capsys):
     bits = steps_after_changes(0.5, 0.75, 0.25, (0, 100))
-    names = ["--names", "normal,halfscale,zero", "--segment", str(SEGMENT), "--offset", str(OFFSET)]
+    names = ["--names", "normal,halfscale,zero"]
     status, figures, _ = run_modes(tmp_path, monkeypatch, capsys, bits, names)
     assert status == 0
     assert float(figures["reading_1_normal_uv"]) == 0.0
