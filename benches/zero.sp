@@ -1,6 +1,7 @@
 phasedchop zero: zero mode, inputs shorted to vref/2 inside
 .param uin=0.02 mode0=1 mode1=0 chopbyp=0 tramp=2u cycles=1280
 .include $ROOT/benches/whole_circuit.spice
+.include $ROOT/benches/controls.spice
 .include $ROOT/benches/integ1_rc.spice
 .save v(dout) v(xdut.ladp) v(xdut.ladn) v(xdut.dacn) v(xdut.dacp)
 + v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.x1p) v(xdut.x1n) i(vrc_r1) i(vrc_r1t) i(vrc_c1)
