@@ -82,7 +82,6 @@ def zero_figures(args):
         f"long_offset_uv = {abs(long) * 1e6:.1f}",
         f"long_step_uv = {2 * vref / (span // 2) ** 2 * 1e6:.2f}",
     ]
-    lines += settling(bits, long, vref, args.first_edge - args.ramp, args.settle)
     if args.balance:
         terms = balance.run_balance(
             os.environ.get("SIGNOFF_DIR", "."), args.balance, args.rc, bits, args.first_edge, PERIOD,
@@ -98,21 +97,6 @@ def long_window(cycles, settle):
     if span < 2 * WINDOW:
         raise BitstreamError(f"{cycles} cycles leave {cycles - settle} after settling, {2 * WINDOW} needed")
     return span
-
-
-def settling(bits, long, vref, first_edge_after_ramp, start, spacing=16):
-    """Time after the supply ramp from which every reading, one each spacing bits from start, stays within a step of long."""
-    ends = list(range(max(start, WINDOW), len(bits) + 1, spacing))
-    readings = np.array([density_to_volts(mean, vref) for mean in window_means(bits, ends)])
-    outside = np.abs(readings - long) > 2 * vref * STEP * (1 + 1e-9)
-    inside = len(ends) - (int(np.flatnonzero(outside)[-1]) + 1 if outside.any() else 0)
-    lines = [f"settled_readings = {inside}", f"settling_readings = {len(ends)}"]
-    if inside:
-        end = ends[len(ends) - inside]
-        lines.append(f"settling_us = {(first_edge_after_ramp + end * PERIOD) * 1e6:.2f}")
-    else:
-        print("phasedchop.post: the last reading lies more than a step from the long reading, so no settling time", file=sys.stderr)
-    return lines
 
 
 def halfscale_count(density):
@@ -287,7 +271,6 @@ def main(argv=None):
     parser.add_argument("--nodes", help="a sweep's slow nodes as written by wrdata, for their drift over the long window")
     parser.add_argument("--balance", help="the summing-node vectors on the simulator's timepoints, for the charge balance of the long window")
     parser.add_argument("--rc", default="integ1_rc.txt", help="R1, R1t and C1 at the corner, as the deck wrote them")
-    parser.add_argument("--ramp", type=float, default=0.0, help="zero: end of the supply ramp (s), for the settling time")
     parser.add_argument("--first-edge", type=float, required=True, help="time of the first rising CLK edge (s)")
     parser.add_argument("--sample-after", type=float, default=160e-9, help="sampling instant after each edge (s)")
     parser.add_argument("--waveform", default="dout.txt")

@@ -97,27 +97,6 @@ def test_long_reading_is_sinc2_over_the_bits_after_settling(tmp_path, monkeypatc
     assert float(figures["long_step_uv"]) == pytest.approx(6.87, abs=0.01)
 
 
-@pytest.mark.parametrize("upset", [304, 608])
-def test_settling_time_is_the_end_of_the_first_window_clear_of_an_upset(upset):
-    # ones up to bit upset, then 1 0: the window ending 16 bits earlier holds 16 of those ones
-    bits = np.tile([1, 0], 640)
-    bits[:upset] = 1
-    lines = post.settling(bits, 0.0, 0.9, 1e-6, 256)
-    figures = dict(line.split(" = ") for line in lines)
-    assert int(figures["settling_readings"]) == (1280 - 256) // 16 + 1
-    assert int(figures["settled_readings"]) == (1280 - upset - 256) // 16 + 1
-    assert float(figures["settling_us"]) == pytest.approx(1.0 + (upset + 256) * post.PERIOD * 1e6, abs=0.05)
-
-
-def test_settling_without_a_settled_last_reading_gives_no_time(capsys):
-    bits = np.tile([1, 0], 640)
-    lines = post.settling(bits, 500e-6, 0.9, 1e-6, 256)
-    figures = dict(line.split(" = ") for line in lines)
-    assert figures["settled_readings"] == "0"
-    assert "settling_us" not in figures
-    assert "no settling time" in capsys.readouterr().err
-
-
 def test_zero_fails_on_a_short_run(tmp_path, monkeypatch, capsys):
     bits = np.tile([1, 0], 200)
     status, _, error = run_post(tmp_path, monkeypatch, capsys, bits, ["zero", "--readings", "2", "--spacing", "256"])
