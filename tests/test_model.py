@@ -1,4 +1,5 @@
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -20,6 +21,7 @@ from phasedchop.model import (
 from phasedchop.spectrum import sndr_db as read_sndr
 from phasedchop.spectrum import tone
 
+ROOT = Path(__file__).resolve().parents[1]
 VREF = 0.9
 PERIOD = 1 / 3.072e6
 STEP = 2 * VREF / 128**2
@@ -469,3 +471,49 @@ def test_dac_edges_need_a_whole_waveform(tmp_path):
     (tmp_path / "short.txt").write_text("0 0 0 1\n1e-9 1 1e-9 1\n")
     with pytest.raises(bench.BenchError):
         bench.dac_edges(tmp_path / "short.txt", 1.8)
+
+
+# model bench decks
+
+DECKS = ["model_integrators", "model_dac_edges", "model_dac_levels", "model_comparator", "model_chopper", "model_edge"]
+
+
+def test_bench_deck_keeps_the_title_first_and_its_values_last(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "trial.sp").write_text("trial deck\n.param shift = 0\nv1 a 0 {shift}\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dac a b\n.ends\n")
+    lines = bench.bench_deck(tmp_path, "trial", "header.spice", netlist, ["dac", "retimer"], {"shift": 1}).splitlines()
+    assert lines[0] == "trial deck"
+    assert lines[1:4] == [".include header.spice", f".include {netlist}", f".include {tmp_path}/spice/retimer.spice"]
+    # ngspice takes the last of two .param lines, so the bench's value must follow the default
+    assert lines.index(".param shift = 1") > lines.index(".param shift = 0")
+    assert lines[-1] == ".end"
+
+
+def test_bench_deck_needs_a_whole_deck(tmp_path):
+    (tmp_path / "benches").mkdir()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(OSError):
+        bench.bench_deck(tmp_path, "missing", "header.spice", netlist, [])
+    (tmp_path / "benches" / "cut.sp").write_text("cut deck\nv1 a 0 1\n.control\nop\n")
+    with pytest.raises(bench.BenchError, match="cut"):
+        bench.bench_deck(tmp_path, "cut", "header.spice", netlist, [])
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_model_decks_are_plain_decks(name, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    deck = bench.bench_deck(ROOT, name, "header.spice", netlist, [])
+    title = deck.splitlines()[0]
+    assert title.startswith("model bench: ")
+    assert "{" not in title and not title.startswith((".", "*"))
+
+
+def test_no_deck_text_is_left_in_the_bench():
+    source = (ROOT / "phasedchop" / "model_bench.py").read_text().lower()
+    for card in (".control", ".endc", ".tran", ".options", "alterparam", "wrdata"):
+        assert card not in source
+
