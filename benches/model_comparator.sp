@@ -11,6 +11,13 @@ vss vss 0 0
 vck ck 0 pwl(0 0 20n 0 20.3n {vdd} 182n {vdd} 182.3n 0 700n 0 700.3n {vdd})
 rck ck clk 200
 
+* breakpoints every 0.5 ns while CLK is high, because a falling decision near the
+* offset can run until the comparator resets, at 182 ns and at the end of the run
+vguide1 guide1 0 pulse(0 1 20n 0.5n 0.5n 0.5n 2n 82)
+rguide1 guide1 0 1k
+vguide2 guide2 0 pulse(0 1 700n 0.5n 0.5n 0.5n 2n 56)
+rguide2 guide2 0 1k
+
 * the input moves to vin after the first decision and settles for ten time constants
 vd d 0 pwl(0 {vpre} 200n {vpre} 201n {vin})
 vcm cm 0 0.8

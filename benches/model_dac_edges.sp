@@ -14,6 +14,16 @@ cm1b m1b 0 20f
 cm2 m2 0 80f
 cm2b m2b 0 80f
 
+* breakpoints every 1 ns where a latch can still be resolving: up to 30 ns after
+* CLK rises, past the retimer clock (9.4 to 26.4 ns over the supply and temperature
+* crossings) and the dac edge behind it, and from 160 to 170 ns, where the retimer
+* clock falls with CLK
+vguide guide 0 pwl(0 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0
++ 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0
++ 21n 1 22n 0 23n 1 24n 0 25n 1 26n 0 27n 1 28n 0 29n 1 30n 0
++ 160n 0 161n 1 162n 0 163n 1 164n 0 165n 1 166n 0 167n 1 168n 0 169n 1 170n 0 {tclk} 0) r=0 td=20n
+rguide guide 0 1k
+
 * comparator and latch on clks, as in the loop
 vqp qp 0 0.8005
 vqn qn 0 0.7995

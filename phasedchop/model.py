@@ -322,20 +322,20 @@ def long_reading(bits):
     return density_to_volts(density, VREF)
 
 
-def average_reading(errors, level, samples=8 * SETTLE, system=None):
-    """Long reading (see long_reading) of a DC input of level volts.
+def average_reading(errors, level, samples=8 * SETTLE, system=None, initial=None):
+    """Long reading (see long_reading) of a DC input of level volts, from reset or from initial.
 
     The long window leaves no visible pattern error, so the result is the loop's own DC
     transfer rather than one reading of the product.
     """
-    return long_reading(simulate(errors, samples, dc=level, system=system))
+    return long_reading(simulate(errors, samples, dc=level, initial=initial, system=system))
 
 
-def dc_transfer(errors, levels, samples=TRANSFER_SAMPLES):
+def dc_transfer(errors, levels, samples=TRANSFER_SAMPLES, initial=None):
     """Noiseless long reading at zero input, and each level's reading less it less the level."""
     quiet = replace(errors, noise_density=0.0)
-    zero = average_reading(quiet, 0.0, samples)
-    return zero, {level: average_reading(quiet, level, samples) - zero - level for level in levels}
+    zero = average_reading(quiet, 0.0, samples, initial=initial)
+    return zero, {level: average_reading(quiet, level, samples, initial=initial) - zero - level for level in levels}
 
 
 def main(argv=None):

@@ -42,6 +42,9 @@ TRANSFER_INPUTS = {
     "m05fs": -0.5 * VREF,
 }
 
+# starts of the noiseless loop, X1 and X2 displaced by 1 mV in 16 directions
+STARTS = [(1e-3 * math.cos(math.pi * k / 8), 1e-3 * math.sin(math.pi * k / 8)) for k in range(16)]
+
 FIGURES = [
     "rc_scale", "ota1_gain_db", "ota1_gbw_mhz", "ota2_gain_db", "ota2_gbw_mhz", "noise_nv_rthz", "edge_loss_pct",
     "comparator_offset_uv", "dead_zone_rise_uv", "dead_zone_fall_uv", "dac_high_ppm", "dac_low_ppm", "input_gain_ppm", "dac_delay_ns", "dac_skew_ns",
@@ -329,15 +332,26 @@ def transfer_limit(level):
     return VREF * BUDGET_SKEW * EDGE_DENSITY / PERIOD + BUDGET_LOSS * (VREF + abs(level)) / 8 + 2e-6 + 1e-4 * abs(level)
 
 
-def transfer_figures(errors):
-    """Zero-input reading and DC-transfer errors of the noiseless model, in uV, and the worst ratio to the limit."""
-    zero, deviations = dc_transfer(errors, list(TRANSFER_INPUTS.values()))
-    results = {"model_offset_uv": abs(zero) * 1e6}
-    ratios = []
-    for label, level in TRANSFER_INPUTS.items():
-        results[f"transfer_{label}_uv"] = deviations[level] * 1e6
-        ratios.append(abs(deviations[level]) / transfer_limit(level))
-    results["model_transfer_ratio"] = max(ratios)
+def transfer_figures(errors, starts=STARTS):
+    """Zero-input reading and DC-transfer errors of the noiseless model in uV, and their worst ratio to the limit.
+
+    The noiseless loop is chaotic, so a reading from one start moves by more than the row
+    can spare when a block figure moves in its last digit. Every figure is the mean over
+    the fixed starts, and the ratio's scatter is the standard deviation of one start's ratio.
+    """
+    levels = list(TRANSFER_INPUTS.values())
+    zeros, deviations, ratios = [], [], []
+    for x1, x2 in starts:
+        zero, deviation = dc_transfer(errors, levels, initial={"x1": x1, "x2": x2})
+        zeros.append(zero)
+        deviations.append([deviation[level] for level in levels])
+        ratios.append(max(abs(deviation[level]) / transfer_limit(level) for level in levels))
+    zero = float(np.mean(zeros))
+    results = {"model_zero_uv": zero * 1e6, "model_offset_uv": abs(zero) * 1e6}
+    for label, deviation in zip(TRANSFER_INPUTS, np.mean(deviations, axis=0)):
+        results[f"transfer_{label}_uv"] = float(deviation) * 1e6
+    results["model_transfer_ratio"] = float(np.mean(ratios))
+    results["model_transfer_scatter"] = float(np.std(ratios, ddof=1))
     return results
 
 

@@ -517,3 +517,60 @@ def test_no_deck_text_is_left_in_the_bench():
     for card in (".control", ".endc", ".tran", ".options", "alterparam", "wrdata"):
         assert card not in source
 
+
+# transfer figures over the fixed starts
+
+@pytest.mark.parametrize("offset", [50e-6, -50e-6])
+def test_zero_reading_keeps_its_sign(offset):
+    results = bench.transfer_figures(Errors(chopper_offset=offset), starts=bench.STARTS[:2])
+    assert results["model_zero_uv"] == pytest.approx(offset * 1e6, abs=5)
+    assert results["model_offset_uv"] == pytest.approx(50, abs=5)
+
+
+def test_transfer_figures_are_means_over_the_starts(monkeypatch):
+    levels = list(bench.TRANSFER_INPUTS.values())
+
+    def stand_in(errors, inputs, initial):
+        # start k reads k uV at zero and k limits of error at the first input alone
+        k = initial["x1"]
+        return k * 1e-6, {level: (k * bench.transfer_limit(level) if level == levels[0] else 0.0) for level in inputs}
+
+    monkeypatch.setattr(bench, "dc_transfer", stand_in)
+    results = bench.transfer_figures(Errors(), starts=[(3.0, 0.0), (1.0, 0.0), (-2.0, 0.0)])
+    assert results["model_zero_uv"] == pytest.approx(2 / 3)
+    assert results["model_offset_uv"] == pytest.approx(2 / 3)
+    # the worst ratio of each start, then their mean and spread
+    assert results["model_transfer_ratio"] == pytest.approx(2.0)
+    assert results["model_transfer_scatter"] == pytest.approx(1.0)
+    first = next(iter(bench.TRANSFER_INPUTS))
+    assert results[f"transfer_{first}_uv"] == pytest.approx(2 / 3 * bench.transfer_limit(levels[0]) * 1e6)
+    assert results[f"transfer_{list(bench.TRANSFER_INPUTS)[1]}_uv"] == 0.0
+
+
+def printed_figures(path):
+    """Figures as the model bench printed them, one name = value a line, # for a note."""
+    figures = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def half_digit_up(value, digits=4):
+    """The far end of the interval that value, printed to digits significant digits, stands for."""
+    if value == 0:
+        return value
+    return value + 0.5 * 10 ** (np.floor(np.log10(abs(value))) - digits + 1)
+
+
+@pytest.mark.parametrize("shift", [False, True])
+def test_printed_block_figures_read_the_printed_transfer(shift):
+    # the bench read its transfer from block figures at full precision
+    printed = printed_figures(ROOT / "tests" / "cases" / "model_ff_hot.txt")
+    blocks = {name: half_digit_up(printed[name]) if shift else printed[name] for name in bench.FIGURES}
+    results = bench.transfer_figures(bench.errors_from_figures(blocks))
+    assert abs(results["model_transfer_ratio"] - printed["model_transfer_ratio"]) <= printed["model_transfer_scatter"]
+    assert results["model_transfer_scatter"] == pytest.approx(printed["model_transfer_scatter"], rel=0.5)
+

@@ -176,21 +176,50 @@ offset and dead zone, the DAC levels and the input path's gain, the
 chopper residual, the charge lost at each chopper edge, and input noise as
 seeded Gaussian samples. Between DAC and chopper edges it integrates
 exactly. The model bench (phasedchop/model_bench.py) simulates each of
-these at the run's corner without a mismatch draw:
+these at the run's corner without a mismatch draw. Each simulation is a
+plain deck in benches/, to which the bench adds the corner's models, the
+netlist and the schematic cells that the netlist does not define, and the
+few parameters that it sets:
 
-| Figure | Circuit simulated |
+| Figure | Deck | Circuit simulated |
+|---|---|---|
+| OTA gains and gain-bandwidth (gain times frequency at 1 MHz), R1 C1 as drawn | model_integrators.sp | integrators 1 and 2 at .ac, the drawn core |
+| chopped input noise | model_integrators.sp | .noise of integrator 1 with the chopper held, the white part of a fit from 50 to 500 kHz |
+| DAC delay after CLK, rise-minus-fall skew and the retimer clock's delay | model_dac_edges.sp | clockgen, retimer and DAC into RDAC |
+| DAC levels and input path gain | model_dac_levels.sp | .op of the DAC into RDAC, and of R1 with Sm, against a bare RDAC |
+| comparator offset and dead zones | model_comparator.sp (decision) | StrongARM and SR latch, q read when the retimer clock rises |
+| chopper residual | model_chopper.sp | the drawn core in the offset bench's circuit |
+| charge lost at each chopper edge | model_edge.sp (shift) | transient of integrator 1 with clockgen, retimer and DAC, the bit toggling every clock, edges on either bit |
+
+The comparator deck takes the retimer clock's delay (decision) from the
+DAC-edge deck, and the edge deck runs once with each value of shift. The
+three decks with a latch carry a timestep guide, a source loaded by its
+resistor alone whose breakpoints come at least every 1 ns wherever a
+latch can still be resolving. Without it a trapezoidal step much longer
+than the latch's regeneration time constant damps the regeneration, and
+the latch seems to hang in the simulation only. The comparator deck is
+guided while CLK is high, and the DAC-edge and edge decks up to 30 ns
+after each rising CLK edge and from 160 to 170 ns after it.
+
+The bench then prints sndr_db and dr_db, each the mean noise power of 32
+records, and the noiseless model's DC figures over 16384 clocks:
+
+| Figure | Meaning |
 |---|---|
-| OTA gains and gain-bandwidth (gain times frequency at 1 MHz), R1 C1 as drawn | integrators 1 and 2 at .ac, the drawn core |
-| chopped input noise | .noise of integrator 1 with the chopper held, the white part of a fit from 50 to 500 kHz |
-| charge lost at each chopper edge | transient of integrator 1 with clockgen, retimer and DAC, the bit toggling every clock, edges on either bit |
-| DAC delay after CLK and rise-minus-fall skew | clockgen, retimer and DAC into RDAC |
-| DAC levels and input path gain | .op of the DAC into RDAC, and of R1 with Sm, against a bare RDAC |
-| comparator offset and dead zone | StrongARM and SR latch, q read when the retimer clock rises |
-| chopper residual | the drawn core in the offset bench's circuit |
+| model_zero_uv | reading at zero input, signed |
+| model_offset_uv | magnitude of model_zero_uv |
+| transfer_*_uv | reading less model_zero_uv less the input, at ±10, ±30, ±100 and ±300 uV and ±0.5 FS |
+| model_transfer_ratio | worst transfer error over its budget |
+| model_transfer_scatter | standard deviation of model_transfer_ratio over the starts |
 
-It then prints sndr_db and dr_db, each the mean noise power of 32 records,
-and the noiseless model's reading at zero input and its DC transfer at
-±10, ±30, ±100 and ±300 uV and ±0.5 FS over 16384 clocks.
+The noiseless loop is chaotic, so a transfer figure read from one start
+can move far more than its printed digits when a block figure moves in
+its last digit. Each DC figure is therefore the mean over 16 runs
+whose integrator states start displaced by 1 mV in 16 directions, and
+model_transfer_ratio is the mean of each start's worst ratio. Rounding
+the block figures to their printed digits moves it by less than
+model_transfer_scatter (tests/test_model.py).
+
 phasedchop/spectrum.py holds the SNDR estimator and its checks.
 
 ## Test-mode counter
@@ -247,7 +276,7 @@ stands in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one subcircuit a file: leaf blocks, integ1_core, integ1, integ2 and the top level phasedchop |
 | layout/ | the Magic script that draws integ1_core, and the script that renders its picture |
-| benches/ | ngspice testbenches, one per row, the counter's Icarus testbench, and the configuration of the DC sweep, which CI does not run |
+| benches/ | ngspice testbenches, one per row, the model bench's decks, the counter's Icarus testbench, and the configuration of the DC sweep, which CI does not run |
 | rtl/ | the test-mode counter in SystemVerilog |
 | flow/ | the counter's configuration and script for the stock OpenROAD flow on sky130hd |
 | phasedchop/ | the readout (bitstream reader, sinc² mean), the ideal loop, the error model and SNDR code, the model bench, the finger merge, the crossing runs, the sweep's collection and the datasheet plots |
