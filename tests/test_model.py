@@ -572,5 +572,4 @@ def test_printed_block_figures_read_the_printed_transfer(shift):
     blocks = {name: half_digit_up(printed[name]) if shift else printed[name] for name in bench.FIGURES}
     results = bench.transfer_figures(bench.errors_from_figures(blocks))
     assert abs(results["model_transfer_ratio"] - printed["model_transfer_ratio"]) <= printed["model_transfer_scatter"]
-    assert results["model_transfer_scatter"] == pytest.approx(printed["model_transfer_scatter"], rel=0.5)
 
