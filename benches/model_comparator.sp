@@ -17,6 +17,11 @@ vguide1 guide1 0 pulse(0 1 20n 0.5n 0.5n 0.5n 2n 82)
 rguide1 guide1 0 1k
 vguide2 guide2 0 pulse(0 1 700n 0.5n 0.5n 0.5n 2n 56)
 rguide2 guide2 0 1k
+* and every 0.1 ns for 30 ns from the second rise, past the retimer clock (9.4 to
+* 26.4 ns after CLK over the supply and temperature crossings) at which the dead
+* zones are read, where 0.5 ns read the ss_cold falling zone 1.4 % low
+vguide3 guide3 0 pulse(0 1 700n 0.1n 0.1n 0.1n 0.4n 75)
+rguide3 guide3 0 1k
 
 * the input moves to vin after the first decision and settles for ten time constants
 vd d 0 pwl(0 {vpre} 200n {vpre} 201n {vin})
