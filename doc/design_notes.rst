@@ -1455,3 +1455,143 @@ with C1 at 3.26 pF and the resonator read -0.022 %FS (-198 uV) at zero
 input at ss_cold over 256 cycles (agreement bench), so an offset of this
 order was there before C1 grew. It stands in the pending list
 (``whole_offset_ss_cold``).
+
+Model bench decks and latch guide
+---------------------------------
+
+The model bench's simulations are plain decks in benches/
+(model_integrators.sp, model_dac_edges.sp, model_dac_levels.sp,
+model_comparator.sp, model_chopper.sp and model_edge.sp). The bench puts
+the corner's header, the netlist and the schematic cells that the netlist
+does not define after each title line, and writes the retimer clock's
+delay (decision) into the comparator deck and the pattern's shift into
+the edge deck as .param lines before .end, where they override the
+deck's defaults. ``signoff sim signoff/phasedchop.toml model --corner
+tt`` printed every figure to the same digits on commit 8a78c7d, with the
+decks held as Python strings, and on commit c4aebb9.
+
+Before the guide, the decks with a latch ran with ngspice's default
+largest step, the smaller of the print step and a fiftieth of the span.
+That was 0.5 ns in the comparator's offset search, 0.2 ns in its
+dead-zone search and 0.05 ns in the DAC-edge deck, and the edge deck gave
+1 ns. A trapezoidal step much longer than a latch's regeneration time
+constant damps the regeneration, so an undecided latch seems to hang in
+the simulation only. Each of these decks now carries a guide source,
+loaded by its resistor alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Breakpoints
+     - Window
+   * - model_comparator.sp
+     - every 0.5 ns from 20 to 184 ns and from 700 ns to the end, every 0.1 ns from 700 to 730 ns
+     - CLK high, because a falling decision near the offset can run until the comparator resets, and finest where the dead zones are read at the retimer clock
+   * - model_dac_edges.sp, model_edge.sp
+     - every 1 ns up to 30 ns after each rising CLK edge and from 160 to 170 ns after it
+     - the 1 mV decision, the retimer clock (9.4 to 26.4 ns after CLK at the crossings) with the DAC edge behind it, and the retimer clock's fall with CLK
+
+A scratch copy of the bench whose comparator deck stepped at most 10 ps
+(``signoff sim`` at ss_cold, not kept) gave the reference. Against it,
+breakpoints every 0.5 ns alone read the falling dead zone 1.4 % low,
+and every 0.1 ns over the first 30 ns of the deciding clock brought it to
+one step of the search (0.28 %). A 50 ps step limit over the dead-zone
+search matched the reference as well but doubled the deck's run time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator deck at ss_cold
+     - offset (uV)
+     - rising dead zone (uV)
+     - falling dead zone (uV)
+   * - no guide (commit 8a78c7d)
+     - -1.068
+     - 0.1003
+     - 266.3
+   * - every 0.5 ns (commit f777c9b)
+     - -1.373
+     - 0.1003
+     - 263.3
+   * - every 0.5 ns, 0.1 ns from 700 to 730 ns (commit 64cc49f)
+     - -1.373
+     - 0.1003
+     - 266.3
+   * - 10 ps largest step, reference
+     - -1.373
+     - 0.1003
+     - 267.0
+
+The offset search's step is 0.3 uV, so the unguided deck read the offset
+one step off. With the guide the other block figures moved by small
+amounts (``signoff sim`` of bench model on commits 8a78c7d and 64cc49f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt without
+     - tt with
+     - ss_cold without
+     - ss_cold with
+   * - DAC skew (ps)
+     - 0.130
+     - 0.056
+     - 1.727
+     - -0.405
+   * - edge loss (%)
+     - 0.08123
+     - 0.08107
+     - 0.0634
+     - 0.06347
+
+Every other block figure, the tt comparator figures among them, read as
+before.
+
+Steady DC-transfer figure
+-------------------------
+
+The noiseless model's DC transfer is chaotic in its block figures. From
+the ss_cold figures of commit 64cc49f as printed, one run from reset read
+a transfer ratio of 1.95, and with each figure moved by half a unit of
+its last printed digit it read 3.15 (4.21 and 4.46 at ff_hot, 3.93 and
+4.10 at tt). The bench therefore reads the zero-input reading, each
+transfer error and the ratio as the mean over 16 starts, X1 and X2
+displaced by 1 mV in 16 directions, and prints the standard deviation of
+one start's ratio as model_transfer_scatter. One start's ratio mostly
+lies near the mean, with a few starts well below it, so the scatter
+itself moves from one set of inputs to the next. The 16 starts cost 12 s
+of CPU time a corner against 0.7 s for one. ``signoff sim`` of bench
+model on commit 64cc49f read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model_transfer_ratio, row at most 1
+     - 3.875
+     - 2.985
+     - 4.483
+   * - model_transfer_scatter
+     - 0.477
+     - 0.468
+     - 0.924
+   * - model_zero_uv
+     - -54.12
+     - -39.76
+     - -54.77
+   * - whole circuit at zero input, make dcsweep of commit 60358d2 (uV)
+     - -5.2
+     - -415.4
+     - +75.5
+
+From the figures as printed, and with each moved by half a digit, the
+mean read 3.951 and 3.527 at tt, 3.080 and 3.026 at ss_cold and 4.408
+and 4.682 at ff_hot, each within the printed scatter of the bench's own
+figure (test_printed_block_figures_read_the_printed_transfer holds the
+ff_hot case). Before the change the bench printed 3.935 at tt and 2.98 at
+ss_cold from one start (commit 8a78c7d).

@@ -198,8 +198,10 @@ resistor alone whose breakpoints come at least every 1 ns wherever a
 latch can still be resolving. Without it a trapezoidal step much longer
 than the latch's regeneration time constant damps the regeneration, and
 the latch seems to hang in the simulation only. The comparator deck is
-guided while CLK is high, and the DAC-edge and edge decks up to 30 ns
-after each rising CLK edge and from 160 to 170 ns after it.
+guided every 0.5 ns while CLK is high and every 0.1 ns for 30 ns after
+the clock rise whose decision it reads, and the DAC-edge and edge decks
+every 1 ns up to 30 ns after each rising CLK edge and from 160 to 170 ns
+after it.
 
 The bench then prints sndr_db and dr_db, each the mean noise power of 32
 records, and the noiseless model's DC figures over 16384 clocks:
