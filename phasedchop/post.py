@@ -165,35 +165,40 @@ def segment_starts(count, segment, offset):
     return [0] + [offset + index * segment for index in range(1, count)]
 
 
-def settling(bits, starts, spacing=16, hold=WINDOW):
-    """Settled density and settling time in clocks of each segment, the last ending with the bits.
+def settling(bits, starts, spacing=16, hold=WINDOW, tolerance=1, last=WINDOW):
+    """Settled density, settling time in clocks and settled spread in steps of each segment.
 
-    The settled density is the reading of the segment's last WINDOW bits. The
-    settling time runs from the segment's start to the end of the window after
-    which every reading, windows ending every spacing bits, stays within one
-    step of it.
+    The settled density is the sinc-squared reading of the segment's last bits
+    (two boxcars of last / 2). The settling time runs from the segment's start
+    to the end of the window after which every 256-bit reading, windows ending
+    every spacing bits, stays within tolerance steps of it. The spread is the
+    range of those settled readings. The last segment ends with the bits.
     """
     bits = np.asarray(bits)
-    if spacing < 1:
-        raise BitstreamError(f"windows {spacing} clocks apart make no figure")
+    if spacing < 1 or tolerance <= 0:
+        raise BitstreamError(f"windows {spacing} clocks apart within {tolerance} steps make no figure")
+    if last < WINDOW or last % 2:
+        raise BitstreamError(f"a settled reading over {last} clocks is shorter than a window or odd")
     bounds = list(starts) + [len(bits)]
     results = []
     for index, (start, end) in enumerate(zip(bounds, bounds[1:]), 1):
-        if end - start < WINDOW:
-            raise BitstreamError(f"segment {index} holds {end - start} clocks, a reading needs {WINDOW}")
-        settled = sinc2_mean(bits[end - WINDOW:end])
+        if end - start < last:
+            raise BitstreamError(f"segment {index} holds {end - start} clocks, its settled reading needs {last}")
+        settled = sinc2_mean(bits[end - last:end], last // 2)
         ends = [end_bit for end_bit in range(start + spacing, end + 1, spacing) if end_bit >= WINDOW]
         if ends[-1] != end:
             ends.append(end)
         readings = np.array(window_means(bits, ends))
-        outside = np.flatnonzero(np.abs(readings - settled) > STEP * (1 + 1e-9))
-        settled_from = ends[outside[-1] + 1] if outside.size else ends[0]
+        outside = np.flatnonzero(np.abs(readings - settled) > tolerance * STEP * (1 + 1e-9))
+        first = outside[-1] + 1 if outside.size else 0
+        settled_from = ends[first]
         if end - settled_from < hold:
             raise BitstreamError(
-                f"segment {index} is too short to settle: its readings stay within one step "
-                f"of its last one only over its last {end - settled_from} clocks, {hold} needed"
+                f"segment {index} is too short to settle: its readings stay within {tolerance:g} steps "
+                f"of the settled reading only over its last {end - settled_from} clocks, {hold} needed"
             )
-        results.append((settled, settled_from - start))
+        spread = (readings[first:].max() - readings[first:].min()) / STEP
+        results.append((settled, settled_from - start, spread))
     return results
 
 
@@ -211,16 +216,17 @@ def modes(args):
     cycles = args.cycles or args.offset + len(names) * segment
     vdd, vref, path = run_inputs(args)
     bits = read_bits(path, args.first_edge + args.sample_after, PERIOD, cycles, vdd)
-    results = settling(bits, starts, args.spacing, args.hold)
+    results = settling(bits, starts, args.spacing, args.hold, args.tolerance, args.last)
 
     figures = {}
-    for index, (name, (density, clocks)) in enumerate(zip(names, results), 1):
+    for index, (name, (density, clocks, spread)) in enumerate(zip(names, results), 1):
         figures[f"reading_{index}_{name}_uv"] = density_to_volts(density, vref) * 1e6
         figures[f"settle_{index}_{name}_clocks"] = clocks
         figures[f"settle_{index}_{name}_us"] = clocks * PERIOD * 1e6
+        figures[f"spread_{index}_{name}_uv"] = spread * 2 * vref * STEP * 1e6
 
     # the first segment starts at the first clock, not at a change
-    changes = [clocks for _, clocks in results[1:]]
+    changes = [clocks for _, clocks, _ in results[1:]]
     if changes:
         figures["settle_max_clocks"] = max(changes)
         figures["settle_max_us"] = max(changes) * PERIOD * 1e6
@@ -249,6 +255,8 @@ def main(argv=None):
     parser.add_argument("--offset", type=int, default=5, help="modes: first bit after the first change, less one segment")
     parser.add_argument("--names", help="modes: each segment's mode, commas between them")
     parser.add_argument("--hold", type=int, default=WINDOW, help="modes: settled clocks that a segment must end with")
+    parser.add_argument("--tolerance", type=float, default=1, help="modes: steps that a settled reading may stray")
+    parser.add_argument("--last", type=int, default=WINDOW, help="modes: clocks at a segment's end that give its settled reading")
     args = parser.parse_args(argv)
     if args.figure not in ("sweep", "modes") and args.cycles is None:
         parser.error("--cycles is needed")

@@ -43,13 +43,13 @@ def run_modes(tmp_path, monkeypatch, capsys, bits, arguments):
 def test_settling_follows_a_level_step_at_a_known_clock(delays):
     bits = steps_after_changes(0.5, 0.75, 0.25, delays)
     results = post.settling(bits, STARTS)
-    for (_, clocks), delay in zip(results[1:], delays):
+    for (_, clocks, _), delay in zip(results[1:], delays):
         assert abs(clocks - (delay + WINDOW)) <= 16
 
 
 def test_settled_readings_carry_level_and_sign():
     bits = steps_after_changes(0.5, 0.75, 0.25, (0, 0))
-    densities = [density for density, _ in post.settling(bits, STARTS)]
+    densities = [density for density, _, _ in post.settling(bits, STARTS)]
     assert densities == [0.5, 0.75, 0.25]
 
 
@@ -70,7 +70,8 @@ def test_a_late_excursion_restarts_the_settling():
 def test_an_unchanged_level_settles_at_the_first_window():
     bits = stream((0.5, CYCLES))
     results = post.settling(bits, STARTS)
-    assert [clocks for _, clocks in results] == [WINDOW, 16, 16]
+    assert [clocks for _, clocks, _ in results] == [WINDOW, 16, 16]
+    assert [spread for _, _, spread in results] == [0, 0, 0]
 
 
 def test_a_segment_too_short_to_settle_fails():
@@ -149,3 +150,28 @@ def test_modes_fails_on_a_garbled_or_missing_waveform(tmp_path, monkeypatch, cap
     assert "not a number" in capsys.readouterr().err
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["modes", "--first-edge", "0", "--names", "normal"]) == 1
+
+
+def test_scatter_within_the_tolerance_settles_at_once_and_shows_its_spread():
+    bits = stream((0.5, 2048))
+    bits[1024 + 128] = 1 - bits[1024 + 128]
+    strict = post.settling(bits, [0, 512], tolerance=1)[1]
+    assert strict[1] > 1024 - 512
+    loose = post.settling(bits, [0, 512], tolerance=200)[1]
+    assert loose[1] == 16
+    assert loose[2] == pytest.approx(128, abs=1)
+
+
+def test_a_longer_settled_part_reads_the_mean_of_a_slow_scatter():
+    bits = stream((0.5, 2048))
+    bits[2048 - 128] = 1 - bits[2048 - 128]
+    last = post.settling(bits, [0, 1024], tolerance=200)[1][0]
+    longer = post.settling(bits, [0, 1024], tolerance=200, last=1024)[1][0]
+    assert last - 0.5 == pytest.approx(-128 * STEP)
+    assert abs(longer - 0.5) < abs(last - 0.5) / 2
+
+
+@pytest.mark.parametrize("tolerance, last", [(0, 256), (1, 255), (1, 100)])
+def test_meaningless_settings_fail(tolerance, last):
+    with pytest.raises(BitstreamError):
+        post.settling(stream((0.5, 2048)), [0, 512], tolerance=tolerance, last=last)
