@@ -1455,3 +1455,83 @@ with C1 at 3.26 pF and the resonator read -0.022 %FS (-198 uV) at zero
 input at ss_cold over 256 cycles (agreement bench), so an offset of this
 order was there before C1 grew. It stands in the pending list
 (``whole_offset_ss_cold``).
+
+Mode changes
+------------
+
+``make modes`` runs benches/modes.sp, the whole-circuit harness at +0.1 of
+full scale with its own piecewise-linear mode pins, through
+benches/modes.toml at tt. The run passes through normal, zero, half scale,
+normal, chopper bypass and normal again, 768 clocks each. Every pin moves
+on the falling clk edge of clock 768 k + 4, four clocks from either
+chopper edge and half a clock from the comparator's decision and the DAC
+edges. clkch is high there, so chopbyp changes no chopper phase when it is
+asserted or released. ``phasedchop.post modes`` reads each segment's last
+256 clocks as its settled reading, and takes as its settling time the span
+from the change to the end of the window after which every 256-clock
+reading (windows ending every 16 clocks) stays within one step of it. A
+segment that holds such readings for less than 256 clocks fails.
+
+A copy of the deck with 384-clock segments, run once at tt with
+``signoff sim`` (code of commit 4acbd6c, deck not kept), took 22.6 CPU-min
+and set the segment length. After each change the readings followed the
+fill of the sinc² window and were within one step 256 clocks after it. The
+power-up segment read up to 8 steps off until clock 304, so the post
+script failed it as too short.
+
+``make modes`` on commit ca8541f took 39.1 CPU-min (user time of the
+target, layout and extraction included) and 40.4 min of wall time. Its
+post script failed on the half-scale segment. Its last reading was 449,890
+uV, and readings up to three steps above it came as late as 640 clocks
+after the change, so the readings stayed within one step only over the
+last 112 clocks. The post script of commit c1be36f, run by hand on that
+run's waveform with ``--tolerance 2 --last 512`` (two steps of the sinc²
+reading over the last 512 clocks, whose step is 27 uV), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Reading (uV)
+     - Settling (clocks)
+     - Settling (us)
+     - Settled spread (uV)
+   * - normal, after the supply ramp
+     - 89,731
+     - 512
+     - 166.7
+     - 220
+   * - zero
+     - 0
+     - 256
+     - 83.3
+     - 220
+   * - half scale
+     - 450,055
+     - 256
+     - 83.3
+     - 330
+   * - normal
+     - 89,813
+     - 320
+     - 104.2
+     - 330
+   * - chopper bypassed
+     - 89,813
+     - 16
+     - 5.2
+     - 330
+   * - normal
+     - 89,786
+     - 16
+     - 5.2
+     - 220
+
+The power-up row counts from the first clock. The input through 1 kΩ
+against R1 is 89,776 uV. At each of the three changes that move the level,
+the reading crossed half way 127.0 to 127.1 clocks after the change,
+against 127.5 for an ideal step at the first bit after it. The loop thus
+follows a change within a clock, and the settling time is the fill of the
+256-clock window plus the reading's own scatter of two to three steps.
+Bypassing the chopper left the reading within its scatter at tt, so its
+two changes settle at the first window.
