@@ -1,5 +1,5 @@
-* whole-circuit harness: set uin (fraction of full scale), mode0, mode1, chopbyp,
-* tramp and cycles in the deck before including this file
+* whole-circuit harness: set uin (fraction of full scale), tramp and cycles,
+* and the mode pins through benches/controls.spice or the deck's own sources
 .include $ROOT/spice/integ1_core.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
