@@ -862,6 +862,24 @@ edge spread over the cycles that moved the DAC. A latch PMOS
 of L = 0.5 um in place of 2 um did not resolve 10 uV in time either and
 was taken back.
 
+The edge deck was run again at ss_cold with a step limit of 10 ps (a
+scratch copy whose input steps come 0.3 ns later, because at 10 and 20 ps
+ngspice stopped with "timestep too small" where an input step met a clock
+edge; moved alone, the deck read as before). It counted the same five
+still cycles, so the undecided latch that reads a one is the circuit's.
+Its spread fell from 69 to 15 ps, so the deck's 0.2 ns step makes up most
+of the spread it prints, well inside the row's 0.5 ns.
+
+The whole circuit showed this dead zone for a time as DAC edges landing
+late, which was the simulator. The harness's timestep guide then ended
+18.5 ns after CLK, and across a regenerating node the simulator took steps
+of nanoseconds, which damp the regeneration. Runs of 1280 clocks at zero
+input with the summing-node waveforms written out (recorded in the design
+review, N1) found 1 to 2 % of the falling DAC edges at ss_cold 7 to 33 ns
+late, a DAC term of -443 uV. With the guide over the latches' whole
+decision (see "Timestep guide over every latch"), every DAC edge of such a
+run lands within 75 ps of the others at ss_cold.
+
 Direct path left out
 --------------------
 
@@ -1400,6 +1418,16 @@ level moved by millivolts between the halves, and the pattern's phase
 against the chopper with it, so a reading near zero depends on where its
 window lies until that bit-following error is removed.
 
+These runs had C1 at 3.91 pF, and the charge_loss row then read the
+estimate of its old formula (0.075 % at tt). The transient of integrator 1
+later measured 0.25 % at tt with that C1, or ε·VREF/8 = 281 uV per unit,
+which accounts for most of both slopes. With C1 at 9.78 pF and the
+corrected harness, the core term of the charge balance follows the mean
+bit at the chopper edges at 76 to 80 uV per unit at tt, 66 at ss_cold and
+about 100 at ff_hot, against ε·VREF/8 of 91, 71 and 131 uV from the
+charge_loss row (see "Numerical floor"). The reading after power-up is
+taken up under "Mode changes".
+
 Long-window DC sweep with C1 at 9.78 pF
 ---------------------------------------
 
@@ -1453,8 +1481,18 @@ comparator's input is smaller (11.7 mV rms against 14.9 mV at tt), but
 only 1.8 % of the decisions fell below 0.27 mV in that run. Earlier runs
 with C1 at 3.26 pF and the resonator read -0.022 %FS (-198 uV) at zero
 input at ss_cold over 256 cycles (agreement bench), so an offset of this
-order was there before C1 grew. It stands in the pending list
+order was there before C1 grew. It stood in the pending list
 (``whole_offset_ss_cold``).
+
+The ss_cold figures of this sweep were a design failure of the bench, not
+of the circuit. The harness's timestep guide ended 18.5 ns after CLK,
+while at ss_cold a falling comparator decision under 268 uV is still
+resolving then, and the retimer's master with it. With steps of
+nanoseconds across the regenerating nodes, some falling DAC edges landed
+7 to 33 ns late, so the DAC delivered less charge on the falling sense
+than the bits say, which the loop read as -443 uV (design review, N1).
+The guide now covers every latch's decision, and the sweep on the
+corrected harness is under "DC sweep on the corrected harness".
 
 Charge balance of the first summing node
 ----------------------------------------
@@ -1463,18 +1501,19 @@ The zero bench and the DC sweep split the reading of their long window
 into the charges that reach the summing nodes of integrator 1
 (phasedchop/balance.py). Currents are counted into xp and xn and
 referred to the input through R1, so each term is the voltage that it
-adds to the reading. With R1 and Sm together equal to RDAC, the current law at
-the two summing nodes, integrated over a window of length T and divided
-by T, gives::
+adds to the reading. With R1 and Sm together equal to RDAC, the current
+law at the two summing nodes, weighted by w(t) and integrated, gives::
 
-   mean(vin) + mean(vdac) - 2 mean(vx) = R1 C1 (vx(end) - vx1(end) - vx(start) + vx1(start)) / T + R1 icore
+   wmean(vin) + wmean(vdac) - 2 wmean(vx) = R1 C1 wmean(d(vx - vx1)/dt) + R1 wmean(icore)
 
 where vin is v(inp) - v(inn), vdac is v(dacn) - v(dacp), vx is
-v(xp) - v(xn), vx1 is v(x1p) - v(x1n) and icore is the mean differential
-current into the core. A one drives vdac to -VREF, so the ideal DAC of
-the window's bits has the mean -(2d - 1)·VREF, minus the flat reading of
-the same bits. Rearranged, the flat reading less the input is the sum of
-the terms below.
+v(xp) - v(xn), vx1 is v(x1p) - v(x1n), icore is the differential current
+into the core and wmean is the integral under w. The weight w is the
+sinc² window of the long reading in continuous time, the triangle of two
+cascaded boxcars of half the window, with unit area. A one drives vdac
+to -VREF, so the ideal DAC of the window's bits has the weighted mean
+minus the weighted reading of the same bits. Rearranged, that reading
+less the input is the sum of the terms below and the C1 term.
 
 .. list-table::
    :header-rows: 1
@@ -1482,34 +1521,39 @@ the terms below.
    * - Figure
      - Term
    * - input_path_uv
-     - mean(vin) less the input, which is the drop across the two 1 kΩ
+     - wmean(vin) less the input, which is the drop across the two 1 kΩ
        source resistors. In zero and half-scale modes it is R1/R1t times
-       the mean of v(ladp) - v(ladn), less (R1/R1t - 1) times mean(vx),
-       less the mode's ideal input (0 or VREF/2).
+       the weighted mean of v(ladp) - v(ladn), less (R1/R1t - 1) times
+       wmean(vx), less the mode's ideal input (0 or VREF/2).
    * - dac_uv
-     - mean(vdac) less the mean of the ideal DAC of the same bits
+     - wmean(vdac) less the weighted mean of the ideal DAC of the same bits
    * - virtual_ground_uv
-     - -2 mean(vx)
-   * - c1_change_uv
-     - R1 C1 times the change of C1's differential voltage (X1 side less
-       summing side) over the window, over T
+     - -2 wmean(vx)
    * - core_uv
      - minus the charge that R1 and RDAC carried and C1 did not store,
        which is what the core took (the input chopper and the input
        pair's gates) and what a mismatch of R1 with Sm against RDAC adds
    * - net_uv
      - the sum of the input path, DAC, virtual-ground and core terms
-   * - flat_error_uv
-     - the flat reading of the window's bits less the input
+   * - c1_uv
+     - R1 C1 times the weighted mean of the slope of C1's differential
+       voltage (X1 side less summing side)
+   * - reading_error_uv
+     - the weighted reading of the window's bits less the input
 
-The C1 term is the end error of the flat window. The integrator holds a
-charge at each end of the window that the loop has not yet balanced, up
-to one clock's DAC charge, and a flat window of N clocks reads in steps
-of 2·VREF/N. A sinc² window weighs its ends down and does not
-see it, so net_uv is the DC error that a long sinc² reading should show,
-and the two agree within the sinc² reading's own step and window scatter.
-net_uv equals flat_error_uv less c1_change_uv by construction, and the
-split among the four terms is what the waveforms add.
+net_uv equals reading_error_uv less c1_uv by construction, and the split
+among the four terms is what the waveforms add. The weight is zero at
+both ends of the window, so the charge that C1 holds there, up to one
+clock's DAC charge, does not enter. By parts, the C1 term is R1 C1 times
+the mean of C1's voltage over the first half of the window less that
+over the second, times 4/T², so only the slow drift of C1's mean voltage
+enters it, and an error of a few percent in R1·C1 moves it by a fraction
+of a microvolt. A first version weighed every clock alike. Its C1 term
+was up to 1.7 mV at the window's ends, and the harness's setting and the
+reference at reltol = 1e-4 (see "Numerical floor") read the tt net 108 uV
+apart, as an R1·C1 3 % off the copies' figure would. Weighted, the same
+two runs read 6.5 uV apart, and net_uv falls within one step of the
+long sinc² reading.
 
 The window holds the long reading's bits, from the DAC edge that follows
 the first of them to the one that follows the last. The ideal DAC's
@@ -1534,8 +1578,11 @@ C1 = 9.758 pF, so R1·C1 = 3.896 us.
 
 tests/test_balance.py holds an integrator that obeys the balance exactly
 on a piecewise-linear grid, with known DAC edge delays for each sense, a
-known virtual-ground offset, a known input drop and a known core current,
-and checks that each comes back with its sign and size.
+known virtual-ground offset, a known input drop, a known core current
+and a known extra bit, and checks that each comes back with its sign
+and size. The expected DAC term of late edges is summed edge by edge
+under the triangle in the test, apart from the post's integration of the
+waveform.
 
 Zero bench after settling
 -------------------------
