@@ -1494,6 +1494,49 @@ than the bits say, which the loop read as -443 uV (design review, N1).
 The guide now covers every latch's decision, and the sweep on the
 corrected harness is under "DC sweep on the corrected harness".
 
+Timestep guide over every latch
+-------------------------------
+
+The harness's timestep guide now puts a breakpoint every 0.5 ns from each
+rising CLK edge to 60 ns after it, where it used to cover 12.5 to 18.5 ns
+in 1 ns steps. The StrongARM starts to decide at the edge, the retimer
+clock rises 9.4 to 26.4 ns after it over the supply and temperature
+crossings, and the retimer's master must resolve before its slave drives
+the DAC. A comparator decision that ends after the retimer clock no
+longer reaches the bit, because the undecided latch reads a one (see
+"Comparator metastability"). In the 1280-clock zero-input runs of the
+next section, the slowest StrongARM decision (its two outputs more than
+VDD/2 apart) ended 36 to 38 ns after CLK at ss_cold, with 2 to 3 of
+1024 decisions after 15 ns, and by 14 ns at tt and 9 ns at ff_hot.
+
+The CPU time of the guide was taken on the zero bench cut to 200 clocks
+at ss_cold (``signoff sim`` of scratch copies of commit 8a78c7d, five at
+a time on the loaded machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Guide
+     - User CPU
+   * - 12.5 to 18.5 ns, 1 ns (before)
+     - 102 s
+   * - 0 to 60 ns, 1 ns
+     - 160 s
+   * - 0 to 60 ns, 0.5 ns (now)
+     - 219 s
+   * - 0 to 170 ns, 1 ns
+     - 286 s
+   * - the old guide and a 0.5 ns step limit
+     - 262 s
+
+The guide of 0.5 ns to 60 ns is the one whose runs had every DAC edge in
+place, and it about doubles the CPU time of every whole-circuit bench.
+The model bench's decks carry guides of their own (see "Model bench
+decks and latch guide"). The other decks with a latch step finely
+already: the comparator deck at 20 ps, the edge deck at 0.2 ns, the
+quantizer offset deck at 0.5 ns, and the DAC skew deck at 1 ns with
+reltol = 1e-6 and data that settle a quarter period before each clock.
+
 Charge balance of the first summing node
 ----------------------------------------
 

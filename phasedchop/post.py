@@ -298,19 +298,9 @@ def main(argv=None):
     if args.spacing is None:
         args.spacing = 16 if args.figure == "modes" else 128
 
-    if args.figure == "modes":
+    if args.figure in ("modes", "sweep"):
         try:
-            figures = modes(args)
-        except (BitstreamError, OSError, ValueError) as error:
-            print(f"phasedchop.post: {error}", file=sys.stderr)
-            return 1
-        for name, value in figures.items():
-            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
-        return 0
-
-    if args.figure == "sweep":
-        try:
-            figures = sweep(args)
+            figures = modes(args) if args.figure == "modes" else sweep(args)
         except (BitstreamError, OSError, ValueError) as error:
             print(f"phasedchop.post: {error}", file=sys.stderr)
             return 1
