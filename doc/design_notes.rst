@@ -1537,6 +1537,130 @@ already: the comparator deck at 20 ps, the edge deck at 0.2 ns, the
 quantizer offset deck at 0.5 ns, and the DAC skew deck at 1 ns with
 reltol = 1e-6 and data that settle a quarter period before each clock.
 
+Numerical floor
+---------------
+
+The harness's setting (trtol = 3, KLU, the guide of "Timestep guide over
+every latch") was compared with a reference at reltol = 1e-4 and the same
+guide, on the charge balance of zero-input runs in normal mode over 1022
+clocks after 256. The runs were ``signoff sim`` of benches/dcsweep.toml
+at each corner, on scratch copies of commit 8a78c7d with the new guide
+and a deck that wrote the summing-node waveforms in its own columns. Their
+balance was taken afterwards with phasedchop/balance.py of commit 08bdde8
+on the run folders' waveforms, and R1·C1 from the zero bench's copies of
+the drawn devices. The edge bit is the weighted mean bit (as ±1) of the
+clocks that hold a chopper edge. Figures in uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, setting
+     - DAC
+     - virtual ground
+     - core
+     - net
+     - sinc² reading
+     - edge bit
+   * - tt, trtol 3
+     - -3.8
+     - 4.1
+     - 13.7
+     - 14.0
+     - 13.7
+     - 0.17
+   * - tt, reltol 1e-4
+     - 0.7
+     - 4.4
+     - 15.5
+     - 20.5
+     - 27.5
+     - 0.20
+   * - ss_cold, trtol 3
+     - 2.0
+     - -3.4
+     - -37.4
+     - -38.7
+     - -41.2
+     - -0.56
+   * - ss_cold, reltol 1e-4
+     - 0.6
+     - -4.0
+     - -41.0
+     - -44.4
+     - -48.1
+     - -0.62
+   * - ff_hot, trtol 3
+     - 2.9
+     - 8.3
+     - 53.5
+     - 64.6
+     - 61.8
+     - 0.52
+   * - ff_hot, reltol 1e-4
+     - 1.0
+     - 3.0
+     - 1.7
+     - 5.7
+     - 6.9
+     - 0.06
+   * - ff_hot, +0.09 uV in, trtol 3
+     - 2.4
+     - 7.5
+     - 46.2
+     - 56.1
+     - 54.9
+     - 0.45
+   * - ff_hot, +0.09 uV in, reltol 1e-4
+     - 1.0
+     - 2.9
+     - 0.8
+     - 4.8
+     - 6.9
+     - 0.05
+   * - ff_hot, chopper bypassed, trtol 3
+     - 1.3
+     - 0.3
+     - 0.0
+     - 1.6
+     - 0.0
+     -
+   * - ff_hot, chopper bypassed, reltol 1e-4
+     - 1.7
+     - 0.3
+     - 0.0
+     - 2.0
+     - -6.9
+     -
+
+The floor, the difference of the nets, is 6.5 uV at tt and 5.7 uV at
+ss_cold, and 0.4 uV at ff_hot with the chopper bypassed. The DAC terms
+agree within 4.4 uV everywhere. At trtol 3 the DAC edges of a run spread
+over 73 to 135 ps, at reltol 1e-4 over 2 to 11 ps.
+
+At ff_hot with the chopper running the two settings settle into
+different idle patterns. At trtol 3 the bit at the chopper edges is
+mostly a one (edge bit 0.45 to 0.52), at reltol 1e-4 it is balanced
+(0.05), and a change of the input by 0.09 uV kept each run in its own
+pattern. The core term follows the edge bit at 102 uV per unit, against
+ε·VREF/8 = 131 uV from the charge_loss row's 0.116 %, so the nets differ
+by 51 to 59 uV, the chopper-edge loss locked to the pattern. Which pattern the
+loop takes is decided by details that both settings resolve differently,
+so no tolerance among those tried gives one figure at ff_hot: a reference
+at reltol = 1e-4 on an earlier copy of the harness read +67 uV there
+(design review, N1), the pattern that trtol 3 takes here. At tt and
+ss_cold the edge bits of the two settings agree within 0.07, and the
+core term per unit of edge bit within 5 %, 76 to 80 uV at tt and 66 to
+67 uV at ss_cold.
+
+So the harness holds the summing-node arithmetic to a few microvolts at
+every corner, and it keeps trtol = 3. A whole-circuit reading near zero
+still carries the chopper-edge loss times the edge bit, up to about
+ε·VREF/8 (91, 71 and 131 uV at tt, ss_cold and ff_hot), and at ff_hot
+which pattern it sits in cannot be told from the simulation. That term
+goes with the chopper-edge loss in the stage-1 rework. The CPU time of
+a 1280-clock run was 28 min at trtol 3 and 35 min at reltol 1e-4, with
+about twelve simulations sharing the eight cores.
+
 Charge balance of the first summing node
 ----------------------------------------
 
