@@ -365,3 +365,117 @@ Each row gives the failing case and what covers it now.
      - Equal times are accepted, time that runs backwards is still
        rejected, and the zero bench writes 15 digits of time.
      - tests/test_readout.py.
+
+Review of the DC-exact landing
+------------------------------
+
+The DC-exact loop was read again with whole-circuit runs of 1280 clocks
+whose summing-node charge was split into the DAC, virtual-ground and core
+terms, and the plan was revised a third time. Rows that belong to the
+rework of OTA1's first stage are open, with the part that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The harness's timestep guide ended 18.5 ns after CLK, so at ss_cold
+       a falling decision that was still resolving was stepped across in
+       nanoseconds, 1 to 2 % of the falling DAC edges landed 7 to 33 ns
+       late, and the whole circuit read zero as -343 to -680 uV.
+     - serious
+     - A breakpoint every 0.5 ns from each rising CLK edge to 60 ns after
+       it. The harness keeps trtol = 3, and a reference at reltol = 1e-4
+       was run at every corner.
+     - Design notes, "Timestep guide over every latch" and "Numerical
+       floor": the floor is 6.5 uV at tt and 5.7 uV at ss_cold. At
+       ff_hot the two settings take different idle patterns and read 51
+       to 59 uV apart, 0.4 uV with the chopper bypassed
+       (``numerical_floor_ff_hot`` in the pending list).
+       ``whole_offset_ss_cold`` was removed.
+   * - N2
+     - The model's DC-transfer figure moved from 4.30 to 6.08 when its
+       inputs were rounded, and its zero reading was not set beside the
+       transistors'.
+     - moderate
+     - Each DC figure of the model is the mean over 16 fixed starts, with
+       the scatter printed. The model's signed zero reading is printed
+       (model_zero_uv).
+     - tests/test_model.py (rounded ff_hot figures within the scatter);
+       design notes, "Model beside the transistors".
+   * - N3
+     - The chopper-edge loss (0.063 to 0.116 %) is the largest
+       whole-modulator offset term with no mismatch.
+     - serious
+     - Open: OTA1's first stage is reworked so that the pair's Cin is
+       small and the fold node's resistance high.
+     - Own row ``charge_loss``, pending.
+   * - N4
+     - No CI row read the whole modulator off tt, and nothing named the
+       source of a whole-circuit offset.
+     - serious
+     - The zero bench runs at every corner with the own row
+       ``zero_long_offset`` at ss_cold and ff_hot, and the zero bench and
+       the sweep print the charge balance.
+     - Rows ``offset_zero_mode`` and ``zero_long_offset``;
+       tests/test_balance.py; ``make dcsweep`` (design notes, "DC sweep
+       on the corrected harness").
+   * - N5
+     - Row 1 misses at ff_hot (111.8 uV, sample 13).
+     - serious
+     - Open: the stage-1 rework of N3, with the attributed cascode
+       matched like the pair.
+     - Row ``offset``, pending.
+   * - N6
+     - The notes blamed the ss_cold offset on a hanging comparator, and
+       the edge deck could not tell a late edge from a numerical one.
+     - moderate
+     - The notes were corrected. The edge and comparator decks were run
+       with a 10 ps step limit at ss_cold.
+     - Design notes, "Comparator metastability": the same five still
+       cycles, a spread of 15 ps against 69 ps, and a resolve time
+       within 1 ps.
+   * - N7
+     - No run changed modes, and the datasheet gave no settling time after
+       a change.
+     - moderate
+     - ``make modes`` runs normal, zero, half scale, normal, chopper
+       bypass and normal again at tt.
+     - Design notes, "Mode changes"; the datasheet's test modes.
+   * - N8
+     - The model bench held its decks as Python strings.
+     - minor
+     - Plain decks in benches/ (model_*.sp) that the bench fills.
+     - tests/test_model.py checks that no deck text is left in the bench.
+   * - N9
+     - A later DAC edge costs SNDR at ff_hot (72.55 dB at 0.12 T).
+     - minor
+     - The quantizer's timing was not changed. The model bench reads the
+       DAC delay after CLK at each corner.
+     - Row ``sndr``.
+   * - N10
+     - A smaller Cin with the same series resistor moves the spike's null
+       from 0.80 to 0.71 τc.
+     - serious
+     - Open: the series input resistor scales with 1/Cin in the stage-1
+       rework.
+     - Row ``delay_ratio`` and row ``offset`` on the new core.
+   * - N11
+     - The offset budget did not describe the circuit.
+     - serious
+     - Open: the budget is rebuilt per corner from the offset attribution
+       in the stage-1 rework, aiming row 1 at 72 uV worst of 20.
+     - Row ``offset``, pending.
+   * - N12
+     - The zero bench's figure was set by start-up and by the reading's
+       110 uV step.
+     - moderate
+     - The zero bench runs 1280 clocks, its windows open after 256 clocks
+       of settling, and it prints the sinc² reading of the last 1024
+       clocks (a step of 6.9 uV) with its charge balance.
+     - Rows ``offset_zero_mode`` and ``zero_long_offset``.
