@@ -1661,6 +1661,49 @@ goes with the chopper-edge loss in the stage-1 rework. The CPU time of
 a 1280-clock run was 28 min at trtol 3 and 35 min at reltol 1e-4, with
 about twelve simulations sharing the eight cores.
 
+Model beside the transistors
+----------------------------
+
+The noiseless error model and the whole circuit on transistors read zero
+input in normal mode as below. The model's figure is model_zero_uv, the
+mean over its 16 starts (``signoff sim`` of bench model on commit
+64cc49f, the model bench of the CI run). The transistor figures are the
+net of the charge balance of the zero-input runs in "Numerical floor",
+at the harness's setting and at reltol = 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model (uV)
+     - transistors, trtol 3 (uV)
+     - transistors, reltol 1e-4 (uV)
+     - transistor core term per unit of edge bit (uV)
+   * - tt
+     - -54.1
+     - +14.0
+     - +20.5
+     - 76 to 80
+   * - ss_cold
+     - -39.8
+     - -38.7
+     - -44.4
+     - 66 to 67
+   * - ff_hot
+     - -54.8
+     - +64.6
+     - +5.7
+     - 102
+
+Both carry the chopper-edge loss locked to the idle pattern, and its sign
+is that of the edge bit, which differs between the model and the circuit
+and between runs of the circuit. The model puts the whole loss of an edge
+on the bit that the DAC holds at it, ε·VREF/8 per unit of edge bit (91,
+71 and 131 uV), and its 16 starts settle into patterns whose edge bit is
+negative at every corner. So the two agree in size, within the loss
+term, and not in sign. The agreement row compares them at 0 and ±0.5 FS
+within 0.1 %FS, far above either figure.
+
 Charge balance of the first summing node
 ----------------------------------------
 
