@@ -1695,14 +1695,14 @@ at the harness's setting and at reltol = 1e-4.
      - +5.7
      - 102
 
-Both carry the chopper-edge loss locked to the idle pattern, and its sign
-is that of the edge bit, which differs between the model and the circuit
-and between runs of the circuit. The model puts the whole loss of an edge
-on the bit that the DAC holds at it, ε·VREF/8 per unit of edge bit (91,
-71 and 131 uV), and its 16 starts settle into patterns whose edge bit is
-negative at every corner. So the two agree in size, within the loss
-term, and not in sign. The agreement row compares them at 0 and ±0.5 FS
-within 0.1 %FS, far above either figure.
+Both carry the chopper-edge loss locked to the idle pattern. In the
+circuit its sign is that of the edge bit, which differs between runs,
+and the model puts the loss of an edge on the bit that the DAC holds at
+it, up to ε·VREF/8 per unit of edge bit (91, 71 and 131 uV). The model
+reads negative at every corner, and its edge bit was not read out. So
+the two agree within the loss term in size, and at ss_cold in sign. The
+agreement row compares them at 0 and ±0.5 FS within 0.1 %FS, far above
+either figure.
 
 Charge balance of the first summing node
 ----------------------------------------
