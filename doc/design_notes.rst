@@ -1797,27 +1797,22 @@ waveform.
 Zero bench after settling
 -------------------------
 
-The zero bench now runs 1280 clocks after the supply ramp. Its locked
-figure is still the mean of six 256-cycle readings whose windows end 128
-clocks apart, the last at the end of the run, so the first window opens
-at clock 385, after 256 clocks of settling. The bench also reads the
-sinc² reading of the last 1024 clocks (two 512-cycle boxcars, a step of
-6.9 uV), with its charge balance, and a settling time. The settling time
-is taken from 256-cycle readings whose windows end every 16 clocks from
-clock 256. It is the end of the first window from which every later
-reading lies within one step (110 uV) of the long reading, counted from
-the end of the supply ramp. A 256-cycle reading of the idle pattern
-scatters by one to two steps, so this time shows the scatter as much as
-the power-up. The own row zero_long_offset holds the long reading to the
-offset limit at ss_cold and ff_hot.
+The zero bench runs 1280 clocks after the supply ramp. Its locked figure
+is still the mean of six 256-cycle readings whose windows end 128 clocks
+apart, the last at the end of the run, so the first window opens at
+clock 385, after 256 clocks of settling (the loop leaves saturation 14 to
+16 us after the ramp, and a reading settles 256 clocks after a change,
+see "Mode changes"). The bench also prints the sinc² reading of the last
+1024 clocks (two 512-cycle boxcars, a step of 6.9 uV) with its charge
+balance. The own row zero_long_offset holds that reading to the offset
+limit at ss_cold and ff_hot.
 
-``signoff sim signoff/phasedchop.toml zero`` read the figures below, at
-tt on the code of commit 748f4ff and at ss_cold and ff_hot on that of
-commit 59287dd, whose bench and post are the same. Each run took 11 to
-14 min of user CPU, one or two at a time beside other simulations on the
-machine. The edge bit is the mean bit (as ±1) of the clocks that hold a
-chopper edge over the same window, read from each run's DOUT outside the
-bench.
+``signoff sim signoff/phasedchop.toml zero --corner tt,ss_cold,ff_hot``
+on commit 9142b99, the corrected harness and the code of the CI run,
+read the figures below, three runs at a time beside other simulations,
+29.5 min of user CPU a run. The edge bit is the weighted mean bit (as
+±1) of the clocks that hold a chopper edge over the long window, read
+from each run's DOUT outside the bench.
 
 .. list-table::
    :header-rows: 1
@@ -1829,79 +1824,66 @@ bench.
    * - offset_uv (mean of six readings)
      - 73.2
      - 36.6
-     - 91.6
+     - 73.2
    * - readings (uV)
-     - -219.7, 109.9, -219.7, 0, -109.9, 0
-     - 0, 0, 109.9, 109.9, 0, 0
-     - 109.9, 0, 219.7, 0, 0, 219.7
+     - 0, -110, -110, -110, 0, -110
+     - 0, 110, 0, 110, 110, -110
+     - 110, 0, 110, 110, 0, 110
    * - long_reading_uv
-     - -75.5
-     - 54.9
-     - 89.3
+     - -82.4
+     - +48.1
+     - +75.5
    * - net_uv
-     - -63.46
-     - 51.40
-     - 94.87
+     - -76.3
+     - +51.2
+     - +71.4
    * - input_path_uv
-     - -0.01
-     - 0.02
-     - 0.06
+     - 0.0
+     - 0.0
+     - 0.0
    * - dac_uv
-     - 5.89
-     - 2.91
-     - 9.18
+     - 2.5
+     - 2.0
+     - 4.2
    * - virtual_ground_uv
-     - -4.35
-     - 6.00
-     - 21.98
+     - -5.4
+     - 6.4
+     - 8.7
    * - core_uv
-     - -64.99
-     - 42.47
-     - 63.65
-   * - c1_change_uv, flat_error_uv
-     - 63.46, 0
-     - -51.40, 0
-     - 1663.0, 1757.8
+     - -73.4
+     - 42.8
+     - 58.4
+   * - c1_uv
+     - -6.1
+     - -3.2
+     - 4.2
    * - dac_delay_ns, dac_skew_ps
-     - 15.242, -0.53
-     - 16.006, -0.81
-     - 16.068, -0.59
+     - 15.245, -0.58
+     - 16.014, -1.08
+     - 16.072, -0.83
    * - r1c1_ns
      - 3896.5
      - 4780.9
      - 3153.4
-   * - settling_us (readings within a step)
-     - 365.6 (last 11 of 65)
-     - 402.0 (last 4 of 65)
-     - none (0 of 65)
    * - edge bit
-     - -0.84
-     - +0.53
-     - +0.53
-   * - user CPU (s)
-     - 818
-     - 643
-     - 646
+     - -0.89
+     - +0.61
+     - +0.57
 
-The net agrees with the long sinc² reading within two of its steps at
-every corner, and the core term carries most of the zero-mode offset. It
-follows the edge bit, at 77, 80 and 120 uV per unit at tt, ss_cold and
-ff_hot, against ε·VREF/8 = 91, 71 and 130 uV with the losses of the
-charge_loss row (0.081, 0.063 and 0.116 %). The charge that the input
-chopper takes at its edges thus makes the zero-mode offset, and it reads
-as offset because the zero-input pattern locks to the chopper with a
-mean edge bit far from zero. The virtual-ground term is 22 uV at
-ff_hot, where OTA1's gain is lowest. At ff_hot the last 256-cycle
-reading lies 130 uV from the long one, so no settling time was found
-there, and at every corner the settling figure follows the scatter of
-the 256-cycle readings more than the power-up.
+The core term carries the zero-mode offset at every corner and follows
+the edge bit, at 83, 70 and 103 uV per unit at tt, ss_cold and ff_hot,
+against ε·VREF/8 = 91, 71 and 131 uV with the losses of the charge_loss
+row (0.081, 0.063 and 0.116 %). The charge that the input chopper takes
+at its edges thus makes the zero-mode offset, and it reads as offset
+because the zero-input pattern locks to the chopper with a mean edge bit
+far from zero. Every row is met, the long reading at ss_cold and ff_hot
+with 52 and 25 uV to spare.
 
-The short check of the sweep (``make dcsweep CYCLES=1280 INPUTS=0
-CORNERS=tt SWEEP_JOBS=1`` on the code of commit 748f4ff, 788 s of user
-CPU) read -13.7 uV over 1024 clocks after 256 in normal mode at zero
-input, with input path 0, DAC -11.3, virtual ground 3.1 and core 4.1 uV,
-a net of -4.1 uV, and an edge bit of +0.06 read the same way, which fits
-a core term near zero.
+Earlier runs of the same bench on the harness whose guide ended 18.5 ns
+after CLK (commits 748f4ff at tt and 59287dd at ss_cold and ff_hot) read
+long readings of -75.5, +54.9 and +89.3 uV with core terms of -65, +42
+and +64 uV and DAC terms of 5.9, 2.9 and 9.2 uV. The DAC terms fell by
+two to five times with the guide.
 
 Model bench decks and latch guide
 ---------------------------------
