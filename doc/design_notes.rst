@@ -1641,13 +1641,16 @@ At ff_hot with the chopper running the two settings settle into
 different idle patterns. At trtol 3 the bit at the chopper edges is
 mostly a one (edge bit 0.45 to 0.52), at reltol 1e-4 it is balanced
 (0.05), and a change of the input by 0.09 uV kept each run in its own
-pattern. The core term follows the edge bit at 102 uV per unit, against
+pattern. A further reference at reltol = 1e-5 (the same scratch copy,
+60 CPU-min) took the pattern of trtol 3, with an edge bit of 0.62, DAC
+0.9, virtual ground 9.3 and core 61.7 uV, a net of 71.9 uV and a sinc²
+reading of 61.8 uV, 7.2 uV from the harness's net. The core term follows the edge bit at 102 uV per unit, against
 ε·VREF/8 = 131 uV from the charge_loss row's 0.116 %, so the nets differ
 by 51 to 59 uV, the chopper-edge loss locked to the pattern. Which pattern the
 loop takes is decided by details that both settings resolve differently,
-so no tolerance among those tried gives one figure at ff_hot: a reference
-at reltol = 1e-4 on an earlier copy of the harness read +67 uV there
-(design review, N1), the pattern that trtol 3 takes here. At tt and
+and reltol = 1e-4 alone took the other pattern: a reference at
+reltol = 1e-4 on an earlier copy of the harness read +67 uV there
+(design review, N1), the pattern that trtol 3 and reltol 1e-5 take here. At tt and
 ss_cold the edge bits of the two settings agree within 0.07, and the
 core term per unit of edge bit within 5 %, 76 to 80 uV at tt and 66 to
 67 uV at ss_cold.
@@ -1655,8 +1658,10 @@ core term per unit of edge bit within 5 %, 76 to 80 uV at tt and 66 to
 So the harness holds the summing-node arithmetic to a few microvolts at
 every corner, and it keeps trtol = 3. A whole-circuit reading near zero
 still carries the chopper-edge loss times the edge bit, up to about
-ε·VREF/8 (91, 71 and 131 uV at tt, ss_cold and ff_hot), and at ff_hot
-which pattern it sits in cannot be told from the simulation. That term
+ε·VREF/8 (91, 71 and 131 uV at tt, ss_cold and ff_hot). At ff_hot the
+floor against reltol = 1e-5 is 7.2 uV, but against the prescribed
+reference at reltol = 1e-4 it is 59 uV, because the pattern that the
+loop takes there is not settled by the tolerance. That term
 goes with the chopper-edge loss in the stage-1 rework. The CPU time of
 a 1280-clock run was 28 min at trtol 3 and 35 min at reltol 1e-4, with
 about twelve simulations sharing the eight cores.
