@@ -121,7 +121,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit 3552ab7
+The figures come from the clean-clone CI run of commit 8edc49b
 (``signoff run signoff/phasedchop.toml`` and ``signoff run
 signoff/integ1_core.toml``) at the sign-off corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, slow resistors and capacitors) and ff_hot
@@ -165,21 +165,27 @@ model fed by block simulations at the corner.
      -
      -
      - drawn core
-   * - Zero-input reading of the whole modulator, noiseless model
+   * - Offset read in zero mode over 1024 clocks after 256 (ss_cold and ff_hot judged)
      - ≤ 100 uV
-     - 54.2
-     - 34.1
-     - 60.4
+     - 82.4
+     - 48.1
+     - 82.4
+     - drawn core
+   * - Zero-input reading of the whole modulator, noiseless model, mean of 16 starts
+     - ≤ 100 uV
+     - 54.1
+     - 39.8
+     - 54.8
      - model
    * - Peak SNDR, 1 kHz at -3 dBFS, 20 kHz, mean of 32 records
      - ≥ 72 dB
-     - 75.1
-     - 74.4
-     - 75.1
+     - 75.2
+     - 74.5
+     - 75.2
      - model
    * - Dynamic range, 20 kHz
      - ≥ 78 dB (goal)
-     - 76.3
+     - 76.4
      - 75.4
      - 77.1
      - model
@@ -192,13 +198,13 @@ model fed by block simulations at the corner.
    * - Reading error at 0.7 FS, -40 and 125 C
      - ≤ 0.5 %FS
      - 0.16
-     - 0.15
-     - 0.19
+     - 0.14
+     - 0.25
      - drawn core
    * - Integrator headroom at 0.7 FS, -40 and 125 C
      - ≥ 0.2 V
      - 0.38
-     - 0.31
+     - 0.32
      - 0.57
      - drawn core
    * - Half-scale ones density error
@@ -215,13 +221,13 @@ model fed by block simulations at the corner.
      - drawn core
    * - Model against transistors at -0.5, 0 and +0.5 FS
      - ≤ 0.1 %FS
-     - 0.046
-     - 0.046
-     - 0.078
+     - 0.059
+     - 0.015
+     - 0.067
      - drawn core and model
    * - Power from VDD and VREF, normal mode
      - ≤ 470 uW
-     - 287.6
+     - 287.7
      -
      -
      - drawn core

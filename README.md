@@ -30,8 +30,8 @@ chopper takes from integrator 1 at each of its edges.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 3552ab7 on
-2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`;
+The figures below come from the clean-clone CI run of commit 8edc49b on
+2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`;
 tables in build/signoff/phasedchop/spec/table.md and
 build/signoff/integ1_core/spec/table.md). Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, slow RC) and ff_hot (1.98 V, 125 C, fast RC). In
@@ -43,8 +43,8 @@ estimated wire loads), "schematic" means the schematic alone, and
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.042 | 0.056 | 0.093 | drawn core | met |
-| power, normal mode | ≤ 470 uW | 287.6 | | | drawn core | met |
+| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.042 | 0.044 | 0.093 | drawn core | met |
+| power, normal mode | ≤ 470 uW | 287.7 | | | drawn core | met |
 | half-scale ones density error | ≤ 0.5 % | 0.000 | 0.016 | 0.016 | drawn core | met |
 | core offset, chopper on, worst of 20 samples | ≤ 100 uV | 83.4 | 97.8 | 111.8 | drawn core | pending at ff_hot (1 of 20 over) |
 | chopped mean square offset, 20 samples | ≤ 10000 uV² | 974 | | | drawn core | met |
@@ -53,30 +53,34 @@ estimated wire loads), "schematic" means the schematic alone, and
 | integrator 1 phase margin around the drawn core (core_pm) | ≥ 55° | 61.9 | 57.4 | 57.7 | drawn core | met |
 | OTA1 phase margin, differential / common mode | ≥ 55° | 63.6 / 65.9 | 57.1 / 68.8 | 59.4 / 62.7 | schematic | met |
 | OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | schematic | met |
-| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.16 / 0.16 | 0.18 / 0.15 | 0.19 / 0.19 | drawn core | met |
-| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.43 / 0.38 | 0.57 / 0.42 | 0.31 / 0.44 | drawn core | met |
-| peak SNDR, 1 kHz at -3 dBFS, mean of 32 records | ≥ 72 dB | 75.13 | 74.54 | 74.44 | model | met |
-| dynamic range (stretch) | ≥ 78 dB | 76.3 | 77.1 | 75.4 | model | missed, stretch |
-| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | 0.046 | 0.072 | 0.078 | drawn core and model | met |
+| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.16 / 0.16 | 0.25 / 0.14 | 0.19 / 0.18 | drawn core | met |
+| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.43 / 0.38 | 0.57 / 0.42 | 0.32 / 0.44 | drawn core | met |
+| peak SNDR, 1 kHz at -3 dBFS, mean of 32 records | ≥ 72 dB | 75.19 | 74.49 | 74.49 | model | met |
+| dynamic range (stretch) | ≥ 78 dB | 76.4 | 77.1 | 75.4 | model | missed, stretch |
+| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | 0.059 | 0.015 | 0.067 | drawn core and model | met |
 | counter bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus | met |
 | counter after routing: violations, setup slack (slow), hold slack (fast) | 0, ≥ 0, ≥ 0 | 0, 251.8 ns, 0.10 ns | | | OpenROAD | met |
 
-The stability runs judge 300 cycles that start 64 cycles after the
-supply ramp, 21.8 us after it. The loop recovered 14.1 to 15.5 us after
-the ramp (at ff_hot and 125 C the margin never fell to 0.2 V). In that
-run the zero bench read the mean of six 256-cycle readings whose windows
-end 128 clocks apart over a 970-cycle run, which were -110, -110, 0, 0,
--110 and -110 uV. The agreement bench reads the whole circuit at -0.5, 0 and +0.5
-of full scale and the model fed by the same corner's block simulations.
+Every whole-circuit bench now runs with a timestep guide every 0.5 ns
+from each rising CLK edge to 60 ns after it, over every latch's decision
+(design notes, "Timestep guide over every latch"). The zero bench runs
+1280 clocks. Its six 256-cycle readings open after 256 clocks of settling
+and read 0, -110, -110, -110, 0 and -110 uV at tt. It also prints the sinc²
+reading of the last 1024 clocks with the charge balance of the first
+summing node. The stability runs judge 300 cycles that start 64 cycles
+after the supply ramp. The agreement bench reads the whole circuit at
+-0.5, 0 and +0.5 of full scale and the model fed by the same corner's
+block simulations.
 
 Own rows from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
+| zero-mode reading over 1024 clocks after 256 (zero_long_offset) | ≤ 100 uV | (82.4) | 48.1 | 75.5 | drawn core | met |
 | OTA1 unity-gain frequency with the integrator load | ≥ 10 MHz | 20.0 | 27.2 | 15.8 | schematic | met |
 | charge lost at each chopper edge, transient of integrator 1 | ≤ 0.05 % | 0.081 | 0.063 | 0.116 | drawn core | pending |
-| zero-input reading of the noiseless model | ≤ 100 uV | 54.2 | 34.1 | 60.4 | model | met |
-| model DC transfer at ±10 uV to ±0.5 FS over its budget | ≤ 1 | 3.94 | 2.98 | 4.30 | model | pending |
+| zero-input reading of the noiseless model, mean of 16 starts (magnitude) | ≤ 100 uV | 54.1 | 39.8 | 54.8 | model | met |
+| model DC transfer at ±10 uV to ±0.5 FS over its budget, mean of 16 starts | ≤ 1 | 3.88 | 2.99 | 4.48 | model | pending |
 | DAC rise-minus-fall skew, worst of 20 samples | ≤ 3 ps | 1.81 | 3.82 | 1.95 | schematic | pending at ss_cold (2 of 20 over) |
 | half-scale count over 4096 clocks, from the 256-cycle density | 3068 to 3076 | 3072.0 | 3071.5 | 3071.5 | drawn core | met |
 | demodulator delay over τc | 0.72 to 0.88 | 0.794 | 0.786 | 0.809 | drawn core | met |
@@ -86,72 +90,50 @@ Own rows from the same run:
 | OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 | schematic | met |
 | DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.42 | | | schematic | met |
 
-The zero bench now runs 1280 clocks, so that its six windows open after
-256 clocks of settling, and it also prints the sinc² reading of the last
-1024 clocks, the charge balance of integrator 1 over them and a settling
-time. The own row zero_long_offset holds that reading to 100 uV at
-ss_cold and ff_hot. `signoff sim signoff/phasedchop.toml zero` (commits
-748f4ff at tt and 59287dd at ss_cold and ff_hot, outside CI) read 73.2,
-36.6 and 91.6 uV for the mean of six readings and -75.5, +54.9 and
-+89.3 uV over the last 1024 clocks. The charge that the input chopper
-takes at its edges makes -65, +42 and +64 uV of those (design notes,
-"Zero bench after settling").
+The zero_long_offset row holds ss_cold and ff_hot; the bench prints the
+tt figure too. In zero mode the charge balance puts -73, +43 and +58 uV
+of the long readings into the core term, the charge that the input
+chopper takes at its edges, which follows the bit that the DAC holds at
+each chopper edge (design notes, "Zero bench after settling"). At ff_hot
+the simulated reading near zero depends on which idle pattern the loop
+settles into, and a reference at reltol = 1e-4 read the zero-input net
+51 to 59 uV below the harness (design notes, "Numerical floor"; listed
+as pending).
 
-The whole modulator's reading of small inputs comes from `make dcsweep`
-(commit 60358d2, outside CI). Over 2048 clocks after 256 it read 0,
-+100 and -100 uV within 20 uV at tt, with about +40 to +80 uV of offset
-at ff_hot and -220 to -415 uV at ss_cold, where the cause was not found
-(design notes, pending list).
-
-The ideal loop (`make loop`, phasedchop.loop) reads 76.2 dB SQNR at
--3 dBFS with typical RC, 76.6 dB with every RC scaled by 0.81 and 74.8 dB
-with RC scaled by 1.23, one record each. It holds no circuit error.
+SWEEP_PARAGRAPH
 
 Rows that are not met stand in signoff/pending with their figures and
-reasons, and doc/design_notes.rst records what was tried. The
-whole-circuit benches run with trtol = 3 and a timestep guide, a source
-loaded by its resistor alone whose breakpoints make the simulator step
-finely where the retimer clock rises (see the design notes).
+reasons, and doc/design_notes.rst records what was tried.
 
 ## CPU time
 
-The CI run of commit 3552ab7 took 28.3 min of wall time on 8 cores and
-160.2 min of user CPU (of `bash .ci/run`, apt and pip installs included),
-with one whole-circuit run of `make dcsweep` and other simulations beside
-it. A second clean-clone run, of commit 11a68ab (the readout's post script
-tidied, the same figures in every row), ran alone and took 15.6 min and
-79.5 CPU-min. The clean-clone runs of the previous release took 182 to
-247 CPU-min, and the CPU time of this machine varies by a third from run
-to run. The table gives each bench's run time, summed over its runs from
-the run folders' file times, with one ngspice thread a run. Up to 14
-simulations shared the 8 cores, so these are wall times and overstate
-each bench's CPU time. The agreement bench runs its three whole-circuit
-simulations at once, so its CPU time is about three times its row.
+The CI run of commit 8edc49b took 92.6 min of wall time on 8 cores and
+318 min of user CPU (of `bash .ci/run`, apt and pip installs included),
+with the DC sweep (up to eleven simulations) and the mode-change run
+sharing the machine for the whole of it. No unloaded run was made. The
+previous release's unloaded run took 79.5 CPU-min. Since then the
+timestep guide about doubles the CPU time of every whole-circuit run, and
+the zero bench runs 1280 clocks at three corners in place of 970 at one,
+so a 2-core machine may not finish within CI's 120 minutes. The aim of
+150 CPU-min is missed and stands in the pending list (ci_cpu). The table
+gives each bench's run time, summed over its runs from the run folders'
+file times, with one ngspice thread a run. Up to 16 simulations shared the
+8 cores, so these are wall times and overstate each bench's CPU time. The
+agreement bench runs its three whole-circuit simulations at once.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| stability | 6 | 32.9 |
-| agreement | 3 (9 simulations) | 29.1 |
-| dac_skew | 60 | 18.0 |
-| halfscale | 3 | 14.3 |
-| model | 3 | 13.2 |
-| zero | 1 | 9.2 |
-| quantizer_offset | 60 | 9.2 |
-| offset | 60 | 9.1 |
-| main | 3 | 8.6 |
-| counter_flow | 1 | 4.5 |
-| delay, comparator, edge | 9 | 6.6 |
-| dac | 20 | 1.2 |
-| counter_sim, ota1_loop, ota2_loop | 7 | 0.3 |
-
-The zero bench now runs 1280 clocks at tt, ss_cold and ff_hot, which
-took 13.6, 10.7 and 10.8 min of user CPU in the hand runs of
-`signoff sim` named above (beside other simulations), against one run
-of 970 clocks before, so a CI run gains about 25 CPU-min.
-
-The run that had the machine to itself stayed well under the aim of
-150 CPU-min, about 40 to 60 min on a 2-core machine against its 120-minute
-limit. The table's minutes come from the loaded run.
+| zero | 3 | 109.8 |
+| stability | 6 | 76.0 |
+| agreement | 3 (9 simulations) | 57.7 |
+| halfscale | 3 | 38.1 |
+| main | 3 | 31.2 |
+| dac_skew | 60 | 21.6 |
+| model | 3 | 20.8 |
+| offset | 60 | 12.9 |
+| quantizer_offset, edge, delay, comparator | 69 | 15.3 |
+| counter_flow | 1 | 2.0 |
+| dac, ota1_loop, ota2_loop, counter_sim | 27 | 0.8 |
 
 ## Drawn core
 
