@@ -326,6 +326,18 @@ Test modes
      - normal
      - inp and inn
 
+The mode pins and chopbyp may change on a falling clk edge away from the
+chopper edges. The bitstream follows a change within one clock. A
+256-cycle reading is within two steps (220 uV) of its settled value
+256 clocks (83 us) after a change to zero, half scale or back to normal,
+and asserting or releasing chopbyp moves the reading by less than its
+scatter, so it settles at the first reading (16 clocks). After the supply
+ramp the first reading settles 304 clocks (99 us) after the first clock.
+A single reading scatters by two to three steps near a fixed input, so
+the one-step settling of a noiseless reading is not reached
+(``make modes``, ``signoff sim`` of benches/modes.toml at tt, commit
+239aa33).
+
 The test-mode counter (rtl/counter.sv) is a separate synthesised block that
 a tester places on dout. After start is asserted at a rising clock edge, it
 counts the ones of the next 4096 bits and compares the count with the window

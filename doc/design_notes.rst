@@ -2109,3 +2109,53 @@ follows a change within a clock, and the settling time is the fill of the
 256-clock window plus the reading's own scatter of two to three steps.
 Bypassing the chopper left the reading within its scatter at tt, so its
 two changes settle at the first window.
+
+Those runs used the harness whose guide ended 18.5 ns after CLK.
+benches/modes.toml now judges each change within two steps of the
+reading over the segment's last 512 clocks, the rule that the scatter
+allows. ``make modes`` on commit 239aa33, with the corrected harness,
+took 102 min of user CPU beside other simulations and read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Reading (uV)
+     - Settling (clocks)
+     - Settling (us)
+     - Settled spread (uV)
+   * - normal, after the supply ramp
+     - 89,758
+     - 304
+     - 99.0
+     - 330
+   * - zero
+     - -27
+     - 256
+     - 83.3
+     - 220
+   * - half scale
+     - 450,055
+     - 256
+     - 83.3
+     - 330
+   * - normal
+     - 89,786
+     - 256
+     - 83.3
+     - 330
+   * - chopper bypassed
+     - 89,758
+     - 16
+     - 5.2
+     - 220
+   * - normal
+     - 89,786
+     - 16
+     - 5.2
+     - 330
+
+Every change that moves the level settles when the 256-clock window has
+filled, and the power-up settles 304 clocks after the first clock. The
+zero bench's windows open after 256 clocks of settling and the long
+window after 256, within 48 clocks of that figure.
