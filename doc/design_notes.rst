@@ -2156,6 +2156,8 @@ took 102 min of user CPU beside other simulations and read:
      - 330
 
 Every change that moves the level settles when the 256-clock window has
-filled, and the power-up settles 304 clocks after the first clock. The
-zero bench's windows open after 256 clocks of settling and the long
-window after 256, within 48 clocks of that figure.
+filled, and the power-up settles 304 clocks after the first clock in
+normal mode. The zero bench's six readings open at clock 385, after it.
+Its long window opens at clock 256, 48 clocks before it, so the
+triangle's first 48 clocks, which carry 0.4 % of its weight, may fall
+inside the power-up in zero mode, which was not timed.
