@@ -17,11 +17,11 @@
 * regeneration, so a comparator or retimer decision seems to hang and its
 * dac edge lands nanoseconds late in the simulation only. vguide, loaded by
 * its resistor alone, puts a breakpoint every 0.5 ns from each rising clk
-* edge to 60 ns after it. The comparator starts deciding at the edge, the
-* retimer clock rises 9.4 to 26.4 ns after it over the supply and
-* temperature crossings, and its master resolves within a few ns of that.
-* A decision still running after the retimer clock cannot reach the bit,
-* because the retimer reads the undecided latch as a one.
+* edge to 60 ns after it, over the comparator's decisions and the retimer
+* clock, which rises 9.4 to 26.4 ns after the edge over the supply and
+* temperature crossings. At ss_cold a decision that starts near its
+* balance can still hang past 60 ns, up to the falling clk edge, so this
+* window does not yet cover every decision (design notes, DC sweep).
 vguide guide 0 pwl(0 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1
 + 4n 0 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1
 + 8n 0 8.5n 1 9n 0 9.5n 1 10n 0 10.5n 1 11n 0 11.5n 1

@@ -1531,6 +1531,9 @@ a time on the loaded machine):
 
 The guide of 0.5 ns to 60 ns is the one whose runs had every DAC edge in
 place, and it about doubles the CPU time of every whole-circuit bench.
+It does not cover every decision: two runs of the DC sweep at ss_cold
+each had one DAC edge far behind the others (see "DC sweep on the
+corrected harness").
 The model bench's decks carry guides of their own (see "Model bench
 decks and latch guide"). The other decks with a latch step finely
 already: the comparator deck at 20 ps, the edge deck at 0.2 ns, the
@@ -1708,6 +1711,76 @@ reads negative at every corner, and its edge bit was not read out. So
 the two agree within the loss term in size, and at ss_cold in sign. The
 agreement row compares them at 0 and ±0.5 FS within 0.1 %FS, far above
 either figure.
+
+DC sweep on the corrected harness
+---------------------------------
+
+``make dcsweep`` (1280 clocks, the charge balance over the last 1024)
+was run on commit cfe4ccb, the corrected harness: tt and ss_cold through
+the make target, five runs at a time, and ff_hot through the same
+``signoff sim`` command of benches/dcsweep.toml in a second clone of the
+same commit, seven runs at a time, with the make target's ff_hot runs
+stopped. Each run took about 30 min of user CPU on the shared machine.
+The table gives the reading less the input, then the DAC, virtual-ground
+and core terms, in uV. At +0.5 FS the input path's term (the 1 kΩ source
+against R1, -1024 to -1232 uV) is left out of the terms shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - +13.7 (-3.7, 4.1, 13.7)
+     - -41.2 (2.0, -3.4, -37.4)
+     - +61.8 (2.9, 8.3, 53.5)
+   * - -30 uV
+     - +9.4 (-5.3, 3.9, 11.3)
+     - post failed, see below
+     - +78.1 (4.2, 9.3, 65.0)
+   * - +30 uV
+     - +4.3 (-2.4, 3.5, 7.0)
+     - -36.9 (4.7, -3.0, -33.9)
+     - -30.0 (2.6, -0.7, -31.6)
+   * - +100 uV
+     - +3.0 (-0.6, 3.6, 7.7)
+     - -17.6 (2.4, -1.8, -24.8)
+     - +64.8 (2.8, 7.9, 50.8)
+   * - -100 uV
+     - +45.1 (1.4, 6.8, 38.0)
+     - -511.1 (-460.4, -4.2, -43.6)
+     - +38.2 (1.0, 6.2, 35.4)
+   * - +300 uV
+     - -18.5 (10.4, 0.5, -20.9)
+     - +9.0 (2.1, 2.0, 6.8)
+     - +57.1 (0.6, 7.0, 44.5)
+   * - +0.5 FS
+     - -1084.9 (224.6, 2.7, -186.3)
+     - -1208.5 (-17.9, 5.0, -177.5)
+     - -1242.8 (243.5, -2.1, -244.7)
+
+Near zero every error is the core term within about 15 uV, and the core
+term follows the bit at the chopper edges as in "Numerical floor", so
+the small inputs read with an offset of -41 to +78 uV whose sign is that
+of the idle pattern's edge bit. At +0.5 FS the 1 kΩ source reads 1024 to
+1232 uV low, and the DAC and core terms of ±180 to ±245 uV are the
+DAC's and the chopper's share of a pattern that is no longer near half
+density.
+
+Two ss_cold runs show that the guide does not yet cover every decision.
+At -100 uV one DAC edge came 66.6 ns after CLK, past the guide's end,
+where the others came at 16.0 ns, and it alone makes the DAC term of
+-460 uV. At -30 uV the DAC output changed only at the falling CLK edge,
+163 ns after the rising one, at clock 296, so the post found no DAC edge
+within half a clock of a changed bit and failed, as it must. A decision
+that starts near its balance at ss_cold is still stepped across once the
+guide ends, and hangs until the falling clock resets the comparator and
+opens the retimer's master. The guide must reach past the falling CLK
+edge (0 to 170 ns at 1 ns cost 2.8 times the old guide against 2.1 for
+the present one, see "Timestep guide over every latch"). This was found
+after the last CI run and is listed as pending (late_dac_edges_ss_cold).
 
 Charge balance of the first summing node
 ----------------------------------------
