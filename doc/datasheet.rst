@@ -258,8 +258,8 @@ tt only. The dynamic range goal is missed by 0.9 to 2.6 dB.
 Small DC inputs
 ---------------
 
-The whole modulator on transistors (``make dcsweep``, commit 60358d2, a
-sinc² reading over 2048 clocks that start 256 clocks after the supply
+The whole modulator on transistors (``make dcsweep``, commit cfe4ccb, a
+sinc² reading over 1024 clocks that start 256 clocks after the supply
 ramp) read these errors, the reading less the input, in uV:
 
 .. list-table::
@@ -267,32 +267,47 @@ ramp) read these errors, the reading less the input, in uV:
 
    * - Corner
      - 0
+     - -30 uV
+     - +30 uV
      - +100 uV
      - -100 uV
+     - +300 uV
      - +0.5 FS
    * - tt
-     - -5
-     - +1
-     - +19
-     - -1073
+     - +14
+     - +9
+     - +4
+     - +3
+     - +45
+     - -19
+     - -1085
    * - ss_cold
-     - -415
-     - -260
-     - -223
-     - -1198
+     - -41
+     - (failed)
+     - -37
+     - -18
+     - (-511)
+     - +9
+     - -1209
    * - ff_hot
-     - +76
-     - +79
+     - +62
+     - +78
+     - -30
+     - +65
      - +38
-     - -1181
+     - +57
+     - -1243
 
-At +0.5 FS the 1 kΩ source against the 400 kΩ input resistor reads
-1125 uV low, which the user's source resistance sets. The loop leaves
-saturation 14 to 16 us after the supply ramp, and from 83 us on the
-references and bias move by less than 3 uV. Near zero the reading still
-moves with the bit pattern's phase against the chopper edges, by up to
-480 uV between the halves of a 2048-clock window at ss_cold. The offset
-of about -300 uV at ss_cold is not understood and is listed as open.
+At +0.5 FS the 1 kΩ source against the 400 kΩ input resistor reads 1024
+to 1232 uV low, which the user's source resistance sets. Near zero the
+error is the charge that the input chopper takes at its edges, which
+follows the bit that the DAC holds at each chopper edge, so its sign
+depends on the idle pattern and it reaches about ε·VREF/8 (91, 71 and
+131 uV at tt, ss_cold and ff_hot). The two ss_cold entries in
+parentheses carry a DAC edge that the simulation placed tens of
+nanoseconds late, a fault of the simulation's timestep guide that is
+listed as open. The loop leaves saturation 14 to 16 us after the supply
+ramp.
 
 Output format
 -------------

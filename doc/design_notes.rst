@@ -1659,7 +1659,9 @@ core term per unit of edge bit within 5 %, 76 to 80 uV at tt and 66 to
 67 uV at ss_cold.
 
 So the harness holds the summing-node arithmetic to a few microvolts at
-every corner, and it keeps trtol = 3. A whole-circuit reading near zero
+every corner in these runs, and it keeps trtol = 3. The DC sweep later
+found single late DAC edges at ss_cold that the guide's window misses
+(see "DC sweep on the corrected harness"). A whole-circuit reading near zero
 still carries the chopper-edge loss times the edge bit, up to about
 ε·VREF/8 (91, 71 and 131 uV at tt, ss_cold and ff_hot). At ff_hot the
 floor against reltol = 1e-5 is 7.2 uV, but against the prescribed
@@ -1776,8 +1778,9 @@ where the others came at 16.0 ns, and it alone makes the DAC term of
 163 ns after the rising one, at clock 296, so the post found no DAC edge
 within half a clock of a changed bit and failed, as it must. A decision
 that starts near its balance at ss_cold is still stepped across once the
-guide ends, and hangs until the falling clock resets the comparator and
-opens the retimer's master. The guide must reach past the falling CLK
+guide ends, and it appears to hang until the falling clock resets the
+comparator and opens the retimer's master; which latch hangs was not
+read out. The guide must reach past the falling CLK
 edge (0 to 170 ns at 1 ns cost 2.8 times the old guide against 2.1 for
 the present one, see "Timestep guide over every latch"). This was found
 after the last CI run and is listed as pending (late_dac_edges_ss_cold).
