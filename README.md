@@ -102,7 +102,7 @@ as pending).
 
 The whole modulator's reading of small inputs comes from `make dcsweep`
 (commit cfe4ccb, outside CI, 1024 clocks after 256). Inputs of 0, ±30,
-±100 and +300 uV read 3 to 45 uV high at tt, -41 to +9 uV off at ss_cold
+±100 and +300 uV read -19 to +45 uV off at tt, -41 to +9 uV off at ss_cold
 and -30 to +78 uV off at ff_hot, and each error is the chopper-edge term
 of the charge balance within about 15 uV. Two ss_cold runs had one DAC
 edge that the timestep guide left late (-511 uV at -100 uV, and a failed
