@@ -397,7 +397,10 @@ rework of OTA1's first stage are open, with the part that covers them.
        ff_hot the two settings take different idle patterns and read 51
        to 59 uV apart, 0.4 uV with the chopper bypassed
        (``numerical_floor_ff_hot`` in the pending list).
-       ``whole_offset_ss_cold`` was removed.
+       ``whole_offset_ss_cold`` was removed. Two ss_cold runs of the DC
+       sweep still had one DAC edge past the guide's end, so the guide
+       must reach past the falling CLK edge (``late_dac_edges_ss_cold``,
+       open).
    * - N2
      - The model's DC-transfer figure moved from 4.30 to 6.08 when its
        inputs were rounded, and its zero reading was not set beside the
