@@ -418,9 +418,12 @@ line holds one point, the differential input and the reading in volts. A
 file that departs from this form stops the plots.
 
 The curves below were drawn with ``python3 -m phasedchop.plots`` from the
-CI run of commit 3552ab7 and the sweep of commit 60358d2. The model's
-transfer leaves out the 1 kΩ source, which the transistor points at
-+0.5 FS include.
+CI run of commit 3552ab7 and the sweep of commit 60358d2, before the
+timestep guide was corrected, and were not redrawn from the later runs.
+Their ss_cold transistor points carry the late DAC edges of that harness.
+The figures of the corrected sweep are under "Small DC inputs". The
+model's transfer leaves out the 1 kΩ source, which the transistor points
+at +0.5 FS include.
 
 .. figure:: spectrum.png
 
