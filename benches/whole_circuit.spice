@@ -16,28 +16,31 @@
 * A trapezoidal step much longer than a latch's time constant damps its
 * regeneration, so a comparator or retimer decision seems to hang and its
 * dac edge lands nanoseconds late in the simulation only. vguide, loaded by
-* its resistor alone, puts a breakpoint every 0.5 ns from each rising clk
-* edge to 60 ns after it, over the comparator's decisions and the retimer
-* clock, which rises 9.4 to 26.4 ns after the edge over the supply and
-* temperature crossings. At ss_cold a decision that starts near its
-* balance can still hang past 60 ns, up to the falling clk edge, so this
-* window does not yet cover every decision (design notes, DC sweep).
-vguide guide 0 pwl(0 0 0.5n 1 1n 0 1.5n 1 2n 0 2.5n 1 3n 0 3.5n 1
-+ 4n 0 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1
-+ 8n 0 8.5n 1 9n 0 9.5n 1 10n 0 10.5n 1 11n 0 11.5n 1
-+ 12n 0 12.5n 1 13n 0 13.5n 1 14n 0 14.5n 1 15n 0 15.5n 1
-+ 16n 0 16.5n 1 17n 0 17.5n 1 18n 0 18.5n 1 19n 0 19.5n 1
-+ 20n 0 20.5n 1 21n 0 21.5n 1 22n 0 22.5n 1 23n 0 23.5n 1
-+ 24n 0 24.5n 1 25n 0 25.5n 1 26n 0 26.5n 1 27n 0 27.5n 1
-+ 28n 0 28.5n 1 29n 0 29.5n 1 30n 0 30.5n 1 31n 0 31.5n 1
-+ 32n 0 32.5n 1 33n 0 33.5n 1 34n 0 34.5n 1 35n 0 35.5n 1
-+ 36n 0 36.5n 1 37n 0 37.5n 1 38n 0 38.5n 1 39n 0 39.5n 1
-+ 40n 0 40.5n 1 41n 0 41.5n 1 42n 0 42.5n 1 43n 0 43.5n 1
-+ 44n 0 44.5n 1 45n 0 45.5n 1 46n 0 46.5n 1 47n 0 47.5n 1
-+ 48n 0 48.5n 1 49n 0 49.5n 1 50n 0 50.5n 1 51n 0 51.5n 1
-+ 52n 0 52.5n 1 53n 0 53.5n 1 54n 0 54.5n 1 55n 0 55.5n 1
-+ 56n 0 56.5n 1 57n 0 57.5n 1 58n 0 58.5n 1 59n 0 59.5n 1
-+ 60n 0 {period} 0) r=0 td={tstart}
+* its resistor alone, puts a breakpoint every 1 ns from each rising clk edge
+* to 175 ns after it. The StrongARM decides while clk is high, the retimer
+* clock rises 9.4 to 26.4 ns after the edge over the supply and temperature
+* crossings, and at ss_cold a decision that starts near its balance can last
+* until clk falls, 162.8 ns after the edge, and then leave the retimer's
+* slave to resolve as its clock falls. The window ends 12 ns past the falling
+* edge; from there to the next rising edge no latch is deciding.
+vguide guide 0 pwl(0 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0
++ 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0
++ 21n 1 22n 0 23n 1 24n 0 25n 1 26n 0 27n 1 28n 0 29n 1 30n 0
++ 31n 1 32n 0 33n 1 34n 0 35n 1 36n 0 37n 1 38n 0 39n 1 40n 0
++ 41n 1 42n 0 43n 1 44n 0 45n 1 46n 0 47n 1 48n 0 49n 1 50n 0
++ 51n 1 52n 0 53n 1 54n 0 55n 1 56n 0 57n 1 58n 0 59n 1 60n 0
++ 61n 1 62n 0 63n 1 64n 0 65n 1 66n 0 67n 1 68n 0 69n 1 70n 0
++ 71n 1 72n 0 73n 1 74n 0 75n 1 76n 0 77n 1 78n 0 79n 1 80n 0
++ 81n 1 82n 0 83n 1 84n 0 85n 1 86n 0 87n 1 88n 0 89n 1 90n 0
++ 91n 1 92n 0 93n 1 94n 0 95n 1 96n 0 97n 1 98n 0 99n 1 100n 0
++ 101n 1 102n 0 103n 1 104n 0 105n 1 106n 0 107n 1 108n 0 109n 1 110n 0
++ 111n 1 112n 0 113n 1 114n 0 115n 1 116n 0 117n 1 118n 0 119n 1 120n 0
++ 121n 1 122n 0 123n 1 124n 0 125n 1 126n 0 127n 1 128n 0 129n 1 130n 0
++ 131n 1 132n 0 133n 1 134n 0 135n 1 136n 0 137n 1 138n 0 139n 1 140n 0
++ 141n 1 142n 0 143n 1 144n 0 145n 1 146n 0 147n 1 148n 0 149n 1 150n 0
++ 151n 1 152n 0 153n 1 154n 0 155n 1 156n 0 157n 1 158n 0 159n 1 160n 0
++ 161n 1 162n 0 163n 1 164n 0 165n 1 166n 0 167n 1 168n 0 169n 1 170n 0
++ 171n 1 172n 0 173n 1 174n 0 175n 0 {period} 0) r=0 td={tstart}
 rguide guide 0 1k
 
 * supplies ramp from zero

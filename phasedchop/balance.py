@@ -189,6 +189,7 @@ def balance(time, vectors, bits, first_edge, period, first, count, vref, r1c1, i
     terms["net"] = sum(terms[name] for name in TERMS)
     terms["reading_error"] = reading - ideal_input
     terms["dac_delay"] = delay
+    terms["dac_delay_max"] = float(delays.max())
     terms["r1c1"] = r1c1
     terms["dac_skew"] = (
         float(np.median(delays[rising]) - np.median(delays[~rising])) if rising.any() and (~rising).any() else math.nan
@@ -200,6 +201,7 @@ def figures(terms):
     """name = value lines of a balance, the terms in uV."""
     lines = [f"{name}_uv = {terms[name] * 1e6:.2f}" for name in TERMS + ("net", "c1", "reading_error")]
     lines.append(f"dac_delay_ns = {terms['dac_delay'] * 1e9:.3f}")
+    lines.append(f"dac_delay_max_ns = {terms['dac_delay_max'] * 1e9:.3f}")
     if math.isfinite(terms["dac_skew"]):
         lines.append(f"dac_skew_ps = {terms['dac_skew'] * 1e12:.2f}")
     lines.append(f"r1c1_ns = {terms['r1c1'] * 1e9:.4f}")

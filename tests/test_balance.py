@@ -99,6 +99,7 @@ def test_late_edges_of_one_sense_give_their_charge(sense, sign):
     assert terms["dac"] == pytest.approx(expected, rel=1e-3)
     assert terms["dac_skew"] == pytest.approx(-sign * 40e-12, abs=1e-15)
     assert terms["core"] == pytest.approx(0.0, abs=0.05e-6)
+    assert terms["dac_delay_max"] == pytest.approx(DELAY + 40e-12, abs=1e-14)
 
 
 def test_each_clock_takes_its_share_of_the_triangle():
