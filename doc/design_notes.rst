@@ -1342,6 +1342,13 @@ the step left to the tolerances (at most 1 ns, reltol = 1e-6) a run takes
 sim signoff/phasedchop.toml dac_skew`` on commit 286d4dd and with the
 step changed).
 
+The row's miss at ss_cold is the circuit's, not the step's. ``signoff sim
+signoff/phasedchop.toml dac_skew --corner ss_cold --samples 20`` on commit
+6f91826 read 3.82 ps worst (sample 18, 2 of 20 over 3 ps) as the deck
+stands, and 3.88 ps worst (sample 18, 2 of 20 over 3 ps) on a copy whose
+step limit was 0.1 ns; the one-sigma spread of the figure moved from 0.94
+to 0.98 ps. The copy took 669 s of user CPU against 277 s.
+
 Equal times in a written waveform
 ---------------------------------
 
