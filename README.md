@@ -61,9 +61,11 @@ estimated wire loads), "schematic" means the schematic alone, and
 | counter bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus | met |
 | counter after routing: violations, setup slack (slow), hold slack (fast) | 0, ≥ 0, ≥ 0 | 0, 251.8 ns, 0.10 ns | | | OpenROAD | met |
 
-Every whole-circuit bench now runs with a timestep guide every 0.5 ns
-from each rising CLK edge to 60 ns after it, over every latch's decision
-(design notes, "Timestep guide over every latch"). The zero bench runs
+Every whole-circuit bench runs with a timestep guide every 1 ns from
+each rising CLK edge to 175 ns after it, 12 ns past the falling edge,
+over every interval in which a latch may still be deciding (design
+notes, "Timestep guide over every latch" and "Guide past the falling
+clock edge"). The zero bench runs
 1280 clocks. Its six 256-cycle readings open after 256 clocks of settling
 and read 0, -110, -110, -110, 0 and -110 uV at tt. It also prints the sinc²
 reading of the last 1024 clocks with the charge balance of the first
