@@ -1540,7 +1540,8 @@ The guide of 0.5 ns to 60 ns is the one whose runs had every DAC edge in
 place, and it about doubles the CPU time of every whole-circuit bench.
 It does not cover every decision: two runs of the DC sweep at ss_cold
 each had one DAC edge far behind the others (see "DC sweep on the
-corrected harness").
+corrected harness"). The harness's guide now runs every 1 ns to 175 ns
+after CLK (see "Guide past the falling clock edge").
 The model bench's decks carry guides of their own (see "Model bench
 decks and latch guide"). The other decks with a latch step finely
 already: the comparator deck at 20 ps, the edge deck at 0.2 ns, the
@@ -1676,7 +1677,9 @@ reference at reltol = 1e-4 it is 59 uV, because the pattern that the
 loop takes there is not settled by the tolerance. That term
 goes with the chopper-edge loss in the stage-1 rework. The CPU time of
 a 1280-clock run was 28 min at trtol 3 and 35 min at reltol 1e-4, with
-about twelve simulations sharing the eight cores.
+about twelve simulations sharing the eight cores. On the guide to 175 ns the floor is
+3.5, 6.7 and 8.2 uV at tt, ss_cold and ff_hot, with both settings in the
+same pattern at ff_hot (see "Guide past the falling clock edge").
 
 Model beside the transistors
 ----------------------------
@@ -1725,12 +1728,21 @@ DC sweep on the corrected harness
 ---------------------------------
 
 ``make dcsweep`` (1280 clocks, the charge balance over the last 1024)
-was run on commit cfe4ccb, the corrected harness: tt and ss_cold through
-the make target, five runs at a time, and ff_hot through the same
-``signoff sim`` command of benches/dcsweep.toml in a second clone of the
-same commit, seven runs at a time, with the make target's ff_hot runs
-stopped. Each run took about 30 min of user CPU on the shared machine.
-The table gives the reading less the input, then the DAC, virtual-ground
+was run on commit cfe4ccb, the harness with the guide to 60 ns: tt and
+ss_cold through the make target, five runs at a time, and ff_hot through
+the same ``signoff sim`` command of benches/dcsweep.toml in a second
+clone of the same commit, seven runs at a time, with the make target's
+ff_hot runs stopped. Each run took about 30 min of user CPU on the shared
+machine. The ss_cold column was then run again on commit 6f91826, whose
+guide reaches 175 ns (see "Guide past the falling clock edge"), through
+``signoff sim benches/dcsweep.toml dcsweep --corner ss_cold --at
+uin=0,-3.3333e-5,3.3333e-5,1.1111e-4,-1.1111e-4,3.3333e-4,0.5 --at
+cycles=1280 -j 7`` in a clone of that commit, about 35 min of user CPU
+a run with twelve simulations on the eight cores; the table gives those
+runs. Every DAC edge of their balance windows came 16.055 to 16.065 ns
+after CLK. The tt and ff_hot columns were not run again on the longer
+guide; at those corners every decision ends by 14 ns (see "Timestep
+guide over every latch"). The table gives the reading less the input, then the DAC, virtual-ground
 and core terms, in uV. At +0.5 FS the input path's term (the 1 kΩ source
 against R1, -1024 to -1232 uV) is left out of the terms shown.
 
@@ -1743,43 +1755,46 @@ against R1, -1024 to -1232 uV) is left out of the terms shown.
      - ff_hot
    * - 0
      - +13.7 (-3.7, 4.1, 13.7)
-     - -41.2 (2.0, -3.4, -37.4)
+     - -41.2 (-0.5, -3.1, -33.7)
      - +61.8 (2.9, 8.3, 53.5)
    * - -30 uV
      - +9.4 (-5.3, 3.9, 11.3)
-     - post failed, see below
+     - -38.7 (-1.3, -3.8, -40.0)
      - +78.1 (4.2, 9.3, 65.0)
    * - +30 uV
      - +4.3 (-2.4, 3.5, 7.0)
-     - -36.9 (4.7, -3.0, -33.9)
+     - -23.1 (2.6, -3.1, -34.4)
      - -30.0 (2.6, -0.7, -31.6)
    * - +100 uV
      - +3.0 (-0.6, 3.6, 7.7)
-     - -17.6 (2.4, -1.8, -24.8)
+     - -24.5 (-0.6, -1.7, -22.7)
      - +64.8 (2.8, 7.9, 50.8)
    * - -100 uV
      - +45.1 (1.4, 6.8, 38.0)
-     - -511.1 (-460.4, -4.2, -43.6)
+     - -57.9 (2.3, -5.1, -50.8)
      - +38.2 (1.0, 6.2, 35.4)
    * - +300 uV
      - -18.5 (10.4, 0.5, -20.9)
-     - +9.0 (2.1, 2.0, 6.8)
+     - +2.1 (-0.7, 2.1, 8.7)
      - +57.1 (0.6, 7.0, 44.5)
    * - +0.5 FS
      - -1084.9 (224.6, 2.7, -186.3)
-     - -1208.5 (-17.9, 5.0, -177.5)
+     - -968.2 (233.3, 4.9, -180.1)
      - -1242.8 (243.5, -2.1, -244.7)
 
 Near zero every error is the core term within about 15 uV, and the core
 term follows the bit at the chopper edges as in "Numerical floor", so
-the small inputs read with an offset of -41 to +78 uV whose sign is that
-of the idle pattern's edge bit. At +0.5 FS the 1 kΩ source reads 1024 to
+the small inputs read with an offset of -58 to +78 uV whose sign is that
+of the idle pattern's edge bit (at ss_cold -0.28 to -0.84 at every input
+from -100 to +100 uV). At +0.5 FS the 1 kΩ source reads 1024 to
 1232 uV low, and the DAC and core terms of ±180 to ±245 uV are the
 DAC's and the chopper's share of a pattern that is no longer near half
 density.
 
-Two ss_cold runs show that the guide does not yet cover every decision.
-At -100 uV one DAC edge came 66.6 ns after CLK, past the guide's end,
+On commit cfe4ccb two ss_cold runs showed that the guide to 60 ns did
+not cover every decision, and the column then read +9.0 to -511.1 uV
+(-41.2, -36.9, -17.6 and +9.0 uV at 0, +30, +100 and +300 uV, -1208.5 uV
+at +0.5 FS). At -100 uV one DAC edge came 66.6 ns after CLK, past the guide's end,
 where the others came at 16.0 ns, and it alone makes the DAC term of
 -460 uV. At -30 uV the DAC output changed only at the falling CLK edge,
 163 ns after the rising one, at clock 296, so the post found no DAC edge
@@ -1787,10 +1802,197 @@ within half a clock of a changed bit and failed, as it must. A decision
 that starts near its balance at ss_cold is still stepped across once the
 guide ends, and it appears to hang until the falling clock resets the
 comparator and opens the retimer's master; which latch hangs was not
-read out. The guide must reach past the falling CLK
-edge (0 to 170 ns at 1 ns cost 2.8 times the old guide against 2.1 for
-the present one, see "Timestep guide over every latch"). This was found
-after the last CI run and is listed as pending (late_dac_edges_ss_cold).
+read out. This was a design failure of the bench: the guide had to reach
+past the falling CLK edge, and now does (see "Guide past the falling
+clock edge").
+
+Guide past the falling clock edge
+---------------------------------
+
+The guide to 60 ns left the DC sweep's late DAC edges at ss_cold (see "DC
+sweep on the corrected harness"). A 512-clock copy of the sweep's -30 uV
+run at ss_cold repeats the fault at clock 297: with that guide the DAC
+output does not rise within half a clock of the bit's change. Each
+setting below ran that case through ``signoff sim benches/dcsweep.toml
+dcsweep --corner ss_cold --at uin=-3.3333e-5 --at cycles=512``, on
+scratch copies of commit 9d76b7f with only the harness (or the deck's
+step limit) changed, four to seven at a time on the eight cores. The
+balance is over clocks 256 to 511, taken afterwards with
+phasedchop/balance.py; the latest edge is over every clock from 40 whose
+bit changes. The same run read 609 and 708 s of user CPU at two loads,
+so the CPU times compare only roughly, while the counts of timepoints
+compare exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Timepoints
+     - User CPU (s)
+     - Latest DAC edge after CLK (ns)
+     - Rise less fall (ps)
+     - DAC term (uV)
+   * - every 0.5 ns to 60 ns (the guide before)
+     - 329,716
+     - 609, 708
+     - no edge at clock 297
+     -
+     -
+   * - every 0.5 ns to 60 ns, every 1 ns to 175 ns
+     - 584,205
+     - 995
+     - 16.064
+     - -0.3
+     - -3.4
+   * - every 0.5 ns to 60 ns, every 2 ns to 175 ns
+     - 448,776
+     - 978
+     - 16.060
+     - 0.7
+     - -2.9
+   * - every 0.5 ns to 30 ns, every 1 ns to 175 ns
+     - 505,588
+     - 1076
+     - 16.046
+     - -1.5
+     - 2.0
+   * - every 0.5 ns to 20 ns, every 2 ns to 175 ns
+     - 316,907
+     - 708
+     - 16.050
+     - -0.4
+     - 2.2
+   * - every 2 ns to 175 ns
+     - 252,261
+     - 603
+     - 16.068
+     - 4.5
+     - 2.4
+   * - every 1 ns to 175 ns (now)
+     - 451,560
+     - 862
+     - 16.059
+     - -0.6
+     - 1.8
+   * - no guide, step limit 0.5 ns
+     - 381,298
+     - 701
+     - 16.058
+     - -2.9
+     - 3.9
+   * - no guide, step limit 1 ns
+     - 211,096
+     - 458
+     - 16.034 (median 15.787)
+     - 67.1
+     - -65.1
+   * - no guide, chgtol = 1e-16
+     - 188,900
+     - 742
+     - 16.061
+     - -0.1
+     - 5.3
+   * - no guide, chgtol = 1e-17
+     - 260,344
+     - 908
+     - 61.2, at clock 74
+     - -1.5
+     - 4.2
+
+Every guide that reaches 175 ns put every edge in place, and so did a
+step limit of 0.5 ns. A step limit of 1 ns moved the median DAC edge
+itself 0.2 ns early, and a tighter charge tolerance without a
+guide still left one decision 45 ns late during settling. A breakpoint
+costs about four timepoints, because ngspice takes its first step after a
+breakpoint at a tenth of the shorter of the last step and the gap to the
+next breakpoint, at integration order one, and the step grows back over
+several more (dctran.c), so the cost follows the number of breakpoints
+more than the window. The harness
+takes a breakpoint every 1 ns from each rising CLK edge to 175 ns after
+it (commit 6f91826): the fewest breakpoints that keep at least one a
+nanosecond over every instant in which a latch may still be deciding.
+The falling CLK edge comes 162.8 ns after the rising one; it resets the
+StrongARM and closes the retimer's slave, which may then have to resolve
+a level that its master left undecided, so the window runs 12 ns past it.
+tests/test_decks.py checks the guide's spacing and window. Against the
+guide to 60 ns it costs 1.37 times the timepoints and about 1.2 to 1.4
+times the CPU time.
+
+The ss_cold sweep on this guide is in "DC sweep on the corrected
+harness", with every DAC edge 16.055 to 16.065 ns after CLK.
+
+The numerical floor was taken again on commit 6f91826, as in "Numerical
+floor": zero input in normal mode, 1280 clocks, the balance over the last
+1024, with the harness's setting (the sweep's 0 uV runs at ss_cold, and
+``signoff sim benches/dcsweep.toml dcsweep --corner tt,ff_hot --at uin=0
+--at cycles=1280`` for the other two) and with a reference at reltol =
+1e-4 and the same guide (a clone whose harness had only reltol added,
+the same command at all three corners, 47 CPU-min a run). Figures in uV,
+with the edge bit of the two halves of the window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, setting
+     - DAC
+     - virtual ground
+     - core
+     - net
+     - sinc² reading
+     - edge bit
+   * - tt, trtol 3
+     - 1.6
+     - 3.6
+     - 9.5
+     - 14.6
+     - 20.6
+     - 0.16, 0.06
+   * - tt, reltol 1e-4
+     - 0.5
+     - 3.4
+     - 7.3
+     - 11.1
+     - 0.0
+     - 0.13, 0.16
+   * - ss_cold, trtol 3
+     - -0.5
+     - -3.1
+     - -33.7
+     - -37.2
+     - -41.2
+     - -0.47, -0.59
+   * - ss_cold, reltol 1e-4
+     - 0.8
+     - -3.9
+     - -40.8
+     - -43.9
+     - -41.2
+     - -0.56, -0.59
+   * - ff_hot, trtol 3
+     - 14.3
+     - 9.3
+     - 63.0
+     - 86.6
+     - 82.4
+     - 0.75, 0.66
+   * - ff_hot, reltol 1e-4
+     - 0.9
+     - 9.9
+     - 67.6
+     - 78.4
+     - 68.7
+     - 0.75, 0.66
+
+The floor, the difference of the nets, is 3.5 uV at tt, 6.7 uV at
+ss_cold and 8.2 uV at ff_hot, under 10 uV at every corner. At ff_hot the
+two settings now settle into the same idle pattern, where on the guide to
+60 ns they took different ones and read 51 to 59 uV apart. Which pattern
+the loop takes is still decided by details below the floor, and the
+chopper-edge loss reads that pattern as offset, so the floor at ff_hot
+holds for these runs and not for every perturbation; the term goes with
+the charge_loss row. Most of the ff_hot floor is the DAC term, 14.3 uV at
+trtol 3 against 0.9 uV in the reference, and a DAC edge 64 ps after the
+breakpoint at 16 ns is stepped first at a tenth of the 1 ns gap.
 
 Charge balance of the first summing node
 ----------------------------------------

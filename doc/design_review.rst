@@ -389,18 +389,17 @@ rework of OTA1's first stage are open, with the part that covers them.
        nanoseconds, 1 to 2 % of the falling DAC edges landed 7 to 33 ns
        late, and the whole circuit read zero as -343 to -680 uV.
      - serious
-     - A breakpoint every 0.5 ns from each rising CLK edge to 60 ns after
-       it. The harness keeps trtol = 3, and a reference at reltol = 1e-4
-       was run at every corner.
-     - Design notes, "Timestep guide over every latch" and "Numerical
-       floor": the floor is 6.5 uV at tt and 5.7 uV at ss_cold. At
-       ff_hot the two settings take different idle patterns and read 51
-       to 59 uV apart, 0.4 uV with the chopper bypassed
-       (``numerical_floor_ff_hot`` in the pending list).
-       ``whole_offset_ss_cold`` was removed. Two ss_cold runs of the DC
-       sweep still had one DAC edge past the guide's end, so the guide
-       must reach past the falling CLK edge (``late_dac_edges_ss_cold``,
-       open).
+     - A breakpoint every 1 ns from each rising CLK edge to 175 ns after
+       it, 12 ns past the falling edge. The harness keeps trtol = 3, and
+       a reference at reltol = 1e-4 was run at every corner.
+     - Design notes, "Timestep guide over every latch", "Numerical
+       floor" and "Guide past the falling clock edge": the floor is 3.5,
+       6.7 and 8.2 uV at tt, ss_cold and ff_hot, and every DAC edge of the
+       seven ss_cold sweep runs lands 16.055 to 16.065 ns after CLK.
+       tests/test_decks.py checks the guide's spacing and window.
+       ``whole_offset_ss_cold`` was removed. The guide to 60 ns first
+       used here left single ss_cold DAC edges late, up to the falling
+       CLK edge, and took a different ff_hot pattern from the reference.
    * - N2
      - The model's DC-transfer figure moved from 4.30 to 6.08 when its
        inputs were rounded, and its zero reading was not set beside the
