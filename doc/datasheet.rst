@@ -258,9 +258,11 @@ tt only. The dynamic range goal is missed by 0.9 to 2.6 dB.
 Small DC inputs
 ---------------
 
-The whole modulator on transistors (``make dcsweep``, commit cfe4ccb, a
-sinc² reading over 1024 clocks that start 256 clocks after the supply
-ramp) read these errors, the reading less the input, in uV:
+The whole modulator on transistors (a sinc² reading over 1024 clocks
+that start 256 clocks after the supply ramp; tt and ff_hot from ``make
+dcsweep`` on commit cfe4ccb, ss_cold from the same bench on commit
+6f91826, whose timestep guide reaches past the falling clock edge) read
+these errors, the reading less the input, in uV:
 
 .. list-table::
    :header-rows: 1
@@ -283,12 +285,12 @@ ramp) read these errors, the reading less the input, in uV:
      - -1085
    * - ss_cold
      - -41
-     - (failed)
-     - -37
-     - -18
-     - (-511)
-     - +9
-     - -1209
+     - -39
+     - -23
+     - -24
+     - -58
+     - +2
+     - -968
    * - ff_hot
      - +62
      - +78
@@ -298,15 +300,13 @@ ramp) read these errors, the reading less the input, in uV:
      - +57
      - -1243
 
-At +0.5 FS the 1 kΩ source against the 400 kΩ input resistor reads 1024
-to 1232 uV low, which the user's source resistance sets. Near zero the
+At +0.5 FS the reading is 968 to 1243 uV low, of which the 1 kΩ source
+against the 400 kΩ input resistor takes 1024 to 1232 uV, a share that the
+user's source resistance sets. Near zero the
 error is the charge that the input chopper takes at its edges, which
 follows the bit that the DAC holds at each chopper edge, so its sign
 depends on the idle pattern and it reaches about ε·VREF/8 (91, 71 and
-131 uV at tt, ss_cold and ff_hot). The two ss_cold entries in
-parentheses carry a DAC edge that the simulation placed tens of
-nanoseconds late, a fault of the simulation's timestep guide that is
-listed as open. The loop leaves saturation 14 to 16 us after the supply
+131 uV at tt, ss_cold and ff_hot). The loop leaves saturation 14 to 16 us after the supply
 ramp.
 
 Output format

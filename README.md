@@ -96,20 +96,22 @@ The zero_long_offset row holds ss_cold and ff_hot; the bench prints the
 tt figure too. In zero mode the charge balance puts -73, +43 and +58 uV
 of the long readings into the core term, the charge that the input
 chopper takes at its edges, which follows the bit that the DAC holds at
-each chopper edge (design notes, "Zero bench after settling"). At ff_hot
-the simulated reading near zero depends on which idle pattern the loop
-settles into, and a reference at reltol = 1e-4 read the zero-input net
-51 to 59 uV below the harness (design notes, "Numerical floor"; listed
-as pending).
+each chopper edge (design notes, "Zero bench after settling"). With the
+guide to 175 ns the harness and a reference at reltol = 1e-4 read the
+zero-input net of normal mode within 3.5, 6.7 and 8.2 uV of each other at
+tt, ss_cold and ff_hot (design notes, "Guide past the falling clock
+edge"). Which idle pattern the loop settles into is still set by details
+below that floor, and the chopper-edge loss reads the pattern as offset.
 
 The whole modulator's reading of small inputs comes from `make dcsweep`
-(commit cfe4ccb, outside CI, 1024 clocks after 256). Inputs of 0, ±30,
-±100 and +300 uV read -19 to +45 uV off at tt, -41 to +9 uV off at ss_cold
-and -30 to +78 uV off at ff_hot, and each error is the chopper-edge term
-of the charge balance within about 15 uV. Two ss_cold runs had one DAC
-edge that the timestep guide left late (-511 uV at -100 uV, and a failed
-post at -30 uV), which stands in the pending list (design notes, "DC sweep
-on the corrected harness").
+(1024 clocks after 256, outside CI; tt and ff_hot on commit cfe4ccb,
+ss_cold on commit 6f91826 with the guide to 175 ns). Inputs of 0, ±30,
+±100 and +300 uV read -19 to +45 uV off at tt, -58 to +2 uV off at
+ss_cold and -30 to +78 uV off at ff_hot, and each error is the
+chopper-edge term of the charge balance within about 15 uV. Every DAC
+edge of the ss_cold runs lands 16.055 to 16.065 ns after CLK (design
+notes, "DC sweep on the corrected harness" and "Guide past the falling
+clock edge").
 
 Rows that are not met stand in signoff/pending with their figures and
 reasons, and doc/design_notes.rst records what was tried.
