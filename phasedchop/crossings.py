@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/phasedchop.toml"
+CORE_CONFIG = "signoff/integ1_core.toml"
 GENERATOR = "phasedchop/crossings.py"
 
 
@@ -35,8 +36,22 @@ CROSSINGS = [
     Crossing("ff_hot_slow_rc", "ff", 1.98, 125, "high", "fast devices with slow passives, hot"),
 ]
 
-# shortest bench of each leaf cell
+# The loop benches run in seconds, so they also take every supply and temperature
+# end for each process, the passives following the transistors. Corners that equal
+# a sign-off corner or a crossing above are left out.
+GRID = [
+    Crossing(f"{process}_{supply}_{heat}", process, vdd, temp, passives, f"{process} at {vdd:g} V, {temp:g} C")
+    for process, passives in (("tt", "nominal"), ("ss", "high"), ("ff", "low"))
+    for supply, vdd in (("low", 1.62), ("high", 1.98))
+    for heat, temp in (("cold", -40), ("hot", 125))
+    if (process, vdd, temp) not in {("ss", 1.62, -40), ("ff", 1.98, 125), ("ff", 1.62, 125)}
+]
+SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# shortest bench of each leaf cell; the core's loops run from its own configuration
 BENCHES = {
+    "core_loop": ["integ1_core"],
+    "integ1_loop": ["integ1_core"],
     "ota1_loop": ["ota1", "chopper"],
     "ota2_loop": ["ota2"],
     "quantizer_offset": ["strongarm", "srlatch"],
@@ -44,6 +59,9 @@ BENCHES = {
     "delay": ["delay_cell", "clockgen"],
     "halfscale": ["testmux", "cmref", "bias"],
 }
+
+CORE_BENCHES = {"core_loop", "integ1_loop"}
+LOOP_BENCHES = {"core_loop", "integ1_loop", "ota1_loop", "ota2_loop"}
 
 UNITS = {"deg": "deg", "mhz": "MHz", "pct": "%", "mv": "mV", "uv": "uV", "ohm": "ohm", "ua": "uA", "ns": "ns", "db": "dB"}
 
@@ -82,25 +100,32 @@ class Limit:
 
 
 def corner_toml(crossing):
+    passives = [] if crossing.passives == "nominal" else [f'res = "{crossing.passives}"', f'cap = "{crossing.passives}"']
     return "\n".join([
         "[[corner]]",
         f'name = "{crossing.name}"',
         f'process = "{crossing.process}"',
         f"vdd = {crossing.vdd}",
         f"temp = {crossing.temp}",
-        f'res = "{crossing.passives}"',
-        f'cap = "{crossing.passives}"',
+        *passives,
         "params = {vref = 0.9}",
         "",
     ])
 
 
-def write_config(folder):
+def write_config(folder, base=CONFIG):
     # ss_cold is already a corner of the locked file, and a corner may not be given twice
-    path = folder / "crossings.toml"
-    added = [corner_toml(crossing) for crossing in CROSSINGS if crossing.name != "ss_cold"]
-    path.write_text(f'include = "{CONFIG}"\n\n' + "\n".join(added))
+    path = folder / f"{Path(base).stem}.crossings.toml"
+    added = [corner_toml(crossing) for crossing in CROSSINGS + GRID if crossing.name != "ss_cold"]
+    path.write_text(f'include = "{base}"\n\n' + "\n".join(added))
     return path
+
+
+def corners_of(bench):
+    names = [crossing.name for crossing in CROSSINGS]
+    if bench in LOOP_BENCHES:
+        names += [name for name in SIGNOFF_CORNERS if name not in names] + [crossing.name for crossing in GRID]
+    return names
 
 
 def read_limits(path=CONFIG):
@@ -177,6 +202,20 @@ def minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
 
+def result_rows(results, limits, names, benches):
+    rows = []
+    for bench in benches:
+        runs = results[bench]
+        figures = [figure.split(".", 1)[1] for figure in limits if figure.startswith(bench + ".")]
+        for run in runs.values():
+            figures += [name for name in run.values if name not in figures]
+        for name in figures:
+            figure = f"{bench}.{name}"
+            limit = limits.get(figure)
+            rows.append([figure, unit_of(figure, limits), limit.text() if limit else "no row", *[cell(runs[corner], name, limit) for corner in names]])
+    return rows
+
+
 def document(results, times, limits, cores=2):
     names = [crossing.name for crossing in CROSSINGS]
     lines = [
@@ -199,17 +238,27 @@ def document(results, times, limits, cores=2):
         [16, 8, 8, 10, 12, 30],
     )
     lines += [
-        "VREF is 0.9 V at every crossing. The corners other than ss_cold are added by a",
-        "configuration under build/crossings that includes the project's configuration,",
-        "so the locked limits and the CI configuration are left as they are.",
+        "The loop benches take seconds, so they also run at the sign-off corners and at",
+        "each end of the supply and temperature ranges for every process, with the passives",
+        "following the transistors (nominal at tt, high at ss, low at ff). Those corners are",
+        "named process, supply and temperature (ss_high_hot is ss at 1.98 V and 125 C).",
+        "",
+        "VREF is 0.9 V at every crossing. The corners other than ss_cold are added by",
+        "configurations under build/crossings that include the project's configurations,",
+        "so the locked limits and the CI configurations are left as they are.",
         "",
         "Benches",
         "-------",
         "",
         "Every bench is run with ``signoff sim``, integ1_core from its extracted layout with",
         "parallel fingers merged and every other block from its schematic, so each figure",
-        "repeats exactly. The whole-circuit benches take several CPU minutes each, so testmux,",
-        "cmref and bias are covered by one of them, halfscale.",
+        "repeats exactly. ota1_loop simulates the schematic OTA1, so its margins are not",
+        "those of the drawn core. core_loop and integ1_loop run from the drawn core's own",
+        "configuration and simulate the extracted core. core_loop breaks the differential",
+        "loop at the core's summing-node pins, and integ1_loop breaks both loops at the",
+        "NMOS cascode sources inside the core, with integrator 1 loaded as in phasedchop.",
+        "The whole-circuit benches take several CPU minutes each, so testmux, cmref and",
+        "bias are covered by one of them, halfscale.",
         "",
     ]
     lines += list_table(
@@ -221,23 +270,22 @@ def document(results, times, limits, cores=2):
         "Results",
         "-------",
         "",
-        "A limit is taken from the specification rows of the sign-off configuration. A",
+        "A limit is taken from the specification rows of the sign-off configurations. A",
         "value outside it is marked as a miss. A figure that a run did not print, and",
         "every figure of a run that failed, is marked as failed. The limit on a spread of",
         "mismatch samples (sigma) is shown but not applied, because a crossing is one run",
         "without mismatch.",
         "",
     ]
-    rows = []
-    for bench, runs in results.items():
-        figures = [figure.split(".", 1)[1] for figure in limits if figure.startswith(bench + ".")]
-        for run in runs.values():
-            figures += [name for name in run.values if name not in figures]
-        for name in figures:
-            figure = f"{bench}.{name}"
-            limit = limits.get(figure)
-            rows.append([figure, unit_of(figure, limits), limit.text() if limit else "no row", *[cell(runs[corner], name, limit) for corner in names]])
+    rows = result_rows(results, limits, names, list(results))
     lines += list_table(["Figure", "Unit", "Limit", *names], rows, [24, 6, 10, *[10] * len(names)])
+    loops = [bench for bench in results if bench in LOOP_BENCHES]
+    grid = [name for name in SIGNOFF_CORNERS if name not in names] + [crossing.name for crossing in GRID]
+    if loops:
+        lines += ["The loop benches at the other sign-off corners and over the supply and temperature ends:", ""]
+        more = result_rows(results, limits, grid, loops)
+        lines += list_table(["Figure", "Unit", "Limit", *grid], more, [24, 6, 10, *[8] * len(grid)])
+        rows += more
     failures = [(bench, corner, run.fault) for bench, runs in results.items() for corner, run in runs.items() if run.fault]
     if failures:
         lines += ["Runs that failed:", ""]
@@ -260,27 +308,29 @@ def main(argv=None):
     os.chdir(ROOT)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    config = write_config(folder)
-    corners = ",".join(crossing.name for crossing in CROSSINGS)
+    configs = {base: write_config(folder, base) for base in (CONFIG, CORE_CONFIG)}
 
     # one signoff sim a bench, no mismatch samples
     results, times = {}, {}
     for bench in args.benches:
         start, before = time.monotonic(), os.times()
-        command = ["signoff", "sim", str(config), bench, "--corner", corners, "--samples", "0", "-j", str(args.cores), "--out", str(folder / bench)]
+        config = configs[CORE_CONFIG if bench in CORE_BENCHES else CONFIG]
+        names = corners_of(bench)
+        command = ["signoff", "sim", str(config), bench, "--corner", ",".join(names), "--samples", "0", "-j", str(args.cores), "--out", str(folder / bench)]
         print(" ".join(command), flush=True)
         done = subprocess.run(command, capture_output=True, text=True)
         (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
         print(done.stdout + done.stderr, end="", flush=True)
         runs = parse_summary(done.stdout, bench)
         last = (done.stdout + done.stderr).strip().splitlines()[-1:] or [f"exit status {done.returncode}"]
-        for crossing in CROSSINGS:
-            runs.setdefault(crossing.name, Run(fault=f"no figures printed ({last[0]})"))
+        for name in names:
+            runs.setdefault(name, Run(fault=f"no figures printed ({last[0]})"))
         results[bench] = runs
         after = os.times()
         times[bench] = (time.monotonic() - start, after.children_user + after.children_system - before.children_user - before.children_system)
 
-    text, misses, failed = document(results, times, read_limits(), args.cores)
+    limits = {**read_limits(CONFIG), **read_limits(CORE_CONFIG)}
+    text, misses, failed = document(results, times, limits, args.cores)
     Path(args.doc).write_text(text)
     print(f"crossings: {misses} misses, {failed} failed figures, written to {args.doc}")
     return 1 if misses or failed else 0

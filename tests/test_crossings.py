@@ -1,4 +1,4 @@
-from phasedchop.crossings import CROSSINGS, Limit, Run, cell, parse_summary, read_limits
+from phasedchop.crossings import CORE_CONFIG, CROSSINGS, GRID, SIGNOFF_CORNERS, Limit, Run, cell, corners_of, parse_summary, read_limits
 
 PRINTED = """\
 delay ss_cold: dt_rise_ns=3.5, delay_ratio=0.855, bypass_ok=1
@@ -45,3 +45,25 @@ def test_crossings_reach_the_range_ends():
     assert {crossing.vdd for crossing in CROSSINGS} == {1.62, 1.98}
     assert {crossing.temp for crossing in CROSSINGS} == {-40, 125}
     assert len({crossing.name for crossing in CROSSINGS}) == len(CROSSINGS)
+
+
+def test_core_loops_are_held_to_the_core_rows():
+    limits = read_limits(CORE_CONFIG)
+    assert limits["core_loop.dm_phase_margin_deg"].low == 55
+    assert limits["integ1_loop.dm_phase_margin_deg"].low == 55
+    assert limits["integ1_loop.cm_phase_margin_deg"].low == 55
+
+
+def test_grid_takes_every_supply_and_temperature_end():
+    names = [crossing.name for crossing in CROSSINGS + GRID]
+    assert len(set(names)) == len(names)
+    following = {"tt": "nominal", "ss": "high", "ff": "low"}
+    covered = {(c.process, c.vdd, c.temp) for c in CROSSINGS + GRID if c.passives == following[c.process]}
+    # ff_hot is a sign-off corner, which the loop benches also take
+    covered.add(("ff", 1.98, 125))
+    assert covered == {(process, vdd, temp) for process in following for vdd in (1.62, 1.98) for temp in (-40, 125)}
+
+
+def test_loop_benches_take_the_grid_and_others_do_not():
+    assert set(corners_of("integ1_loop")) >= set(SIGNOFF_CORNERS) | {crossing.name for crossing in GRID}
+    assert corners_of("halfscale") == [crossing.name for crossing in CROSSINGS]
