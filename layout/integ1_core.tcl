@@ -7,13 +7,13 @@ set shaping_res_l 262
 set shaping_res_segments 4
 set shaping_cap_side 5
 set zero_res_w 1.41
-set zero_res_l 45
+set zero_res_l 38
 set zero_res_segments 2
 set miller_cap_side 25.3
 set sense_res_w 0.35
 set sense_res_l 540
 set sense_res_segments 12
-set sense_cap_side 5
+set sense_cap_side 7
 set return_res_l 125
 set return_res_segments 5
 set return_cap_side 10.3
@@ -378,8 +378,8 @@ pair mos cascode_p {pfet_01v8_lvt 10 3 {o1p hp o1p hp o1p hp o1p} {vbp vbp vbp v
     {pfet_01v8_lvt 10 3 {o1n hn o1n hn o1n hn o1n} {vbp vbp vbp vbp vbp vbp} vdd}
 pair resistor zero [list $zero_res_w $zero_res_l $zero_res_segments o1p zp] \
     [list $zero_res_w $zero_res_l $zero_res_segments o1n zn]
-pair mos output {pfet_01v8 8.8 1 {x1p vdd x1p vdd x1p} {ib ib ib ib} vdd} \
-    {pfet_01v8 8.8 1 {x1n vdd x1n vdd x1n} {ib ib ib ib} vdd}
+pair mos output {pfet_01v8 8.8 1 {x1p vdd x1p vdd x1p vdd x1p} {ib ib ib ib ib ib} vdd} \
+    {pfet_01v8 8.8 1 {x1n vdd x1n vdd x1n vdd x1n} {ib ib ib ib ib ib} vdd}
 pair resistor sense [list $sense_res_w $sense_res_l $sense_res_segments x1p cms] \
     [list $sense_res_w $sense_res_l $sense_res_segments x1n cms]
 
@@ -410,8 +410,8 @@ pair resistor shaping [list $shaping_res_w $shaping_res_l $shaping_res_segments 
     [list $shaping_res_w $shaping_res_l $shaping_res_segments rn sn]
 pair mos cascode_n {nfet_01v8 10 2 {o1p sp o1p sp o1p} {vbn vbn vbn vbn} vss} \
     {nfet_01v8 10 2 {o1n sn o1n sn o1n} {vbn vbn vbn vbn} vss}
-pair mos output_sink {nfet_01v8 1.5 0.5 {x1p vss x1p} {o1p o1p} vss} \
-    {nfet_01v8 1.5 0.5 {x1n vss x1n} {o1n o1n} vss}
+pair mos output_sink {nfet_01v8 2.25 0.5 {x1p vss x1p} {o1p o1p} vss} \
+    {nfet_01v8 2.25 0.5 {x1n vss x1n} {o1n o1n} vss}
 pair capacitor miller [list $miller_cap_side zp x1p] [list $miller_cap_side zn x1n]
 pair capacitor sense_cap [list $sense_cap_side x1p cms] [list $sense_cap_side x1n cms]
 

@@ -33,25 +33,27 @@ xmkn o1n vbp hn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=3 nf=1 ad=17.4 as=17.4 pd
 * lvt for headroom at 1.62 V, large because their offset is not chopped
 
 * second stage
-xmop outp o1p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmon outn o1n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmop outp o1p vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmon outn o1n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * narrow for a high gate voltage, keeps the nmos cascode out of triode at ff
-xmpp outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=35.2 l=1 nf=1 ad=10.208 as=10.208 pd=70.98 ps=70.98
-xmpn outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=35.2 l=1 nf=1 ad=10.208 as=10.208 pd=70.98 ps=70.98
-* 22 uA each
+xmpp outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=52.8 l=1 nf=1 ad=15.312 as=15.312 pd=106.18 ps=106.18
+xmpn outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=52.8 l=1 nf=1 ad=15.312 as=15.312 pd=106.18 ps=106.18
+* 33 uA each, so gm2 keeps the second pole above the drawn core's wiring at o1 and x1
 
 * miller compensation
-* 1.3 pF sets the gbw, 10 kohm puts the zero near the gbw for phase margin with the tau_c pole
-xrzp o1p zp vss sky130_fd_pr__res_high_po w=1.41 l=45
-xrzn o1n zn vss sky130_fd_pr__res_high_po w=1.41 l=45
+* 1.3 pF sets the gbw, 8.8 kohm puts the zero near the gbw for phase margin with the tau_c pole
+xrzp o1p zp vss sky130_fd_pr__res_high_po w=1.41 l=38
+xrzn o1n zn vss sky130_fd_pr__res_high_po w=1.41 l=38
 xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
 xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3
 
 * common-mode sense, 500 kohm per side
 xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=540
 xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=540
-xcsp outp cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsn outn cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsp outp cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn outn cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* The sense caps outweigh the resistor ratio, so cms leads the output cm near the cmfb
+* crossover. The sense node's wiring does not follow the MIM corner and would otherwise lag.
 * the sense node is tied back to cmo at twice the sense conductance, so only a third
 * of the output cm reaches the cmfb pair, which runs in weak inversion for headroom at 1.62 V
 xrat cms cmo vss sky130_fd_pr__res_high_po w=0.35 l=125
