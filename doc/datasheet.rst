@@ -455,4 +455,4 @@ at +0.5 FS include.
 
 .. figure:: integ1_core.png
 
-   The drawn first-integrator core, 62,024 um² (``make layout-png``).
+   The drawn first-integrator core, 63,084 um² (``make layout-png``).

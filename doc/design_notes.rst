@@ -2446,3 +2446,89 @@ normal mode. The zero bench's six readings open at clock 385, after it.
 Its long window opens at clock 256, 48 clocks before it, so the
 triangle's first 48 clocks, which carry 0.4 % of its weight, may fall
 inside the power-up in zero mode, which was not timed.
+
+OTA1 margins on the drawn core
+------------------------------
+
+With the core drawn, core_loop read 53.2 degrees at ss, 1.62 V, 125 C with
+fast passives, and integ1_loop, which breaks both loops at the NMOS cascode
+sources with integrator 1 loaded as in phasedchop, read 52.0 degrees
+differential and 53.9 common mode there and 54.8 common mode at the same
+crossing cold.
+The extracted wiring at o1 (39 fF), at x1 (46 fF besides the Miller
+capacitor's plate) and at the sense node cms (88 fF) does not follow the
+MIM corner. It lowers the second pole, and with fast passives Rz falls
+toward 1/gm2 and the Miller zero moves out. At cms it makes the sense
+divider lag near the common-mode crossover. ota1_loop did not show it,
+because it simulates the schematic OTA1 with a stand-in for the fold-node
+wiring only, and core_loop ran at the sign-off corners alone.
+
+The attempts were run with ``signoff sim`` on copies of the extracted
+netlist of commit 261a624 and of the schematic, changed alike, through
+scratch configurations under build/ that added the crossings and the
+supply and temperature ends (17 corners). The figures are the worst over
+those corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - core_loop
+     - integ1_loop differential
+     - integ1_loop common mode
+   * - none
+     - 53.2
+     - 52.0
+     - 53.9
+   * - Miller capacitors 5 % larger in area
+     - 55.5
+     - 54.3
+     - 55.4
+   * - Miller capacitors 10 % larger in area
+     - 57.7
+     - 56.5
+     - 57.0
+   * - Rz 1.25 times as long
+     - 40.4
+     - 40.8
+     - 56.6
+   * - sense capacitors 7 um a side
+     - 52.4
+     - 51.2
+     - 60.2
+   * - second stage 1.5 times as wide
+     - 52.8
+     - 52.0
+     - 57.2
+   * - second stage 1.5 times, Rz 0.85 times as long
+     - 60.8
+     - 59.8
+     - 55.5
+   * - second stage 1.5 times, Rz 0.85 times, sense capacitors 7 um
+     - 60.1
+     - 59.1
+     - 62.0
+
+The larger Miller capacitors met 55 degrees but cut the crossover by 6 %,
+and the chopper-edge charge loss rises as the gain-bandwidth falls. A
+longer Rz put the zero below the crossover at ff with slow passives. The
+kept change gives the second stage 33 uA a side (52.8/1 and 4.5/0.5), which
+raises gm2 and the second pole, shortens Rz to 38 um (8.8 kΩ) so that the
+zero does not come down with the larger gm2, and gives the sense
+capacitors 7 um a side, so the sense divider leads at cms. It costs about
+40 uW. On the drawn core as kept, integ1_loop reads at least 59.1 degrees
+differential and 61.9 common mode and core_loop at least 60.1, over the
+same 17 corners, with the crossover 8 % higher at tt. The offset run of 20
+samples reads 74.6, 57.7 and 97.7 uV worst at tt, ss_cold and ff_hot on
+the new extraction, whose flat mismatch draws differ from the old, and
+the model bench's charge loss 0.0820, 0.0662 and 0.1085 % against 0.081,
+0.063 and 0.116 % before (``signoff sim`` of commit c2d2acd).
+
+``make crossings`` on commit c2d2acd (doc/crossings.rst) also ran ota1_loop
+at every corner. Its schematic OTA1, with a stand-in for the fold-node
+wiring only, reads 54.8 degrees differential at ff, 1.98 V, -40 C with slow
+passives, where the drawn core reads 64.4 (core_loop) and 62.8
+(integ1_loop). The same run read a half-scale density of 0.74878 at ss,
+1.62 V, 125 C with fast passives, 3067 ones over 4096 clocks against the
+own row's 3068 to 3076, where the crossing run before it had read 0.74701.
+Both stand in the pending list.

@@ -481,3 +481,16 @@ rework of OTA1's first stage are open, with the part that covers them.
        of settling, and it prints the sinc² reading of the last 1024
        clocks (a step of 6.9 uV) with its charge balance.
      - Rows ``offset_zero_mode`` and ``zero_long_offset``.
+   * - N13
+     - OTA1's loops on the drawn core read 52.0 to 53.9 degrees at ss,
+       1.62 V, 125 C with fast passives.
+     - moderate
+     - Second stage at 33 uA a side, Rz of 8.8 kΩ, sense capacitors
+       7 um a side.
+     - Rows ``core_loaded_pm`` and ``core_cmfb_pm``, and ``make crossings``.
+   * - N14
+     - The documents held row 1 met on one set of 20 samples, and gave the
+       schematic's OTA1 margins as the crossings'.
+     - minor
+     - They name the other sample sets and the drawn core's margins.
+     - ``offset_sample_sets`` in the pending list, and doc/crossings.rst.

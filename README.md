@@ -158,14 +158,18 @@ are a common-centroid cell on the axis of the lower row, and every other
 pair is mirrored about the axis. Nets of a pair share a track row, and
 the clock tracks keep away from the pairs that cross the axis, so the
 clocks couple into both halves alike. The cell
-is 62,024 um². Every port and the inner nets fp, fn, rp, rn, sp and sn
+is 63,084 um². Every port and the inner nets fp, fn, rp, rn, sp and sn
 are labelled on metal 4.
 
 ![integ1_core](doc/integ1_core.png)
 
 `signoff run signoff/integ1_core.toml` checks it: zero DRC errors in
-KLayout's and Magic's rules, an LVS match, and the locked row core_pm on
-the extracted netlist (capacitance only). Magic writes each finger as
+KLayout's and Magic's rules, an LVS match, the locked row core_pm on
+the extracted netlist (capacitance only), and the own rows core_loaded_pm
+and core_cmfb_pm. Those two read integ1_loop, which loads integrator 1 as
+phasedchop does and breaks both of OTA1's loops inside the extracted core
+at the NMOS cascode sources (phasedchop/loop_bench.py splits them from Rs
+in a copy of the netlist). Magic writes each finger as
 its own instance; `make extract` takes signoff's extraction and merges
 the parallel fingers into one instance each (phasedchop/merge.py, with
 m and mult so that currents, charges and mismatch are those of the
@@ -265,7 +269,7 @@ A DC figure is the sinc²-weighted mean of the last 256 bits (two cascaded
 | `make run` | the whole modulator on transistors at typical, +0.3 of full scale after a supply ramp, and prints its reading |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make loop` | the ideal loop (phasedchop.loop) at slow, typical and fast RC |
-| `make crossings` | each leaf block's shortest bench at the crossings of the supply and temperature ranges, outside CI, written to doc/crossings.rst |
+| `make crossings` | each leaf block's shortest bench at the crossings of the supply and temperature ranges, and the loop benches also at every supply and temperature end, outside CI, written to doc/crossings.rst |
 | `make layout` | draws the first-integrator core with Magic into build/layout/integ1_core.gds |
 | `make layout-png` | renders doc/integ1_core.png from that GDS with KLayout |
 | `make extract` | extracts the drawn core through signoff and merges its parallel fingers into build/extracted/integ1_core.merged.spice |
@@ -291,7 +295,7 @@ stands in signoff/pending, which CI prints.
 | benches/ | ngspice testbenches, one per row, the whole-circuit harness and its static mode pins, the model bench's decks, the counter's Icarus testbench, and the configurations of the DC sweep and the mode-change run, which CI does not run |
 | rtl/ | the test-mode counter in SystemVerilog |
 | flow/ | the counter's configuration and script for the stock OpenROAD flow on sky130hd |
-| phasedchop/ | the readout (bitstream reader, sinc² mean), the charge balance of the first summing node, the ideal loop, the error model and SNDR code, the model bench, the finger merge, the crossing runs, the sweep's collection and the datasheet plots |
+| phasedchop/ | the readout (bitstream reader, sinc² mean), the charge balance of the first summing node, the ideal loop, the error model and SNDR code, the model bench, the loop bench of the drawn core, the finger merge, the crossing runs, the sweep's collection and the datasheet plots |
 | signoff/ | the sign-off configurations (the modulator, and the drawn core of kind analog), the locked limits and the pending list |
 | doc/ | the datasheet and its curves, the design review table, the design notes, the crossing table and the picture of the drawn core |
 | tests/ | pytest cases, their inputs in tests/cases and the planted faults in tests/faults |
