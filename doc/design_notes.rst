@@ -2532,3 +2532,19 @@ passives, where the drawn core reads 64.4 (core_loop) and 62.8
 1.62 V, 125 C with fast passives, 3067 ones over 4096 clocks against the
 own row's 3068 to 3076, where the crossing run before it had read 0.74701.
 Both stand in the pending list.
+
+Agreement read during the power-up ringing
+------------------------------------------
+
+The CI run of commit 415da08 failed the agreement row at ff_hot with
+0.1026 %FS, where the run before the change to OTA1 had read 0.067. The
+bench read one 256-cycle window that opened 48 clocks after the first
+clock. Windows of that run ending every 4 clocks from clock 256 to 304 read
+-49.98 to -49.51 %FS at -0.5 FS, a ringing of the loop as it leaves
+saturation, so the figure depended on where the window ended. A copy of
+the bench with 256 clocks of settling (``signoff sim`` at ff_hot, code of
+commit 415da08 with the settling changed) read -49.866, 0.012 and 49.853 %FS
+against the model's -49.846, -0.006 and 49.846, an error of 0.0195 %FS.
+Its windows ending every 16 clocks from clock 384 to 512 stayed within
+-49.90 and -49.87 %FS. The bench now settles 256 clocks, as the zero bench
+does, and runs 512 clocks in place of 304.

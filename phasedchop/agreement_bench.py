@@ -24,7 +24,9 @@ CELLS = [
 HARNESS = "benches/whole_circuit.spice"
 CONTROLS = "benches/controls.spice"
 RAMP = 2e-6
-SETTLE = 48
+# The loop rings for about 128 clocks after the supply ramp at -0.5 FS, so the
+# reading opens after 256 clocks of settling, as the zero bench's do.
+SETTLE = 256
 CYCLES = SETTLE + WINDOW
 EARLIER = [CYCLES - 32, CYCLES - 16]
 SAMPLE_AFTER = 160e-9

@@ -43,20 +43,20 @@ estimated wire loads), "schematic" means the schematic alone, and
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.042 | 0.044 | 0.093 | drawn core | met |
-| power, normal mode | ≤ 470 uW | 287.7 | | | drawn core | met |
-| half-scale ones density error | ≤ 0.5 % | 0.000 | 0.016 | 0.016 | drawn core | met |
-| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 83.4 | 97.8 | 111.8 | drawn core | pending at ff_hot (1 of 20 over) |
-| chopped mean square offset, 20 samples | ≤ 10000 uV² | 974 | | | drawn core | met |
-| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 225 | | | drawn core | met |
+| reading error at +0.3 FS after a supply ramp (function_tt, function) | ≤ 0.5 %FS | 0.056 | 0.020 | 0.093 | drawn core | met |
+| power, normal mode | ≤ 470 uW | 320.9 | | | drawn core | met |
+| half-scale ones density error | ≤ 0.5 % | 0.008 | 0.024 | 0.024 | drawn core | met |
+| core offset, chopper on, worst of 20 samples | ≤ 100 uV | 74.6 | 57.7 | 97.7 | drawn core | met on these 20 samples, missed at every corner by samples 21 to 60 (pending, offset_sample_sets) |
+| chopped mean square offset, 20 samples | ≤ 10000 uV² | 1057 | | | drawn core | met |
+| chopper suppression, rms bypassed over rms chopped | ≥ 10 | 212 | | | drawn core | met |
 | zero-mode offset, mean of six readings | ≤ 100 uV | 73.2 | | | drawn core | met |
-| integrator 1 phase margin around the drawn core (core_pm) | ≥ 55° | 61.9 | 57.4 | 57.7 | drawn core | met |
-| OTA1 phase margin, differential / common mode | ≥ 55° | 63.6 / 65.9 | 57.1 / 68.8 | 59.4 / 62.7 | schematic | met |
+| integrator 1 phase margin around the drawn core (core_pm) | ≥ 55° | 67.4 | 62.6 | 64.0 | drawn core | met |
+| OTA1 phase margin, differential / common mode | ≥ 55° | 68.9 / 72.9 | 63.3 / 72.8 | 65.5 / 71.6 | schematic | met |
 | OTA2 phase margin, differential / common mode | ≥ 55° | 80.3 / 87.8 | 81.7 / 91.5 | 79.4 / 87.5 | schematic | met |
-| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.16 / 0.16 | 0.25 / 0.14 | 0.19 / 0.18 | drawn core | met |
-| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.43 / 0.38 | 0.57 / 0.42 | 0.32 / 0.44 | drawn core | met |
-| peak SNDR, 1 kHz at -3 dBFS, mean of 32 records | ≥ 72 dB | 75.19 | 74.49 | 74.49 | model | met |
-| dynamic range (stretch) | ≥ 78 dB | 76.4 | 77.1 | 75.4 | model | missed, stretch |
+| reading error at 0.7 FS, -40 C / 125 C | ≤ 0.5 %FS | 0.14 / 0.19 | 0.15 / 0.15 | 0.19 / 0.18 | drawn core | met |
+| integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.40 / 0.38 | 0.52 / 0.42 | 0.30 / 0.44 | drawn core | met |
+| peak SNDR, 1 kHz at -3 dBFS, mean of 32 records | ≥ 72 dB | 74.91 | 74.15 | 74.59 | model | met |
+| dynamic range (stretch) | ≥ 78 dB | 76.4 | 77.1 | 75.6 | model | missed, stretch |
 | model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | 0.059 | 0.015 | 0.067 | drawn core and model | met |
 | counter bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus | met |
 | counter after routing: violations, setup slack (slow), hold slack (fast) | 0, ≥ 0, ≥ 0 | 0, 251.8 ns, 0.10 ns | | | OpenROAD | met |
@@ -67,7 +67,7 @@ over every interval in which a latch may still be deciding (design
 notes, "Timestep guide over every latch" and "Guide past the falling
 clock edge"). The zero bench runs
 1280 clocks. Its six 256-cycle readings open after 256 clocks of settling
-and read 0, -110, -110, -110, 0 and -110 uV at tt. It also prints the sinc²
+and read 0, -110, 0, -220, +110 and -220 uV at tt. It also prints the sinc²
 reading of the last 1024 clocks with the charge balance of the first
 summing node. The stability runs judge 300 cycles that start 64 cycles
 after the supply ramp. The agreement bench reads the whole circuit at
@@ -78,22 +78,23 @@ Own rows from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| zero-mode reading over 1024 clocks after 256 (zero_long_offset) | ≤ 100 uV | (82.4) | 48.1 | 75.5 | drawn core | met |
-| OTA1 unity-gain frequency with the integrator load | ≥ 10 MHz | 20.0 | 27.2 | 15.8 | schematic | met |
-| charge lost at each chopper edge, transient of integrator 1 | ≤ 0.05 % | 0.081 | 0.063 | 0.116 | drawn core | pending |
-| zero-input reading of the noiseless model, mean of 16 starts (magnitude) | ≤ 100 uV | 54.1 | 39.8 | 54.8 | model | met |
-| model DC transfer at ±10 uV to ±0.5 FS over its budget, mean of 16 starts | ≤ 1 | 3.88 | 2.99 | 4.48 | model | pending |
+| zero-mode reading over 1024 clocks after 256 (zero_long_offset) | ≤ 100 uV | (68.7) | 34.3 | 89.3 | drawn core | met |
+| OTA1 unity-gain frequency with the integrator load | ≥ 10 MHz | 21.2 | 28.5 | 16.9 | schematic | met |
+| charge lost at each chopper edge, transient of integrator 1 | ≤ 0.05 % | 0.082 | 0.066 | 0.109 | drawn core | pending |
+| zero-input reading of the noiseless model, mean of 16 starts (magnitude) | ≤ 100 uV | 49.0 | 43.1 | 59.9 | model | met |
+| model DC transfer at ±10 uV to ±0.5 FS over its budget, mean of 16 starts | ≤ 1 | 3.65 | 3.23 | 4.26 | model | pending |
 | DAC rise-minus-fall skew, worst of 20 samples | ≤ 3 ps | 1.81 | 3.82 | 1.95 | schematic | pending at ss_cold (2 of 20 over) |
-| half-scale count over 4096 clocks, from the 256-cycle density | 3068 to 3076 | 3072.0 | 3071.5 | 3071.5 | drawn core | met |
-| demodulator delay over τc | 0.72 to 0.88 | 0.794 | 0.786 | 0.809 | drawn core | met |
+| half-scale count over 4096 clocks, from the 256-cycle density | 3068 to 3076 | 3072.2 | 3071.2 | 3071.2 | drawn core | met |
+| demodulator delay over τc | 0.72 to 0.88 | 0.795 | 0.787 | 0.810 | drawn core | met |
 | comparator resolve time for 1 mV | ≤ 12 ns | 6.56 | 4.01 | 5.21 | schematic | met |
 | DAC edge spread, inputs 10 uV to 100 mV | ≤ 0.5 ns | 0.165 | 0.069 | 0.134 | schematic | met |
 | comparator offset, worst of 20 samples | ≤ 3 mV | 2.53 | 2.48 | 2.71 | schematic | met |
 | OTA2 offset, worst of 20 samples | ≤ 3 mV | 1.98 | 2.11 | 1.87 | schematic | met |
 | DAC offset from on-resistance mismatch, sigma of 20 | ≤ 5 uV | 0.42 | | | schematic | met |
+| OTA1 loops on the drawn core in integrator 1 as phasedchop loads it, differential / common mode (core_loaded_pm, core_cmfb_pm) | ≥ 55° | 65.9 / 68.9 | 61.8 / 70.4 | 63.1 / 66.7 | drawn core | met |
 
 The zero_long_offset row holds ss_cold and ff_hot; the bench prints the
-tt figure too. In zero mode the charge balance puts -73, +43 and +58 uV
+tt figure too. In zero mode the charge balance puts -63, +29 and +60 uV
 of the long readings into the core term, the charge that the input
 chopper takes at its edges, which follows the bit that the DAC holds at
 each chopper edge (design notes, "Zero bench after settling"). With the
@@ -111,7 +112,11 @@ ss_cold and -30 to +78 uV off at ff_hot, and each error is the
 chopper-edge term of the charge balance within about 15 uV. Every DAC
 edge of the ss_cold runs lands 16.055 to 16.065 ns after CLK (design
 notes, "DC sweep on the corrected harness" and "Guide past the falling
-clock edge").
+clock edge"). After the change to OTA1's second stage, zero resistor and
+sense capacitors, the sweep was run at tt alone (commit c2d2acd). Inputs
+of 0, -30, +30 and +100 uV read +6.9, +9.4, -9.4 and -3.9 uV off, and
++0.5, +4.5, -1.5 and -8.9 uV net of the balance. The ss_cold and ff_hot
+figures above predate that change.
 
 Rows that are not met stand in signoff/pending with their figures and
 reasons, and doc/design_notes.rst records what was tried.
