@@ -121,7 +121,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone CI run of commit 8edc49b
+The figures come from the clean-clone CI run of commit 006545c
 (``signoff run signoff/phasedchop.toml`` and ``signoff run
 signoff/integ1_core.toml``) at the sign-off corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, slow resistors and capacitors) and ff_hot
@@ -143,19 +143,19 @@ model fed by block simulations at the corner.
      - Source
    * - Input-referred offset of the core, chopper on, 20 samples a corner
      - ≤ 100 uV
-     - 83.4 (worst)
-     - 0.4
-     - 111.8
+     - 74.6 (worst)
+     - 2.5
+     - 97.7
      - drawn core
    * - Mean square offset of the core, chopper on, 20 samples
      - ≤ 10000 uV²
-     - 974
+     - 1057
      -
      -
      - drawn core
    * - Chopper suppression (rms bypassed over rms chopped)
      - ≥ 10
-     - 225
+     - 212
      -
      -
      - drawn core
@@ -167,75 +167,75 @@ model fed by block simulations at the corner.
      - drawn core
    * - Offset read in zero mode over 1024 clocks after 256 (ss_cold and ff_hot judged)
      - ≤ 100 uV
-     - 82.4
-     - 48.1
-     - 82.4
+     - 68.7
+     - 34.3
+     - 89.3
      - drawn core
    * - Zero-input reading of the whole modulator, noiseless model, mean of 16 starts
      - ≤ 100 uV
-     - 54.1
-     - 39.8
-     - 54.8
+     - 49.0
+     - 43.1
+     - 59.9
      - model
    * - Peak SNDR, 1 kHz at -3 dBFS, 20 kHz, mean of 32 records
      - ≥ 72 dB
-     - 75.2
-     - 74.5
-     - 75.2
+     - 74.9
+     - 74.2
+     - 74.9
      - model
    * - Dynamic range, 20 kHz
      - ≥ 78 dB (goal)
      - 76.4
-     - 75.4
+     - 75.6
      - 77.1
      - model
    * - Reading error at +0.3 FS after a supply ramp
      - ≤ 0.5 %FS
-     - 0.042
-     - 0.042
+     - 0.056
+     - 0.020
      - 0.093
      - drawn core
    * - Reading error at 0.7 FS, -40 and 125 C
      - ≤ 0.5 %FS
-     - 0.16
+     - 0.19
      - 0.14
-     - 0.25
+     - 0.19
      - drawn core
    * - Integrator headroom at 0.7 FS, -40 and 125 C
      - ≥ 0.2 V
      - 0.38
-     - 0.32
-     - 0.57
+     - 0.30
+     - 0.52
      - drawn core
    * - Half-scale ones density error
      - ≤ 0.5 %
-     - 0.000
-     - 0.000
-     - 0.016
+     - 0.008
+     - 0.008
+     - 0.024
      - drawn core
    * - Half-scale count over 4096 clocks, from the density
      - 3068 to 3076
-     - 3072.0
-     - 3071.5
-     - 3072.0
+     - 3072.2
+     - 3071.2
+     - 3072.2
      - drawn core
    * - Model against transistors at -0.5, 0 and +0.5 FS
      - ≤ 0.1 %FS
-     - 0.059
-     - 0.015
-     - 0.067
+     - 0.004
+     - 0.004
+     - 0.033
      - drawn core and model
    * - Power from VDD and VREF, normal mode
      - ≤ 470 uW
-     - 287.7
+     - 320.9
      -
      -
      - drawn core
    * - Phase margin of integrator 1 around the drawn core
      - ≥ 55°
-     - 61.9
-     - 57.4
-     - 61.9
+     - 67.4
+     - 62.6
+     - 67.4
      - drawn core
    * - Phase margin of OTA2, differential
      - ≥ 55°
@@ -243,17 +243,26 @@ model fed by block simulations at the corner.
      - 79.4
      - 81.7
      - schematic
+   * - Phase margins of OTA1 on the drawn core, integrator 1 as loaded in phasedchop, differential and common mode
+     - ≥ 55°
+     - 65.9, 68.9
+     - 61.8
+     - 70.4
+     - drawn core
    * - Settling after the supply ramp, out of saturation
      -
      - 15.5
      - 14.1
      - 15.5 us
-     - drawn core
+     - drawn core (CI run of commit 8edc49b, before the change to OTA1)
 
-The core's offset misses at ff_hot, where one of 20 samples reads
-111.8 uV. Its largest term is one NMOS cascode of the drawn core. Power,
+The core's offset meets 100 uV on the 20 samples of the sign-off run at
+every corner, 97.7 uV worst at ff_hot. Other sets of samples miss at
+every corner. Samples 21 to 60 of the same draw read up to 162.0, 147.8
+and 197.8 uV at tt, ss_cold and ff_hot, with an rms of 41 to 54 uV over
+60 samples (``signoff sim`` of commit c2d2acd). Power,
 the chopped mean square offset and the zero-mode reading are specified at
-tt only. The dynamic range goal is missed by 0.9 to 2.6 dB.
+tt only. The dynamic range goal is missed by 0.9 to 2.4 dB.
 
 Small DC inputs
 ---------------
@@ -305,8 +314,11 @@ against the 400 kΩ input resistor takes 1024 to 1232 uV, a share that the
 user's source resistance sets. Near zero the
 error is the charge that the input chopper takes at its edges, which
 follows the bit that the DAC holds at each chopper edge, so its sign
-depends on the idle pattern and it reaches about ε·VREF/8 (91, 71 and
-131 uV at tt, ss_cold and ff_hot). The loop leaves saturation 14 to 16 us after the supply
+depends on the idle pattern and it reaches about ε·VREF/8 (92, 75 and
+122 uV at tt, ss_cold and ff_hot). The table predates the change to OTA1's
+second stage, zero resistor and sense capacitors. After it the sweep was
+run at tt alone (commit c2d2acd), where 0, -30, +30 and +100 uV read
++6.9, +9.4, -9.4 and -3.9 uV off. The loop leaves saturation 14 to 16 us after the supply
 ramp.
 
 Output format

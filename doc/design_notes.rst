@@ -2547,4 +2547,5 @@ commit 415da08 with the settling changed) read -49.866, 0.012 and 49.853 %FS
 against the model's -49.846, -0.006 and 49.846, an error of 0.0195 %FS.
 Its windows ending every 16 clocks from clock 384 to 512 stayed within
 -49.90 and -49.87 %FS. The bench now settles 256 clocks, as the zero bench
-does, and runs 512 clocks in place of 304.
+does, and runs 512 clocks in place of 304. The CI run of commit 006545c
+read 0.0041, 0.0325 and 0.0195 %FS at tt, ss_cold and ff_hot.

@@ -30,8 +30,8 @@ chopper takes from integrator 1 at each of its edges.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 8edc49b on
-2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`;
+The figures below come from the clean-clone CI run of commit 006545c on
+2026-12-23 (`bash .ci/run` with an empty HOME, which runs `make test`;
 tables in build/signoff/phasedchop/spec/table.md and
 build/signoff/integ1_core/spec/table.md). Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, slow RC) and ff_hot (1.98 V, 125 C, fast RC). In
@@ -57,7 +57,7 @@ estimated wire loads), "schematic" means the schematic alone, and
 | integrator headroom at 0.7 FS, -40 C / 125 C | ≥ 0.2 V | 0.40 / 0.38 | 0.52 / 0.42 | 0.30 / 0.44 | drawn core | met |
 | peak SNDR, 1 kHz at -3 dBFS, mean of 32 records | ≥ 72 dB | 74.91 | 74.15 | 74.59 | model | met |
 | dynamic range (stretch) | ≥ 78 dB | 76.4 | 77.1 | 75.6 | model | missed, stretch |
-| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | 0.059 | 0.015 | 0.067 | drawn core and model | met |
+| model against transistors at -0.5, 0, +0.5 FS | ≤ 0.1 %FS | 0.004 | 0.033 | 0.020 | drawn core and model | met |
 | counter bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | Icarus | met |
 | counter after routing: violations, setup slack (slow), hold slack (fast) | 0, ≥ 0, ≥ 0 | 0, 251.8 ns, 0.10 ns | | | OpenROAD | met |
 
@@ -71,8 +71,8 @@ and read 0, -110, 0, -220, +110 and -220 uV at tt. It also prints the sinc²
 reading of the last 1024 clocks with the charge balance of the first
 summing node. The stability runs judge 300 cycles that start 64 cycles
 after the supply ramp. The agreement bench reads the whole circuit at
--0.5, 0 and +0.5 of full scale and the model fed by the same corner's
-block simulations.
+-0.5, 0 and +0.5 of full scale, one 256-cycle reading after 256 clocks of
+settling, and the model fed by the same corner's block simulations.
 
 Own rows from the same run:
 
@@ -123,33 +123,37 @@ reasons, and doc/design_notes.rst records what was tried.
 
 ## CPU time
 
-The CI run of commit 8edc49b took 92.6 min of wall time on 8 cores and
-318 min of user CPU (of `bash .ci/run`, apt and pip installs included),
-with the DC sweep (up to eleven simulations) and the mode-change run
-sharing the machine for the whole of it. No unloaded run was made. The
-previous release's unloaded run took 79.5 CPU-min. Since then the
-timestep guide about doubles the CPU time of every whole-circuit run, and
-the zero bench runs 1280 clocks at three corners in place of 970 at one,
-so a 2-core machine may not finish within CI's 120 minutes. The aim of
-150 CPU-min is missed and stands in the pending list (ci_cpu). The table
-gives each bench's run time, summed over its runs from the run folders'
-file times, with one ngspice thread a run. Up to 16 simulations shared the
-8 cores, so these are wall times and overstate each bench's CPU time. The
-agreement bench runs its three whole-circuit simulations at once.
+The CI run of commit 006545c took 83.5 min of wall time on 8 cores and
+454 min of CPU, user and system (of `bash .ci/run`, apt and pip installs
+included), with nothing else running on the machine. The timestep guide
+over every latch about doubles the CPU time of every whole-circuit run,
+the zero bench runs 1280 clocks at three corners, and the agreement bench
+runs 512 clocks, so a 2-core machine cannot finish within CI's 120
+minutes. The aims of 30 min of wall time and 150 CPU-min are missed and
+stand in the pending list (ci_cpu). The table gives each bench's run
+time, summed over its runs from the run folders' file times, with one
+ngspice thread a run, and the longest single run. Up to 16 simulations
+shared the 8 cores, so these are wall times and overstate each bench's
+CPU time. The agreement bench runs its three whole-circuit simulations at
+once. The zero, agreement, main, stability and halfscale runs are longer
+than 10 minutes.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| zero | 3 | 109.8 |
-| stability | 6 | 76.0 |
-| agreement | 3 (9 simulations) | 57.7 |
-| halfscale | 3 | 38.1 |
-| main | 3 | 31.2 |
-| dac_skew | 60 | 21.6 |
-| model | 3 | 20.8 |
-| offset | 60 | 12.9 |
-| quantizer_offset, edge, delay, comparator | 69 | 15.3 |
-| counter_flow | 1 | 2.0 |
-| dac, ota1_loop, ota2_loop, counter_sim | 27 | 0.8 |
+| Bench | Runs | Minutes | Longest run (min) |
+|---|---|---|---|
+| zero | 3 | 129.0 | 49.6 |
+| agreement | 3 (9 simulations) | 97.4 | 32.8 |
+| stability | 6 | 63.9 | 12.6 |
+| main | 3 | 43.5 | 19.0 |
+| halfscale | 3 | 28.7 | 10.0 |
+| dac_skew | 60 | 23.8 | 0.5 |
+| model | 3 | 17.1 | 5.8 |
+| offset | 60 | 8.3 | 0.2 |
+| delay, edge, quantizer_offset, comparator | 69 | 17.6 | 1.8 |
+| counter_flow | 1 | 1.9 | 1.9 |
+| dac, ota1_loop, ota2_loop, counter_sim | 27 | 0.7 | 0.0 |
+
+The drawn core's configuration (DRC, LVS, core_loop and integ1_loop) takes
+under a minute.
 
 ## Drawn core
 
